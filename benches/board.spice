@@ -1,0 +1,10 @@
+* application circuit: antenna resistance, dc block, series inductor of q 35, pad and esd
+* lmatch was tuned once at typical by benches/tune.sp and is kept at every corner
+
+.subckt board ant rfin lmatch=35.2n
+rant ant a1 25
+cblock a1 a2 22p
+lseries a2 a3 {lmatch}
+rloss a3 rfin {6.28318531*2.45g*lmatch/35}
+cpad rfin 0 75f
+.ends board

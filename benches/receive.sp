@@ -1,0 +1,68 @@
+* receive: whole receiver, self-calibration, then a 6-bit ook pattern
+.include ../spice/wake_rx.spice
+.include board.spice
+
+.param prf_dbm=-55
+.param vdd=1.8
+.param emf={sqrt(8*25*1e-3*pwr(10, prf_dbm/10))}
+.param tbit=4u
+.param tdata=72u
+.param tdelay=1.5u
+.param tedge=20n
+
+* supply ramp and reference
+vdd vdd 0 pwl(0 0 2u {vdd})
+iref vdd ibias 1u
+
+* carrier envelope 101100, one bit every tbit from tdata
+venv env 0 pwl(0 0 {tdata} 0 {tdata+tedge} 1 {tdata+tbit} 1 {tdata+tbit+tedge} 0
++ {tdata+2*tbit} 0 {tdata+2*tbit+tedge} 1 {tdata+4*tbit} 1 {tdata+4*tbit+tedge} 0)
+bemf ant 0 v={emf}*v(env)*sin(2*pi*2.45g*time)
+xboard ant rfin board
+
+* control pins, 1 mhz clock
+vclk clk 0 pulse(0 {vdd} 3u 5n 5n 495n 1u)
+vrst rst_n 0 pwl(0 0 4u 0 {4u+5n} {vdd})
+vwake wake_cal 0 pwl(0 0 8u 0 {8u+5n} {vdd})
+vtest test 0 0
+vm2 margin2 0 0
+vm1 margin1 0 0
+vm0 margin0 0 {vdd}
+
+* sequencer through d_cosim
+.model tolog adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=1n fall_delay=1n)
+.model toana dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=2n t_fall=2n)
+.model sequencer d_cosim simulation="$ROOT/build/cosim/sar_cosim.so"
+ain [clk rst_n wake_cal test margin2 margin1 margin0 dout] [dclk drst dwake dtest dm2 dm1 dm0 dcomp] tolog
+aseq [dclk drst dwake dtest dm2 dm1 dm0 dcomp] [dcal dd4 dd3 dd2 dd1 dd0 dready dso] sequencer
+aout [dcal dd4 dd3 dd2 dd1 dd0 dready dso] [cal_d d4_d d3_d d2_d d1_d d0_d ready so] toana
+
+* receiver macro
+xrx vdd 0 rfin ibias cal_d d4_d d3_d d2_d d1_d d0_d dout wake_rx
+
+* loads
+cdout dout 0 20f
+cready ready 0 10f
+cso so 0 10f
+
+* scal on-resistance, a second gate_bias with cal held high
+vbscal vbs 0 0.4
+ixscal vbs gscal 10u
+xscal gscal vbs calhi vdd 0 gate_bias
+vcalhi calhi 0 {vdd}
+
+* figures
+.meas tran tready when v(ready)={vdd/2} rise=1
+.meas tran ivdd avg i(vdd) from={tdata-8u} to={tdata}
+.meas tran rx_current_ua param='-ivdd*1e6'
+.meas tran vbit0 find v(dout) at={tdata+0.5*tbit+tdelay}
+.meas tran vbit1 find v(dout) at={tdata+1.5*tbit+tdelay}
+.meas tran vbit2 find v(dout) at={tdata+2.5*tbit+tdelay}
+.meas tran vbit3 find v(dout) at={tdata+3.5*tbit+tdelay}
+.meas tran vbit4 find v(dout) at={tdata+4.5*tbit+tdelay}
+.meas tran vbit5 find v(dout) at={tdata+5.5*tbit+tdelay}
+.meas tran bits_correct param='(vbit0>vdd/2)+(vbit1<vdd/2)+(vbit2>vdd/2)+(vbit3>vdd/2)+(vbit4<vdd/2)+(vbit5<vdd/2)'
+.meas tran scal_ohm find par('(v(gscal)-0.4)/10u') at={tdata}
+
+.tran 2n 98u 0 5n
+.end

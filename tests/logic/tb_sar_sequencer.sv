@@ -1,0 +1,325 @@
+`timescale 1ns / 1ps
+
+module tb_sar_sequencer;
+
+    localparam int PERIOD = 1000;
+
+    logic       CLK = 1'b0;
+    logic       RST_N = 1'b0;
+    logic       WAKE_CAL;
+    logic       TEST;
+    logic [2:0] MARGIN = 3'd1;
+    logic       COMP = 1'b0;
+    logic       CAL;
+    logic [4:0] DAC;
+    logic       READY;
+    logic       SO;
+
+    sar_sequencer dut (
+        .CLK(CLK),
+        .RST_N(RST_N),
+        .WAKE_CAL(WAKE_CAL),
+        .TEST(TEST),
+        .MARGIN(MARGIN),
+        .COMP(COMP),
+        .CAL(CAL),
+        .DAC(DAC),
+        .READY(READY),
+        .SO(SO)
+    );
+
+    always #(PERIOD / 2) CLK = ~CLK;
+
+    // comparator and tia model
+    // The TIA output follows the DAC code with a 0.5 us time constant, so a
+    // comparator sampled early in a step reads the previous code.
+    real level = 16.3;
+    real settled = 0.0;
+
+    always #20 begin
+        settled = settled + (DAC - settled) * 0.0392;
+        COMP = settled < level + (CAL ? 0.25 : 0.0);
+    end
+
+    // bookkeeping
+    int checks = 0;
+    int failures = 0;
+    int cal_rises = 0;
+    int good_code = 0;
+    int gated_edges = 0;
+
+    always @(posedge CAL)
+        cal_rises++;
+
+    always @(posedge dut.gated_clk)
+        gated_edges++;
+
+    always @(negedge CLK)
+        if (RST_N && CAL && READY) begin
+            failures++;
+            $display("FAIL READY high while CAL high at %0t", $time);
+        end
+
+    task automatic check(input bit ok, input string what);
+        checks++;
+        if (!ok) begin
+            failures++;
+            $display("FAIL %s", what);
+        end
+    endtask
+
+    task automatic expect_result(input real lvl, input int m, output int r, output bit zero,
+                                 output int threshold, output bit flag, output int trip);
+        real target;
+
+        target = lvl + 0.25;
+        zero = !(target > 0.0);
+        r = 0;
+        for (int c = 0; c < 32; c++)
+            if (c < target)
+                r = c;
+        threshold = r + 1 + m;
+        flag = zero || r == 31 || threshold > 31;
+        trip = zero ? 0 : r + 1;
+    endtask
+
+    task automatic cycles(input int n);
+        repeat (n) @(negedge CLK);
+    endtask
+
+    // request pins, driven at falling edges
+    bit wake_hold = 1'b0;
+    bit test_hold = 1'b0;
+    int wake_left = 0;
+    int test_left = 0;
+    int wake_delay = 0;
+    int test_delay = 0;
+
+    always @(negedge CLK) begin
+        if (wake_left > 0) wake_left--;
+        if (test_left > 0) test_left--;
+        if (wake_delay == 1) wake_left = 2;
+        if (test_delay == 1) test_left = 2;
+        if (wake_delay > 0) wake_delay--;
+        if (test_delay > 0) test_delay--;
+    end
+
+    assign WAKE_CAL = wake_hold || wake_left > 0;
+    assign TEST = test_hold || test_left > 0;
+
+    task automatic pulse(input bit test, input int width);
+        if (test) test_left = width; else wake_left = width;
+    endtask
+
+    task automatic pulse_later(input bit test, input int delay);
+        if (test) test_delay = delay; else wake_delay = delay;
+    endtask
+
+    // one calibration, from the rise of CAL to the end of the settle window
+    task automatic follow(input real lvl, input int m, input bit test, input string name);
+        int r, threshold, trip, length, frame_bits;
+        bit zero, flag;
+        logic [7:0] frame;
+
+        expect_result(lvl, m, r, zero, threshold, flag, trip);
+
+        for (int i = 0; i < 12 && !CAL; i++)
+            @(negedge CLK);
+        check(CAL === 1'b1, $sformatf("%s: CAL did not rise", name));
+        check(READY === 1'b0, $sformatf("%s: READY high with CAL", name));
+
+        length = 0;
+        while (CAL === 1'b1 && length < 60) begin
+            @(negedge CLK);
+            length++;
+        end
+        check(length == (r == 0 ? 40 : 36),
+              $sformatf("%s: CAL high %0d cycles, level %.2f", name, length, lvl));
+        check(DAC == (flag ? good_code : threshold),
+              $sformatf("%s: DAC %0d after CAL, expected %0d (level %.2f margin %0d)",
+                        name, DAC, flag ? good_code : threshold, lvl, m));
+
+        frame = 8'd0;
+        frame_bits = 0;
+        for (int i = 0; i < 8; i++) begin
+            frame = {frame[6:0], SO};
+            frame_bits += SO;
+            check(READY === 1'b0, $sformatf("%s: READY early", name));
+            @(negedge CLK);
+        end
+        check(SO === 1'b0, $sformatf("%s: SO still high after the frame", name));
+        if (test)
+            check(frame == {1'b1, flag, 6'(trip)},
+                  $sformatf("%s: SO frame %b, expected 1 %b %06b", name, frame, flag, 6'(trip)));
+        else
+            check(frame_bits == 0, $sformatf("%s: SO frame outside test mode", name));
+
+        check(READY === !flag, $sformatf("%s: READY %b with flag %b", name, READY, flag));
+        check(DAC == (flag ? good_code : threshold), $sformatf("%s: DAC moved after CAL", name));
+        if (!flag)
+            good_code = threshold;
+    endtask
+
+    task automatic calibrate(input real lvl, input int m, input bit test, input string name);
+        level = lvl;
+        MARGIN = 3'(m);
+        pulse(test, 3);
+        follow(lvl, m, test, name);
+    endtask
+
+    task automatic quiet(input int n, input string name);
+        int rises;
+
+        rises = cal_rises;
+        cycles(n);
+        check(cal_rises == rises, $sformatf("%s: unexpected calibration", name));
+    endtask
+
+    task automatic reset_pulse();
+        #(PERIOD / 4) RST_N = 1'b0;
+        #1;
+        check(CAL === 1'b0 && DAC === 5'd0 && READY === 1'b0 && SO === 1'b0,
+              $sformatf("reset at %0t: outputs CAL %b DAC %b READY %b SO %b", $time, CAL, DAC, READY, SO));
+        cycles(3);
+        RST_N = 1'b1;
+        good_code = 0;
+    endtask
+
+    // levels at both ends of the range, in LSB
+    real range_levels[14] = '{-0.6, -0.3, -0.2, 0.3, 0.8, 1.3, 22.6, 23.3, 23.8, 29.6, 30.3, 30.8, 31.3, 40.0};
+    int edges;
+    string tag;
+
+    initial begin
+        cycles(3);
+        RST_N = 1'b1;
+        cycles(5);
+
+        // threshold one above the trip code
+        calibrate(16.3, 1, 1'b0, "dr3 wake");
+        calibrate(16.3, 1, 1'b1, "dr3 test");
+        quiet(20, "dr3");
+
+        // range ends, each margin extreme
+        for (int m = 0; m < 8; m += 7) begin
+            foreach (range_levels[i]) begin
+                calibrate(20.3, 1, 1'b0, "dr7 before");
+                calibrate(range_levels[i], m, 1'b1, $sformatf("dr7 level %.2f margin %0d", range_levels[i], m));
+            end
+        end
+
+        // every level and margin
+        for (int c = -1; c < 34; c++)
+            for (int m = 0; m < 8; m++)
+                calibrate(c + 0.3, m, 1'b0, $sformatf("sweep level %.2f margin %0d", c + 0.3, m));
+
+        // trip points 0.05 LSB either side of each code
+        for (int c = 0; c < 33; c++) begin
+            calibrate(c - 0.2, c % 8, 1'b0, $sformatf("fine level %.2f", c - 0.2));
+            calibrate(c - 0.3, c % 8, 1'b0, $sformatf("fine level %.2f", c - 0.3));
+        end
+        quiet(10, "sweep");
+
+        // request while gated
+        calibrate(12.3, 1, 1'b0, "gated first");
+        edges = gated_edges;
+        cycles(30);
+        check(gated_edges == edges, "clock not gated after READY");
+        calibrate(19.3, 2, 1'b0, "gated second");
+        calibrate(7.3, 3, 1'b1, "gated third");
+        edges = gated_edges;
+        cycles(30);
+        check(gated_edges == edges, "clock not gated after the SO frame");
+
+        // request toggled in every state, served once the running calibration ends
+        for (int pin = 0; pin < 2; pin++)
+            for (int when = 0; when < 4; when++) begin
+                int delay;
+                real lvl;
+
+                lvl = when == 2 ? 0.3 : 16.3;
+                delay = when == 0 ? 5 : when == 1 ? 20 : when == 2 ? 38 : 40;
+                tag = $sformatf("dr8 %s in %s", pin ? "TEST" : "WAKE_CAL",
+                                when == 0 ? "wait" : when == 1 ? "sar" : when == 2 ? "zero" : "settle");
+                level = lvl;
+                MARGIN = 3'd2;
+                pulse(1'b0, 3);
+                pulse_later(pin[0], delay + 4);
+                follow(lvl, 2, 1'b0, {tag, " first"});
+                follow(lvl, 2, pin[0], {tag, " second"});
+                quiet(20, tag);
+            end
+
+        // both pins together, test mode wins
+        level = 9.3;
+        MARGIN = 3'd1;
+        pulse(1'b0, 3);
+        pulse(1'b1, 3);
+        follow(9.3, 1, 1'b1, "both pins");
+        quiet(20, "both pins");
+
+        // held requests do not restart
+        level = 14.3;
+        MARGIN = 3'd1;
+        wake_hold = 1'b1;
+        follow(14.3, 1, 1'b0, "wake held");
+        quiet(120, "wake held");
+        test_hold = 1'b1;
+        cycles(2);
+        wake_hold = 1'b0;
+        follow(14.3, 1, 1'b1, "test held");
+        quiet(120, "test held");
+        test_hold = 1'b0;
+        cycles(3);
+
+        // reset during the sar
+        calibrate(21.3, 1, 1'b0, "before reset");
+        level = 5.3;
+        wake_hold = 1'b1;
+        @(posedge CAL);
+        wake_hold = 1'b0;
+        cycles(22);
+        reset_pulse();
+        quiet(80, "reset in sar");
+        check(DAC == 5'd0 && !READY, "reset in sar: code not cleared");
+        calibrate(5.3, 1, 1'b0, "after reset in sar");
+
+        // reset during the so frame
+        level = 25.3;
+        test_hold = 1'b1;
+        @(posedge CAL);
+        test_hold = 1'b0;
+        @(negedge CAL);
+        cycles(3);
+        reset_pulse();
+        quiet(80, "reset in frame");
+        calibrate(25.3, 1, 1'b1, "after reset in frame");
+
+        // pin held high through reset must be seen low first
+        wake_hold = 1'b1;
+        reset_pulse();
+        quiet(60, "held through reset");
+        wake_hold = 1'b0;
+        cycles(3);
+        calibrate(11.3, 1, 1'b0, "after held reset");
+
+        // flagged calibration keeps the previous code
+        calibrate(18.3, 4, 1'b0, "flag setup");
+        calibrate(31.3, 4, 1'b1, "flag high");
+        calibrate(-0.6, 4, 1'b1, "flag low");
+        calibrate(18.3, 4, 1'b0, "flag recovery");
+
+        $display("bench checks %0d failures %0d", checks, failures);
+        $finish;
+    end
+
+    // a sequence that never completes counts as one failure
+    initial begin
+        #(PERIOD * 200000);
+        failures++;
+        $display("FAIL bench timeout at %0t", $time);
+        $display("bench checks %0d failures %0d", checks, failures);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,111 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import trim  # noqa: E402
+
+
+VDD = 1.8
+
+
+def synthetic(no_input=13.3, lsb=2e-3, offset=0.4e-3, code=16, signal_lsb=2.6, cal_shift=0.25):
+    """ngspice values of a die whose comparator trips at YR - YS = offset."""
+    values = {}
+    codes = np.arange(trim.CODES)
+    low = (codes - no_input) * lsb + offset
+    high = low - cal_shift * lsb
+    for index in codes:
+        values[f"dlo{index:02d}"] = low[index]
+        values[f"dhi{index:02d}"] = high[index]
+        values[f"clo{index:02d}"] = VDD if low[index] < offset else 0.0
+        values[f"chi{index:02d}"] = VDD if high[index] < offset else 0.0
+    for bit in range(5):
+        values[f"bit{bit}"] = VDD if (code >> bit) & 1 else 0.0
+    values["dcal"] = values["dfix"] = high[trim.FIXED_CODE]
+    values["dbefore"] = low[code]
+    values["dafter"] = low[code] - signal_lsb * lsb
+    values["ready"] = VDD
+    values["cafter"] = VDD
+    return values
+
+
+def test_emf_of_available_power():
+    assert trim.emf_peak(-55) == pytest.approx(0.7953e-3, rel=1e-3)
+    assert trim.emf_peak(-50) == pytest.approx(1.4142e-3, rel=1e-3)
+
+
+def test_crossing_interpolates():
+    assert trim.crossing([0.0, 1.0, 2.0, 4.0], 3.0) == pytest.approx(2.5)
+    assert trim.crossing([0.0, 1.0, 2.0], -0.5) == pytest.approx(-0.5)
+    assert trim.crossing([0.0, 1.0, 2.0], 2.5) == pytest.approx(2.5)
+
+
+def test_crossing_refuses_a_falling_sweep():
+    with pytest.raises(trim.BenchError):
+        trim.crossing([2.0, 1.0, 0.0], 0.5)
+
+
+def test_comparator_threshold_in_either_order():
+    points = [(0.1, True), (0.3, False), (-0.2, True), (0.5, False)]
+    assert trim.comparator_threshold(points) == pytest.approx((0.2, 0.2))
+    assert trim.comparator_threshold(points[::-1]) == pytest.approx((0.2, 0.2))
+
+
+def test_comparator_that_never_flips_fails():
+    with pytest.raises(trim.BenchError):
+        trim.comparator_threshold([(0.1, True), (0.2, True)])
+
+
+def test_first_low():
+    assert trim.first_low([True, True, False, True]) == 2
+    assert trim.first_low([True, True]) == 2
+
+
+def test_figures_of_a_known_die():
+    result = trim.figures(synthetic(), VDD)
+    assert result["threshold_code"] == 16
+    assert result["lsb_mv"] == pytest.approx(2.0, rel=1e-6)
+    # trip with cal high at 13.55, so codes up to 13 are below it and r + 1 = 14
+    assert result["sweep_trip_code"] == 14
+    assert result["sar_error_lsb"] == pytest.approx(1.0)
+    assert result["no_input_trip_code"] == pytest.approx(13.3, abs=0.13)
+    assert result["floor_margin_lsb"] == pytest.approx(2.7, abs=0.13)
+    assert result["signal_margin_lsb"] == pytest.approx(2.6 - 2.7, abs=0.13)
+
+
+def test_signal_sign_matters():
+    # a carrier that lowers YS instead of raising it must read as a negative signal
+    result = trim.figures(synthetic(signal_lsb=-2.6), VDD)
+    assert result["signal_lsb"] == pytest.approx(-2.6, rel=1e-6)
+
+
+def test_sar_error_sign():
+    early = trim.figures(synthetic(code=14), VDD)
+    late = trim.figures(synthetic(code=17), VDD)
+    assert early["sar_error_lsb"] == pytest.approx(-1.0)
+    assert late["sar_error_lsb"] == pytest.approx(2.0)
+
+
+def test_read_values_takes_measures():
+    text = "dhi00               =  1.234000e-03\nnoise line\ntmsb = 2.5e-05 at= 1\n"
+    assert trim.read_values(text) == {"dhi00": 1.234e-3, "tmsb": 2.5e-5}
+
+
+def test_failed_measure_fails():
+    with pytest.raises(trim.BenchError):
+        trim.read_values("meas tran dhi00 find v(x) at=1: measure failed!\nError: measure  dhi00  :\n")
+
+
+def test_missing_value_fails():
+    values = synthetic()
+    del values["dlo07"]
+    with pytest.raises(trim.BenchError):
+        trim.figures(values, VDD)
+
+
+def test_garbled_log_gives_no_figures():
+    with pytest.raises(trim.BenchError):
+        trim.figures(trim.read_values("dhi00 = x1\ngarbage\n"), VDD)
