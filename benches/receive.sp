@@ -45,10 +45,13 @@ cdout dout 0 20f
 cready ready 0 10f
 cso so 0 10f
 
-* scal on-resistance, a second gate_bias with cal held high
-vbscal vbs 0 0.4
-ixscal vbs gscal 10u
-xscal gscal vbs calhi vdd 0 gate_bias
+* scal on-resistance at the real vb, on a copy of the bias with its own supply
+* the test current circulates from vb through the source and back through scal
+vdds vdds 0 {vdd}
+irefs vdds ibiass 1u
+xbiass ibiass vbs vbns vbps vdds 0 bias_gen
+xscal gscal vbs calhi vdds 0 gate_bias
+itest vbs gscal 10u
 vcalhi calhi 0 {vdd}
 
 * figures
@@ -62,7 +65,7 @@ vcalhi calhi 0 {vdd}
 .meas tran vbit4 find v(dout) at={tdata+4.5*tbit+tdelay}
 .meas tran vbit5 find v(dout) at={tdata+5.5*tbit+tdelay}
 .meas tran bits_correct param='(vbit0>vdd/2)+(vbit1<vdd/2)+(vbit2>vdd/2)+(vbit3>vdd/2)+(vbit4<vdd/2)+(vbit5<vdd/2)'
-.meas tran scal_ohm find par('(v(gscal)-0.4)/10u') at={tdata}
+.meas tran scal_ohm find par('(v(gscal)-v(vbs))/10u') at={tdata}
 
 .tran 2n 98u 0 5n
 .end

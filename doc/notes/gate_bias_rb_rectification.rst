@@ -1,0 +1,29 @@
+Rectification in the bias resistor
+----------------------------------
+
+Rb is an nfet in weak inversion with its gate referred to VB, so its current
+depends exponentially on the voltage at G and the carrier drives a DC current
+through it. With the DC-blocking capacitor in series, G moves until that
+current is gone. The gate_bias bench computes the shift from the current
+averaged over 50 carrier cycles (rb_shift_55dbm_mv, rb_shift_50dbm_mv).
+
+========  ===============  ===============
+Corner    -55 dBm (mV)     -50 dBm (mV)
+========  ===============  ===============
+tt        0.36             1.09
+ss_cold   0.44             1.33
+ss_hot    0.33             1.01
+ff_cold   0.37             1.15
+ff_hot    0.29             0.89
+========  ===============  ===============
+
+G rises, so the shift adds to the detector output. At typical 0.36 mV is about
+10 nA of detector current, against a direct conversion of 13.7 nA, but it
+builds and decays with Rb times the board capacitance (22 us to 30 us). After
+a long mark the receiver sees a slowly decaying excess in the following
+spaces.
+
+This is open. A capacitor from G to the Rb gate reduces the shift (a 2 um by
+2 um cap_mim_m3_1 turned it into -0.11 mV at typical and added about 2 fF at
+G), but the cancellation depends on a ratio of MIM to MOS capacitance, and it
+was not adopted.
