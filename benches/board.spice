@@ -1,7 +1,8 @@
 * application circuit: antenna resistance, dc block, series inductor of q 35, pad and esd
-* lmatch was tuned once at typical by benches/tune.sp and is kept at every corner
+* lmatch resonates with 75 fF and the 72 fF that tune.sp reads at the macro input at typical,
+* and is kept at every corner
 
-.subckt board ant rfin lmatch=35.2n
+.subckt board ant rfin lmatch=28.6n
 rant ant a1 25
 cblock a1 a2 22p
 lseries a2 a3 {lmatch}

@@ -2,8 +2,6 @@
 .include ../spice/wake_rx.spice
 
 .param vdd=1.8
-.param fc=2.45g
-.param cpad=75f
 
 * supplies, reference, sequencer outputs held low
 vdd vdd 0 {vdd}
@@ -21,8 +19,10 @@ cbig drive rfin 1u
 xrx vdd 0 rfin ibias cal_d d4_d d3_d d2_d d1_d d0_d dout wake_rx
 cdout dout 0 20f
 
-.ac lin 3 2.44g 2.46g 
-.meas ac yim find par('-imag(i(vin))') at={fc}
-.meas ac c_in_ff param='yim/(6.28318531*fc)*1e15'
-.meas ac lmatch_nh param='1e9/((6.28318531*fc)**2*(yim/(6.28318531*fc)+cpad))'
+.control
+ac lin 1 2.45g 2.45g
+let c_in_ff = -imag(i(vin))/(2*pi*2.45e9)*1e15
+let lmatch_nh = 1e9/((2*pi*2.45e9)^2*(c_in_ff*1e-15+75e-15))
+print c_in_ff lmatch_nh
+.endc
 .end

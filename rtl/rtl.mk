@@ -42,3 +42,8 @@ cosim-smoke: $(COSIM_MODELS)
 # self-checking bench and reset test
 logic:
 	python3 benches/logic.py --strict
+
+# stock OpenROAD flow on sky130hd, in build/flow
+.PHONY: flow
+flow:
+	python3 benches/flow.py --strict
