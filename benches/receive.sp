@@ -4,7 +4,7 @@
 
 .param prf_dbm=-55
 .param vdd=1.8
-.param emf={sqrt(8*25*1e-3*pwr(10, prf_dbm/10))}
+.param emf={sqrt(8*25*1e-3*pwr(10,prf_dbm/10))}
 .param tbit=4u
 .param tdata=72u
 .param tdelay=1.5u

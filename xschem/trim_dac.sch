@@ -1,0 +1,423 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -600 -400 0 0 {name=p1 lab=XS}
+C {iopin.sym} -600 -360 0 0 {name=p2 lab=XR}
+C {ipin.sym} -600 -320 0 0 {name=p3 lab=D4}
+C {ipin.sym} -600 -280 0 0 {name=p4 lab=D3}
+C {ipin.sym} -600 -240 0 0 {name=p5 lab=D2}
+C {ipin.sym} -600 -200 0 0 {name=p6 lab=D1}
+C {ipin.sym} -600 -160 0 0 {name=p7 lab=D0}
+C {ipin.sym} -600 -120 0 0 {name=p8 lab=CAL}
+C {ipin.sym} -600 -80 0 0 {name=p9 lab=VBN}
+C {ipin.sym} -600 -40 0 0 {name=p10 lab=VBP}
+C {iopin.sym} -600 0 0 0 {name=p11 lab=VDD}
+C {iopin.sym} -600 40 0 0 {name=p12 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 W=2 L=16 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 30 0 0 {name=l2 sig_type=std_logic lab=ref1}
+C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M2 W=2 L=16 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 170 0 0 {name=l5 sig_type=std_logic lab=ref1}
+C {lab_pin.sym} 20 230 0 0 {name=l6 sig_type=std_logic lab=ref2}
+C {lab_pin.sym} -20 200 0 0 {name=l7 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 20 200 0 0 {name=l8 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M3 W=2 L=16 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 370 0 0 {name=l9 sig_type=std_logic lab=ref2}
+C {lab_pin.sym} 20 430 0 0 {name=l10 sig_type=std_logic lab=ref3}
+C {lab_pin.sym} -20 400 0 0 {name=l11 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 20 400 0 0 {name=l12 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M4 W=2 L=16 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 570 0 0 {name=l13 sig_type=std_logic lab=ref3}
+C {lab_pin.sym} 20 630 0 0 {name=l14 sig_type=std_logic lab=ref4}
+C {lab_pin.sym} -20 600 0 0 {name=l15 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 20 600 0 0 {name=l16 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=M5 W=2 L=16 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 770 0 0 {name=l17 sig_type=std_logic lab=ref4}
+C {lab_pin.sym} 20 830 0 0 {name=l18 sig_type=std_logic lab=ref5}
+C {lab_pin.sym} -20 800 0 0 {name=l19 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 20 800 0 0 {name=l20 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=M6 W=2 L=16 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 970 0 0 {name=l21 sig_type=std_logic lab=ref5}
+C {lab_pin.sym} 20 1030 0 0 {name=l22 sig_type=std_logic lab=ref6}
+C {lab_pin.sym} -20 1000 0 0 {name=l23 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 20 1000 0 0 {name=l24 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=M7 W=2 L=16 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 0 {name=l25 sig_type=std_logic lab=ref6}
+C {lab_pin.sym} 20 1230 0 0 {name=l26 sig_type=std_logic lab=ref7}
+C {lab_pin.sym} -20 1200 0 0 {name=l27 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 20 1200 0 0 {name=l28 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=M8 W=2 L=16 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1370 0 0 {name=l29 sig_type=std_logic lab=ref7}
+C {lab_pin.sym} 20 1430 0 0 {name=l30 sig_type=std_logic lab=ref8}
+C {lab_pin.sym} -20 1400 0 0 {name=l31 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 20 1400 0 0 {name=l32 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=M9 W=2 L=16 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 -30 0 0 {name=l33 sig_type=std_logic lab=ref8}
+C {lab_pin.sym} 220 30 0 0 {name=l34 sig_type=std_logic lab=ref9}
+C {lab_pin.sym} 180 0 0 0 {name=l35 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 220 0 0 0 {name=l36 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=M10 W=2 L=16 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 170 0 0 {name=l37 sig_type=std_logic lab=ref9}
+C {lab_pin.sym} 220 230 0 0 {name=l38 sig_type=std_logic lab=ref10}
+C {lab_pin.sym} 180 200 0 0 {name=l39 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 220 200 0 0 {name=l40 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 200 400 0 0 {name=M11 W=2 L=16 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 370 0 0 {name=l41 sig_type=std_logic lab=ref10}
+C {lab_pin.sym} 220 430 0 0 {name=l42 sig_type=std_logic lab=ref11}
+C {lab_pin.sym} 180 400 0 0 {name=l43 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 220 400 0 0 {name=l44 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 200 600 0 0 {name=M12 W=2 L=16 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 570 0 0 {name=l45 sig_type=std_logic lab=ref11}
+C {lab_pin.sym} 220 630 0 0 {name=l46 sig_type=std_logic lab=ref12}
+C {lab_pin.sym} 180 600 0 0 {name=l47 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 220 600 0 0 {name=l48 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 200 800 0 0 {name=M13 W=2 L=16 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 770 0 0 {name=l49 sig_type=std_logic lab=ref12}
+C {lab_pin.sym} 220 830 0 0 {name=l50 sig_type=std_logic lab=ref13}
+C {lab_pin.sym} 180 800 0 0 {name=l51 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 220 800 0 0 {name=l52 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1000 0 0 {name=M14 W=2 L=16 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 970 0 0 {name=l53 sig_type=std_logic lab=ref13}
+C {lab_pin.sym} 220 1030 0 0 {name=l54 sig_type=std_logic lab=ref14}
+C {lab_pin.sym} 180 1000 0 0 {name=l55 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 220 1000 0 0 {name=l56 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1200 0 0 {name=M15 W=2 L=16 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1170 0 0 {name=l57 sig_type=std_logic lab=ref14}
+C {lab_pin.sym} 220 1230 0 0 {name=l58 sig_type=std_logic lab=ref15}
+C {lab_pin.sym} 180 1200 0 0 {name=l59 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 220 1200 0 0 {name=l60 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1400 0 0 {name=M16 W=2 L=16 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1370 0 0 {name=l61 sig_type=std_logic lab=ref15}
+C {lab_pin.sym} 220 1430 0 0 {name=l62 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 180 1400 0 0 {name=l63 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 220 1400 0 0 {name=l64 sig_type=std_logic lab=VDD}
+T {sixteen vbp units in series give about 60 na} -40 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 600 0 0 0 {name=R1 W=0.35 L=1700 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 600 -30 0 0 {name=l65 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 600 30 0 0 {name=l66 sig_type=std_logic lab=diode}
+C {lab_pin.sym} 580 0 0 0 {name=l67 sig_type=std_logic lab=VSS}
+T {1.7 mohm lifts the ladder gate about 65 mv above the diode, so the unit current falls as 1/(n u_t) rises} 640 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=M17 W=88 L=4 nf=8 mult=1 ad=12.76 as=15.95 pd=90.32 ps=112.9 nrd=0.0033 nrs=0.0033 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 270 0 0 {name=l68 sig_type=std_logic lab=diode}
+C {lab_pin.sym} 620 330 0 0 {name=l69 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 580 300 0 0 {name=l70 sig_type=std_logic lab=diode}
+C {lab_pin.sym} 620 300 0 0 {name=l71 sig_type=std_logic lab=VSS}
+T {w sets the lsb, about 6 na at 27 c} 640 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1200 0 0 {name=M18 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 1170 0 0 {name=l72 sig_type=std_logic lab=top4}
+C {lab_pin.sym} 1020 1230 0 0 {name=l73 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 980 1200 0 0 {name=l74 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 1020 1200 0 0 {name=l75 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=M19 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1170 0 0 {name=l76 sig_type=std_logic lab=top4}
+C {lab_pin.sym} 1220 1230 0 0 {name=l77 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1180 1200 0 0 {name=l78 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 1220 1200 0 0 {name=l79 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1200 0 0 {name=M20 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 1170 0 0 {name=l80 sig_type=std_logic lab=top4}
+C {lab_pin.sym} 1420 1230 0 0 {name=l81 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1380 1200 0 0 {name=l82 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 1420 1200 0 0 {name=l83 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1200 0 0 {name=M21 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 1170 0 0 {name=l84 sig_type=std_logic lab=top4}
+C {lab_pin.sym} 1620 1230 0 0 {name=l85 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1580 1200 0 0 {name=l86 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 1620 1200 0 0 {name=l87 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1200 0 0 {name=M22 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 1170 0 0 {name=l88 sig_type=std_logic lab=top4}
+C {lab_pin.sym} 1820 1230 0 0 {name=l89 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1780 1200 0 0 {name=l90 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 1820 1200 0 0 {name=l91 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1200 0 0 {name=M23 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 1170 0 0 {name=l92 sig_type=std_logic lab=top4}
+C {lab_pin.sym} 2020 1230 0 0 {name=l93 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1980 1200 0 0 {name=l94 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 2020 1200 0 0 {name=l95 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 1200 0 0 {name=M24 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 1170 0 0 {name=l96 sig_type=std_logic lab=top4}
+C {lab_pin.sym} 2220 1230 0 0 {name=l97 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2180 1200 0 0 {name=l98 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 2220 1200 0 0 {name=l99 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1200 0 0 {name=M25 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 1170 0 0 {name=l100 sig_type=std_logic lab=top4}
+C {lab_pin.sym} 2420 1230 0 0 {name=l101 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2380 1200 0 0 {name=l102 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 2420 1200 0 0 {name=l103 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 1200 0 0 {name=M26 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 1170 0 0 {name=l104 sig_type=std_logic lab=top4}
+C {lab_pin.sym} 2620 1230 0 0 {name=l105 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2580 1200 0 0 {name=l106 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 2620 1200 0 0 {name=l107 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 1200 0 0 {name=M27 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 1170 0 0 {name=l108 sig_type=std_logic lab=top4}
+C {lab_pin.sym} 2820 1230 0 0 {name=l109 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2780 1200 0 0 {name=l110 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 2820 1200 0 0 {name=l111 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 1200 0 0 {name=M28 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 1170 0 0 {name=l112 sig_type=std_logic lab=top4}
+C {lab_pin.sym} 3020 1230 0 0 {name=l113 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2980 1200 0 0 {name=l114 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 3020 1200 0 0 {name=l115 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 1200 0 0 {name=M29 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3220 1170 0 0 {name=l116 sig_type=std_logic lab=top4}
+C {lab_pin.sym} 3220 1230 0 0 {name=l117 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3180 1200 0 0 {name=l118 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 3220 1200 0 0 {name=l119 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 1200 0 0 {name=M30 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3420 1170 0 0 {name=l120 sig_type=std_logic lab=top4}
+C {lab_pin.sym} 3420 1230 0 0 {name=l121 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3380 1200 0 0 {name=l122 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 3420 1200 0 0 {name=l123 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 1200 0 0 {name=M31 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3620 1170 0 0 {name=l124 sig_type=std_logic lab=top4}
+C {lab_pin.sym} 3620 1230 0 0 {name=l125 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3580 1200 0 0 {name=l126 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 3620 1200 0 0 {name=l127 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3800 1200 0 0 {name=M32 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3820 1170 0 0 {name=l128 sig_type=std_logic lab=top4}
+C {lab_pin.sym} 3820 1230 0 0 {name=l129 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3780 1200 0 0 {name=l130 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 3820 1200 0 0 {name=l131 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 1200 0 0 {name=M33 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4020 1170 0 0 {name=l132 sig_type=std_logic lab=top4}
+C {lab_pin.sym} 4020 1230 0 0 {name=l133 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3980 1200 0 0 {name=l134 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 4020 1200 0 0 {name=l135 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1400 0 0 {name=M34 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 1370 0 0 {name=l136 sig_type=std_logic lab=top3}
+C {lab_pin.sym} 1020 1430 0 0 {name=l137 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 980 1400 0 0 {name=l138 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 1020 1400 0 0 {name=l139 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1400 0 0 {name=M35 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1370 0 0 {name=l140 sig_type=std_logic lab=top3}
+C {lab_pin.sym} 1220 1430 0 0 {name=l141 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1180 1400 0 0 {name=l142 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 1220 1400 0 0 {name=l143 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1400 0 0 {name=M36 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 1370 0 0 {name=l144 sig_type=std_logic lab=top3}
+C {lab_pin.sym} 1420 1430 0 0 {name=l145 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1380 1400 0 0 {name=l146 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 1420 1400 0 0 {name=l147 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1400 0 0 {name=M37 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 1370 0 0 {name=l148 sig_type=std_logic lab=top3}
+C {lab_pin.sym} 1620 1430 0 0 {name=l149 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1580 1400 0 0 {name=l150 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 1620 1400 0 0 {name=l151 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1400 0 0 {name=M38 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 1370 0 0 {name=l152 sig_type=std_logic lab=top3}
+C {lab_pin.sym} 1820 1430 0 0 {name=l153 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1780 1400 0 0 {name=l154 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 1820 1400 0 0 {name=l155 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1400 0 0 {name=M39 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 1370 0 0 {name=l156 sig_type=std_logic lab=top3}
+C {lab_pin.sym} 2020 1430 0 0 {name=l157 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1980 1400 0 0 {name=l158 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 2020 1400 0 0 {name=l159 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 1400 0 0 {name=M40 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 1370 0 0 {name=l160 sig_type=std_logic lab=top3}
+C {lab_pin.sym} 2220 1430 0 0 {name=l161 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2180 1400 0 0 {name=l162 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 2220 1400 0 0 {name=l163 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1400 0 0 {name=M41 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 1370 0 0 {name=l164 sig_type=std_logic lab=top3}
+C {lab_pin.sym} 2420 1430 0 0 {name=l165 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2380 1400 0 0 {name=l166 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 2420 1400 0 0 {name=l167 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1600 0 0 {name=M42 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 1570 0 0 {name=l168 sig_type=std_logic lab=top2}
+C {lab_pin.sym} 1020 1630 0 0 {name=l169 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 980 1600 0 0 {name=l170 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 1020 1600 0 0 {name=l171 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1600 0 0 {name=M43 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1570 0 0 {name=l172 sig_type=std_logic lab=top2}
+C {lab_pin.sym} 1220 1630 0 0 {name=l173 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1180 1600 0 0 {name=l174 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 1220 1600 0 0 {name=l175 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1600 0 0 {name=M44 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 1570 0 0 {name=l176 sig_type=std_logic lab=top2}
+C {lab_pin.sym} 1420 1630 0 0 {name=l177 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1380 1600 0 0 {name=l178 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 1420 1600 0 0 {name=l179 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1600 0 0 {name=M45 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 1570 0 0 {name=l180 sig_type=std_logic lab=top2}
+C {lab_pin.sym} 1620 1630 0 0 {name=l181 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1580 1600 0 0 {name=l182 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 1620 1600 0 0 {name=l183 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1800 0 0 {name=M46 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 1770 0 0 {name=l184 sig_type=std_logic lab=top1}
+C {lab_pin.sym} 1020 1830 0 0 {name=l185 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 980 1800 0 0 {name=l186 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 1020 1800 0 0 {name=l187 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1800 0 0 {name=M47 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1770 0 0 {name=l188 sig_type=std_logic lab=top1}
+C {lab_pin.sym} 1220 1830 0 0 {name=l189 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1180 1800 0 0 {name=l190 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 1220 1800 0 0 {name=l191 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 2000 0 0 {name=M48 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 1970 0 0 {name=l192 sig_type=std_logic lab=top0}
+C {lab_pin.sym} 1020 2030 0 0 {name=l193 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 980 2000 0 0 {name=l194 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 1020 2000 0 0 {name=l195 sig_type=std_logic lab=VSS}
+T {unit w/l 1/4 sits in weak inversion at 4 to 8 na, so its current follows exp(65 mv / n u_t)} 1000 1120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 2400 0 0 {name=M49 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 2370 0 0 {name=l196 sig_type=std_logic lab=topcal}
+C {lab_pin.sym} 1020 2430 0 0 {name=l197 sig_type=std_logic lab=cal1}
+C {lab_pin.sym} 980 2400 0 0 {name=l198 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 1020 2400 0 0 {name=l199 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2400 0 0 {name=M50 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 2370 0 0 {name=l200 sig_type=std_logic lab=cal1}
+C {lab_pin.sym} 1220 2430 0 0 {name=l201 sig_type=std_logic lab=cal2}
+C {lab_pin.sym} 1180 2400 0 0 {name=l202 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 1220 2400 0 0 {name=l203 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 2400 0 0 {name=M51 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 2370 0 0 {name=l204 sig_type=std_logic lab=cal2}
+C {lab_pin.sym} 1420 2430 0 0 {name=l205 sig_type=std_logic lab=cal3}
+C {lab_pin.sym} 1380 2400 0 0 {name=l206 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 1420 2400 0 0 {name=l207 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 2400 0 0 {name=M52 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 2370 0 0 {name=l208 sig_type=std_logic lab=cal3}
+C {lab_pin.sym} 1620 2430 0 0 {name=l209 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1580 2400 0 0 {name=l210 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 1620 2400 0 0 {name=l211 sig_type=std_logic lab=VSS}
+T {four units in series give the quarter-lsb calibration offset} 1000 2320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 100 0 0 {name=M53 W=0.5 L=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 70 0 0 {name=l212 sig_type=std_logic lab=XR}
+C {lab_pin.sym} 1020 130 0 0 {name=l213 sig_type=std_logic lab=top4}
+C {lab_pin.sym} 980 100 0 0 {name=l214 sig_type=std_logic lab=D4}
+C {lab_pin.sym} 1020 100 0 0 {name=l215 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1150 100 0 0 {name=M54 W=0.5 L=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1170 70 0 0 {name=l216 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1170 130 0 0 {name=l217 sig_type=std_logic lab=top4}
+C {lab_pin.sym} 1130 100 0 0 {name=l218 sig_type=std_logic lab=d4_n}
+C {lab_pin.sym} 1170 100 0 0 {name=l219 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -300 0 0 {name=M55 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 -330 0 0 {name=l220 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1020 -270 0 0 {name=l221 sig_type=std_logic lab=d4_n}
+C {lab_pin.sym} 980 -300 0 0 {name=l222 sig_type=std_logic lab=D4}
+C {lab_pin.sym} 1020 -300 0 0 {name=l223 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -150 0 0 {name=M56 W=0.5 L=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 -180 0 0 {name=l224 sig_type=std_logic lab=d4_n}
+C {lab_pin.sym} 1020 -120 0 0 {name=l225 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 980 -150 0 0 {name=l226 sig_type=std_logic lab=D4}
+C {lab_pin.sym} 1020 -150 0 0 {name=l227 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 100 0 0 {name=M57 W=0.5 L=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 70 0 0 {name=l228 sig_type=std_logic lab=XR}
+C {lab_pin.sym} 1320 130 0 0 {name=l229 sig_type=std_logic lab=top3}
+C {lab_pin.sym} 1280 100 0 0 {name=l230 sig_type=std_logic lab=D3}
+C {lab_pin.sym} 1320 100 0 0 {name=l231 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1450 100 0 0 {name=M58 W=0.5 L=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1470 70 0 0 {name=l232 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1470 130 0 0 {name=l233 sig_type=std_logic lab=top3}
+C {lab_pin.sym} 1430 100 0 0 {name=l234 sig_type=std_logic lab=d3_n}
+C {lab_pin.sym} 1470 100 0 0 {name=l235 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -300 0 0 {name=M59 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 -330 0 0 {name=l236 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1320 -270 0 0 {name=l237 sig_type=std_logic lab=d3_n}
+C {lab_pin.sym} 1280 -300 0 0 {name=l238 sig_type=std_logic lab=D3}
+C {lab_pin.sym} 1320 -300 0 0 {name=l239 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -150 0 0 {name=M60 W=0.5 L=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 -180 0 0 {name=l240 sig_type=std_logic lab=d3_n}
+C {lab_pin.sym} 1320 -120 0 0 {name=l241 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1280 -150 0 0 {name=l242 sig_type=std_logic lab=D3}
+C {lab_pin.sym} 1320 -150 0 0 {name=l243 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 100 0 0 {name=M61 W=0.5 L=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 70 0 0 {name=l244 sig_type=std_logic lab=XR}
+C {lab_pin.sym} 1620 130 0 0 {name=l245 sig_type=std_logic lab=top2}
+C {lab_pin.sym} 1580 100 0 0 {name=l246 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 1620 100 0 0 {name=l247 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1750 100 0 0 {name=M62 W=0.5 L=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1770 70 0 0 {name=l248 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1770 130 0 0 {name=l249 sig_type=std_logic lab=top2}
+C {lab_pin.sym} 1730 100 0 0 {name=l250 sig_type=std_logic lab=d2_n}
+C {lab_pin.sym} 1770 100 0 0 {name=l251 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -300 0 0 {name=M63 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 -330 0 0 {name=l252 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1620 -270 0 0 {name=l253 sig_type=std_logic lab=d2_n}
+C {lab_pin.sym} 1580 -300 0 0 {name=l254 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 1620 -300 0 0 {name=l255 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -150 0 0 {name=M64 W=0.5 L=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 -180 0 0 {name=l256 sig_type=std_logic lab=d2_n}
+C {lab_pin.sym} 1620 -120 0 0 {name=l257 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1580 -150 0 0 {name=l258 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 1620 -150 0 0 {name=l259 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 100 0 0 {name=M65 W=0.5 L=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1920 70 0 0 {name=l260 sig_type=std_logic lab=XR}
+C {lab_pin.sym} 1920 130 0 0 {name=l261 sig_type=std_logic lab=top1}
+C {lab_pin.sym} 1880 100 0 0 {name=l262 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 1920 100 0 0 {name=l263 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2050 100 0 0 {name=M66 W=0.5 L=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2070 70 0 0 {name=l264 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2070 130 0 0 {name=l265 sig_type=std_logic lab=top1}
+C {lab_pin.sym} 2030 100 0 0 {name=l266 sig_type=std_logic lab=d1_n}
+C {lab_pin.sym} 2070 100 0 0 {name=l267 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -300 0 0 {name=M67 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1920 -330 0 0 {name=l268 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1920 -270 0 0 {name=l269 sig_type=std_logic lab=d1_n}
+C {lab_pin.sym} 1880 -300 0 0 {name=l270 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 1920 -300 0 0 {name=l271 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 -150 0 0 {name=M68 W=0.5 L=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1920 -180 0 0 {name=l272 sig_type=std_logic lab=d1_n}
+C {lab_pin.sym} 1920 -120 0 0 {name=l273 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1880 -150 0 0 {name=l274 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 1920 -150 0 0 {name=l275 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 100 0 0 {name=M69 W=0.5 L=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 70 0 0 {name=l276 sig_type=std_logic lab=XR}
+C {lab_pin.sym} 2220 130 0 0 {name=l277 sig_type=std_logic lab=top0}
+C {lab_pin.sym} 2180 100 0 0 {name=l278 sig_type=std_logic lab=D0}
+C {lab_pin.sym} 2220 100 0 0 {name=l279 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2350 100 0 0 {name=M70 W=0.5 L=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2370 70 0 0 {name=l280 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2370 130 0 0 {name=l281 sig_type=std_logic lab=top0}
+C {lab_pin.sym} 2330 100 0 0 {name=l282 sig_type=std_logic lab=d0_n}
+C {lab_pin.sym} 2370 100 0 0 {name=l283 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -300 0 0 {name=M71 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 -330 0 0 {name=l284 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2220 -270 0 0 {name=l285 sig_type=std_logic lab=d0_n}
+C {lab_pin.sym} 2180 -300 0 0 {name=l286 sig_type=std_logic lab=D0}
+C {lab_pin.sym} 2220 -300 0 0 {name=l287 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 -150 0 0 {name=M72 W=0.5 L=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 -180 0 0 {name=l288 sig_type=std_logic lab=d0_n}
+C {lab_pin.sym} 2220 -120 0 0 {name=l289 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2180 -150 0 0 {name=l290 sig_type=std_logic lab=D0}
+C {lab_pin.sym} 2220 -150 0 0 {name=l291 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 100 0 0 {name=M73 W=0.5 L=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 70 0 0 {name=l292 sig_type=std_logic lab=XS}
+C {lab_pin.sym} 2820 130 0 0 {name=l293 sig_type=std_logic lab=topcal}
+C {lab_pin.sym} 2780 100 0 0 {name=l294 sig_type=std_logic lab=CAL}
+C {lab_pin.sym} 2820 100 0 0 {name=l295 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2950 100 0 0 {name=M74 W=0.5 L=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2970 70 0 0 {name=l296 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2970 130 0 0 {name=l297 sig_type=std_logic lab=topcal}
+C {lab_pin.sym} 2930 100 0 0 {name=l298 sig_type=std_logic lab=cal_n}
+C {lab_pin.sym} 2970 100 0 0 {name=l299 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 -300 0 0 {name=M75 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 -330 0 0 {name=l300 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2820 -270 0 0 {name=l301 sig_type=std_logic lab=cal_n}
+C {lab_pin.sym} 2780 -300 0 0 {name=l302 sig_type=std_logic lab=CAL}
+C {lab_pin.sym} 2820 -300 0 0 {name=l303 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -150 0 0 {name=M76 W=0.5 L=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 -180 0 0 {name=l304 sig_type=std_logic lab=cal_n}
+C {lab_pin.sym} 2820 -120 0 0 {name=l305 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2780 -150 0 0 {name=l306 sig_type=std_logic lab=CAL}
+C {lab_pin.sym} 2820 -150 0 0 {name=l307 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 0 0 0 {name=M77 W=1.15 L=20 nf=1 mult=1 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 nrd=0.2522 nrs=0.2522 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 -30 0 0 {name=l308 sig_type=std_logic lab=XS}
+C {lab_pin.sym} 3520 30 0 0 {name=l309 sig_type=std_logic lab=pedestal1}
+C {lab_pin.sym} 3480 0 0 0 {name=l310 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 3520 0 0 0 {name=l311 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 200 0 0 {name=M78 W=1.15 L=20 nf=1 mult=1 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 nrd=0.2522 nrs=0.2522 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 170 0 0 {name=l312 sig_type=std_logic lab=pedestal1}
+C {lab_pin.sym} 3520 230 0 0 {name=l313 sig_type=std_logic lab=pedestal2}
+C {lab_pin.sym} 3480 200 0 0 {name=l314 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 3520 200 0 0 {name=l315 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 400 0 0 {name=M79 W=1.15 L=20 nf=1 mult=1 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 nrd=0.2522 nrs=0.2522 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 370 0 0 {name=l316 sig_type=std_logic lab=pedestal2}
+C {lab_pin.sym} 3520 430 0 0 {name=l317 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3480 400 0 0 {name=l318 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 3520 400 0 0 {name=l319 sig_type=std_logic lab=VSS}
+T {pedestal sink from xs, about 150 na, w sets it: the stacked replica carries 26 to 86 na more than the detector} 3540 -60 0 0 0.2 0.2 {}
