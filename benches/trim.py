@@ -18,17 +18,21 @@ MARGIN = 1
 PRF_DBM = -55.0
 CLOCK_START = 3e-6
 RESET_RELEASE = 4e-6
-REQUEST = 6e-6
-FORCE_START = 64e-6
+REQUEST = 30e-6
+FORCE_START = 84e-6
 SWEEP_HIGH = FORCE_START
 SWEEP_LOW = SWEEP_HIGH + CODES * STEP
 FIXED_START = SWEEP_LOW + CODES * STEP
 FIXED_CODE = 16
 RELEASE = FIXED_START + 6e-6
 CARRIER_START = RELEASE + 6e-6
-CARRIER_LENGTH = 3e-6
-STOP = CARRIER_START + CARRIER_LENGTH
+CARRIER_PERIOD = 1 / 2.45e9
+CARRIER_SETTLE = 10 * CARRIER_PERIOD
+AVERAGED = 50 * CARRIER_PERIOD
+STOP = CARRIER_START + CARRIER_SETTLE + AVERAGED + 1e-9
 SETTLED = 0.1e-6
+MSB_DECISION = 19.4e-6
+MSB_UNITS = 16
 FIXED_TOLERANCE_LSB = 0.05
 
 
@@ -70,9 +74,39 @@ def force_sources(vdd):
     return lines
 
 
-def deck(header, netlist, root, vdd):
+def subcircuit(text, name):
+    """Element lines of one .subckt, continuation lines joined."""
+    text = re.sub(r"\n\+", " ", text)
+    match = re.search(rf"(?ims)^\.subckt\s+{name}\b[^\n]*\n(.*?)^\.ends", text)
+    if not match:
+        raise BenchError(f"the netlist has no .subckt {name}")
+    return [line.split() for line in match[1].splitlines() if line.strip() and line[0] not in "*."]
+
+
+def probes(text):
+    """ngspice names of the detector's drain current and of the MSB unit sinks' currents."""
+    model = "msky130_fd_pr__nfet_01v8"
+    core = [words for words in subcircuit(text, "det_core") if words[1:3] == ["XS", "GS"]]
+    if len(core) != 1:
+        raise BenchError("det_core has no single device from XS to GS")
+    dac = subcircuit(text, "trim_dac")
+    switch = [words for words in dac if words[1:3] == ["XR", "D4"]]
+    if len(switch) != 1:
+        raise BenchError("trim_dac has no single MSB switch from XR gated by D4")
+    units = [words for words in dac if words[1] == switch[0][3]]
+    if len(units) != MSB_UNITS:
+        raise BenchError(f"trim_dac has {len(units)} MSB unit sinks, not {MSB_UNITS}")
+    detector = f"@m.xrx.xcore.{core[0][0].lower()}.{model}[id]"
+    sinks = [f"@m.xrx.xdac.{words[0].lower()}.{model}[id]" for words in units]
+    return detector, sinks
+
+
+def deck(header, netlist, root, vdd, detector, sinks):
     sample = lambda start, index: start + (index + 1) * STEP - SETTLED
-    control = ["tran 2n {:.9g} 0 5n".format(STOP), "let diff = v(xrx.yr) - v(xrx.ys)"]
+    quiet = (CARRIER_START - AVERAGED, CARRIER_START)
+    loud = (CARRIER_START + CARRIER_SETTLE, CARRIER_START + CARRIER_SETTLE + AVERAGED)
+    saved = " ".join(["v(xrx.yr)", "v(xrx.ys)", "v(dout)", "v(ready)", *(f"v(d{bit}_d)" for bit in range(5)), detector, *sinks])
+    control = [f"save {saved}", "tran 2n {:.9g} 0 5n".format(STOP), "let diff = v(xrx.yr) - v(xrx.ys)"]
     for name, start in (("hi", SWEEP_HIGH), ("lo", SWEEP_LOW)):
         for code in range(CODES):
             time = sample(start, code)
@@ -80,12 +114,13 @@ def deck(header, netlist, root, vdd):
             control.append(f"meas tran c{name}{code:02d} find v(dout) at={time:.9g}")
     control += [
         "meas tran tmsb when v(d4_d)={:.6g} rise=1".format(vdd / 2),
-        "let tfix = tmsb + {:.9g}".format(STEP - SETTLED),
+        "let tfix = tmsb + {:.9g}".format(MSB_DECISION),
         "meas tran dcal find diff at=$&tfix",
         f"meas tran dfix find diff at={RELEASE - SETTLED:.9g}",
-        f"meas tran dbefore find diff at={CARRIER_START - SETTLED:.9g}",
-        f"meas tran dafter find diff at={STOP - 5e-9:.9g}",
-        f"meas tran cafter find v(dout) at={STOP - 5e-9:.9g}",
+        f"meas tran iquiet avg {detector} from={quiet[0]:.9g} to={quiet[1]:.9g}",
+        f"meas tran iloud avg {detector} from={loud[0]:.9g} to={loud[1]:.9g}",
+        "let isinks = " + " + ".join(sinks),
+        f"meas tran imsb avg isinks from={quiet[0]:.9g} to={quiet[1]:.9g}",
         f"meas tran ready find v(ready) at={FORCE_START - 1e-6:.9g}",
     ]
     control += [f"meas tran bit{bit} find v(d{bit}_d) at={FORCE_START - 1e-6:.9g}" for bit in range(5)]
@@ -102,7 +137,7 @@ def deck(header, netlist, root, vdd):
         "iref vdd ibias 1u",
         "",
         "* carrier at the sensitivity limit, after the sweeps",
-        f"venv env 0 {pwl([(0, 0), (CARRIER_START, 0), (CARRIER_START + 20e-9, 1)])}",
+        f"venv env 0 {pwl([(0, 0), (CARRIER_START, 0), (CARRIER_START + 2e-9, 1)])}",
         f"bemf ant 0 v={emf:.6g}*v(env)*sin(2*pi*2.45g*time)",
         "xboard ant rfin board",
         "",
@@ -227,7 +262,8 @@ def figures(values, vdd):
 
     fixed = [values["dcal"], values["dfix"], high[FIXED_CODE]]
     spread = (max(fixed) - min(fixed)) / lsb
-    signal = (values["dbefore"] - values["dafter"]) / lsb
+    lsb_current = values["imsb"] / MSB_UNITS
+    signal = (values["iloud"] - values["iquiet"]) / lsb_current
     floor_margin = code - no_input
     return {
         "floor_margin_lsb": floor_margin,
@@ -238,11 +274,12 @@ def figures(values, vdd):
         "no_input_trip_code": no_input,
         "signal_lsb": signal,
         "lsb_mv": lsb * 1e3,
+        "lsb_na": lsb_current * 1e9,
+        "signal_na": (values["iloud"] - values["iquiet"]) * 1e9,
         "comparator_threshold_mv": threshold * 1e3,
         "comparator_bracket_lsb": bracket / lsb,
         "fixed_code_spread_lsb": spread,
         "ready": float(values["ready"] > vdd / 2),
-        "detected": float(values["cafter"] > vdd / 2),
     }
 
 
@@ -250,7 +287,9 @@ def main():
     root = Path.cwd()
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], root, vdd)
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    detector, sinks = probes(Path(netlist).read_text())
+    text = deck(os.environ["SIGNOFF_HEADER"], netlist, root, vdd, detector, sinks)
     (folder / "trim.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr

@@ -11,7 +11,7 @@ import trim  # noqa: E402
 VDD = 1.8
 
 
-def synthetic(no_input=13.3, lsb=2e-3, offset=0.4e-3, code=16, signal_lsb=2.6, cal_shift=0.25):
+def synthetic(no_input=13.3, lsb=2e-3, offset=0.4e-3, code=16, signal_lsb=2.6, cal_shift=0.25, lsb_amps=5e-9):
     """ngspice values of a die whose comparator trips at YR - YS = offset."""
     values = {}
     codes = np.arange(trim.CODES)
@@ -25,10 +25,10 @@ def synthetic(no_input=13.3, lsb=2e-3, offset=0.4e-3, code=16, signal_lsb=2.6, c
     for bit in range(5):
         values[f"bit{bit}"] = VDD if (code >> bit) & 1 else 0.0
     values["dcal"] = values["dfix"] = high[trim.FIXED_CODE]
-    values["dbefore"] = low[code]
-    values["dafter"] = low[code] - signal_lsb * lsb
+    values["iquiet"] = 1e-6
+    values["iloud"] = 1e-6 + signal_lsb * lsb_amps
+    values["imsb"] = trim.MSB_UNITS * lsb_amps
     values["ready"] = VDD
-    values["cafter"] = VDD
     return values
 
 
@@ -109,3 +109,37 @@ def test_missing_value_fails():
 def test_garbled_log_gives_no_figures():
     with pytest.raises(trim.BenchError):
         trim.figures(trim.read_values("dhi00 = x1\ngarbage\n"), VDD)
+
+
+NETLIST = """.subckt det_core GS GR XS XR YS YR VSS
+XMDET XS GS VSS VSS sky130_fd_pr__nfet_01v8 l=0.775 w=15.5
+XMREP XR GR VSS VSS sky130_fd_pr__nfet_01v8 l=0.775 w=15.5
+.ends
+.subckt trim_dac XS XR D4 D3 D2 D1 D0 CAL VBN VBP VDD VSS
+""" + "".join(f"XM{index} top4 gate VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=1\n" for index in range(16)) + """XM40 top3 gate VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=1
+XM53 XR D4 top4 VSS sky130_fd_pr__nfet_01v8 L=0.5
++ W=1
+XM54 VDD d4_n top4 VSS sky130_fd_pr__nfet_01v8 L=0.5
+.ends
+"""
+
+
+def test_probes_find_detector_and_msb_units():
+    detector, sinks = trim.probes(NETLIST)
+    assert detector == "@m.xrx.xcore.xmdet.msky130_fd_pr__nfet_01v8[id]"
+    assert len(sinks) == 16
+    assert "@m.xrx.xdac.xm0.msky130_fd_pr__nfet_01v8[id]" in sinks
+    assert not any("xm40" in sink or "xm53" in sink for sink in sinks)
+
+
+def test_probes_refuse_a_dac_without_sixteen_units():
+    with pytest.raises(trim.BenchError):
+        trim.probes(NETLIST.replace("XM3 top4", "XM3 top3"))
+
+
+def test_signal_in_lsb_uses_the_unit_current():
+    # twice the unit current halves the signal in LSB
+    assert trim.figures(synthetic(lsb_amps=10e-9, signal_lsb=2.6), VDD)["signal_lsb"] == pytest.approx(2.6, rel=1e-6)
+    values = synthetic()
+    values["imsb"] *= 2
+    assert trim.figures(values, VDD)["signal_lsb"] == pytest.approx(1.3, rel=1e-6)
