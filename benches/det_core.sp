@@ -3,7 +3,6 @@
 .include ../build/xschem/bias_gen.spice
 .include ../build/xschem/det_core.spice
 .param vdd=1.8
-.temp 27
 
 * supplies and reference
 vdd vdd 0 {vdd}

@@ -6,7 +6,7 @@
 .param vdd=1.8
 .param emf={sqrt(8*25*1e-3*pwr(10,prf_dbm/10))}
 .param tbit=4u
-.param tdata=90u
+.param tdata=160u
 .param tdelay=1.5u
 .param tedge=20n
 
@@ -23,7 +23,7 @@ xboard ant rfin board
 * control pins, 1 mhz clock
 vclk clk 0 pulse(0 {vdd} 3u 5n 5n 495n 1u)
 vrst rst_n 0 pwl(0 0 4u 0 {4u+5n} {vdd})
-vwake wake_cal 0 pwl(0 0 30u 0 {30u+5n} {vdd})
+vwake wake_cal 0 pwl(0 0 100u 0 {100u+5n} {vdd})
 vtest test 0 0
 vm2 margin2 0 0
 vm1 margin1 0 0
@@ -67,5 +67,5 @@ vcalhi calhi 0 {vdd}
 .meas tran bits_correct param='(vbit0>vdd/2)+(vbit1<vdd/2)+(vbit2>vdd/2)+(vbit3>vdd/2)+(vbit4<vdd/2)+(vbit5<vdd/2)'
 .meas tran scal_ohm find par('(v(gscal)-v(vbs))/10u') at={tdata}
 
-.tran 2n 116u 0 5n
+.tran 2n 186u 0 20n
 .end

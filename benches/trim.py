@@ -18,8 +18,8 @@ MARGIN = 1
 PRF_DBM = -55.0
 CLOCK_START = 3e-6
 RESET_RELEASE = 4e-6
-REQUEST = 30e-6
-FORCE_START = 84e-6
+REQUEST = 100e-6
+FORCE_START = 160e-6
 SWEEP_HIGH = FORCE_START
 SWEEP_LOW = SWEEP_HIGH + CODES * STEP
 FIXED_START = SWEEP_LOW + CODES * STEP
@@ -106,7 +106,7 @@ def deck(header, netlist, root, vdd, detector, sinks):
     quiet = (CARRIER_START - AVERAGED, CARRIER_START)
     loud = (CARRIER_START + CARRIER_SETTLE, CARRIER_START + CARRIER_SETTLE + AVERAGED)
     saved = " ".join(["v(xrx.yr)", "v(xrx.ys)", "v(dout)", "v(ready)", *(f"v(d{bit}_d)" for bit in range(5)), detector, *sinks])
-    control = [f"save {saved}", "tran 2n {:.9g} 0 5n".format(STOP), "let diff = v(xrx.yr) - v(xrx.ys)"]
+    control = [f"save {saved}", "tran 2n {:.9g} 0 20n".format(STOP), "let diff = v(xrx.yr) - v(xrx.ys)"]
     for name, start in (("hi", SWEEP_HIGH), ("lo", SWEEP_LOW)):
         for code in range(CODES):
             time = sample(start, code)

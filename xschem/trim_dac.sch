@@ -102,12 +102,12 @@ C {lab_pin.sym} 600 -30 0 0 {name=l65 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 600 30 0 0 {name=l66 sig_type=std_logic lab=diode}
 C {lab_pin.sym} 580 0 0 0 {name=l67 sig_type=std_logic lab=VSS}
 T {1.7 mohm lifts the ladder gate about 65 mv above the diode, so the unit current falls as 1/(n u_t) rises} 640 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=M17 W=88 L=4 nf=8 mult=1 ad=12.76 as=15.95 pd=90.32 ps=112.9 nrd=0.0033 nrs=0.0033 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=M17 W=143 L=4 nf=13 mult=1 ad=22.33 as=22.33 pd=158.06 ps=158.06 nrd=0.0020 nrs=0.0020 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 270 0 0 {name=l68 sig_type=std_logic lab=diode}
 C {lab_pin.sym} 620 330 0 0 {name=l69 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 580 300 0 0 {name=l70 sig_type=std_logic lab=diode}
 C {lab_pin.sym} 620 300 0 0 {name=l71 sig_type=std_logic lab=VSS}
-T {w sets the lsb, about 6 na at 27 c} 640 240 0 0 0.2 0.2 {}
+T {w sets the lsb, about 3.5 na at 27 c, the -55 dbm signal over 2.6 at 9 mv on the gate} 640 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1200 0 0 {name=M18 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 1170 0 0 {name=l72 sig_type=std_logic lab=top4}
 C {lab_pin.sym} 1020 1230 0 0 {name=l73 sig_type=std_logic lab=VSS}
@@ -405,19 +405,19 @@ C {lab_pin.sym} 2820 -180 0 0 {name=l304 sig_type=std_logic lab=cal_n}
 C {lab_pin.sym} 2820 -120 0 0 {name=l305 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2780 -150 0 0 {name=l306 sig_type=std_logic lab=CAL}
 C {lab_pin.sym} 2820 -150 0 0 {name=l307 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 0 0 0 {name=M77 W=1.15 L=20 nf=1 mult=1 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 nrd=0.2522 nrs=0.2522 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 0 0 0 {name=M77 W=0.95 L=20 nf=1 mult=1 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 nrd=0.3053 nrs=0.3053 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3520 -30 0 0 {name=l308 sig_type=std_logic lab=XS}
 C {lab_pin.sym} 3520 30 0 0 {name=l309 sig_type=std_logic lab=pedestal1}
 C {lab_pin.sym} 3480 0 0 0 {name=l310 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 3520 0 0 0 {name=l311 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 200 0 0 {name=M78 W=1.15 L=20 nf=1 mult=1 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 nrd=0.2522 nrs=0.2522 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 200 0 0 {name=M78 W=0.95 L=20 nf=1 mult=1 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 nrd=0.3053 nrs=0.3053 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3520 170 0 0 {name=l312 sig_type=std_logic lab=pedestal1}
 C {lab_pin.sym} 3520 230 0 0 {name=l313 sig_type=std_logic lab=pedestal2}
 C {lab_pin.sym} 3480 200 0 0 {name=l314 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 3520 200 0 0 {name=l315 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 400 0 0 {name=M79 W=1.15 L=20 nf=1 mult=1 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 nrd=0.2522 nrs=0.2522 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 400 0 0 {name=M79 W=0.95 L=20 nf=1 mult=1 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 nrd=0.3053 nrs=0.3053 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3520 370 0 0 {name=l316 sig_type=std_logic lab=pedestal2}
 C {lab_pin.sym} 3520 430 0 0 {name=l317 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3480 400 0 0 {name=l318 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 3520 400 0 0 {name=l319 sig_type=std_logic lab=VSS}
-T {pedestal sink from xs, about 150 na, w sets it: the stacked replica carries 26 to 86 na more than the detector} 3540 -60 0 0 0.2 0.2 {}
+T {pedestal sink from xs, about 120 na, w sets it: the stacked replica carries 26 to 86 na more than the detector, and this centres the trip code between ss at -20 c and 85 c} 3540 -60 0 0 0.2 0.2 {}

@@ -1,0 +1,80 @@
+bisquarewake datasheet
+======================
+
+bisquarewake is a 2.45 GHz on-off-keyed wake-up receiver for SKY130, delivered as a hard macro. RFIN is
+DC-coupled to the gate of a common-source nfet_01v8 detector in weak inversion, whose square-law current is
+compared with that of a 16-unit stacked replica. Each detector drives a shunt-feedback TIA. A 5-transistor OTA
+comparator with a current-starved output inverter gives DOUT. A 5-bit current-steering DAC in the replica path,
+above a pedestal, sets the threshold. It is trimmed on each die by a successive-approximation sequencer, which
+places the threshold MARGIN LSBs above the comparator's trip point.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+   * - RFIN
+     - in
+     - RF from the pad, DC-coupled to the detector gate (biased near 0.5 V inside)
+   * - IBIAS
+     - in
+     - 1 uA reference current into the macro
+   * - CLK
+     - in
+     - sequencer clock, 1 MHz nominal
+   * - RST_N
+     - in
+     - asynchronous reset, active low
+   * - WAKE_CAL
+     - in
+     - calibration request, rising edge
+   * - TEST
+     - in
+     - production self-test request, rising edge
+   * - MARGIN[2:0]
+     - in
+     - static threshold margin in LSB, 1 by default
+   * - DOUT
+     - out
+     - demodulated data, valid while READY is high
+   * - READY
+     - out
+     - calibration finished with the code in range, receiver listening
+   * - SO
+     - out
+     - start bit, range flag and trip code in test mode
+
+Application
+-----------
+
+The board places a 22 pF DC-block capacitor and a series inductor of Q 35 between the antenna and RFIN. The
+inductor resonates with the pad and ESD capacitance (75 fF) and the macro's own input capacitance, which is
+72 fF at 2.45 GHz at typical (``benches/tune.sp``). The benches use 28.6 nH, tuned once at typical and kept at
+every corner. Because RFIN is DC-coupled, a production tester must leave RFIN open or AC-coupled during the
+self-test.
+
+Operation
+---------
+
+After VDD reaches its level the bias needs about 50 us to settle. A calibration request must come at least
+100 us after VDD is up. A rising edge of WAKE_CAL or TEST starts a calibration, which takes about 48 clock
+cycles. CAL closes the calibration switch, which holds the detector gate at its bias, and sinks a quarter-LSB
+calibration offset from the detector path. The sequencer then runs a 5-step SAR from the MSB with 4 cycles a
+step, and the threshold code r + 1 + MARGIN is applied. READY rises 8 cycles after CAL opens, unless the range
+flag is set. The calibration must be repeated at least every 100 ms, because flicker noise and drift move the
+trip point.
+
+The sequencer's timing, its range flag and its test-mode frame are described in the note on the calibration
+sequencer's operation.
+
+Results
+-------
+
+RESULTS_TABLE

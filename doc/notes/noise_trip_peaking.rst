@@ -1,0 +1,28 @@
+Transimpedance peaking near the comparator trip
+-----------------------------------------------
+
+With the sequencer outputs at code 16 and no test current, the noise bench at
+tt, 1.8 V, 27 C showed a differential transimpedance peak of 27 to 30 dB near
+70 kHz, and 4.4 nA of input-referred noise from 10 Hz to 500 kHz. At that
+point the detector current lay 0.6 nA above the comparator's trip. Stepping
+the test current at XS showed the peak only while DOUT is high and short of
+the rail (1.4 to 1.7 V). It reached 29 dB at 0.3 nA above the trip, 10 dB at
+1.6 nA and 3.6 dB at 3.6 nA, and was absent below the trip. At 56 kHz VBP moved
+by 0.58 V for each uA drawn from XS.
+
+A 1 nF capacitor from VBP to VDD, added for diagnosis only, moved the peak to
+18 kHz and left a single-pole response of 440 kHz above it. The loop therefore
+runs through VBP and the follower loop of bias_gen. The dependence on DOUT
+points to the comparator's current-starved output stage, whose pfet string
+takes its gate from VBP through the comparator's bias filter. VBP also sets
+the pfet load of Y in both TIAs, which closes the loop without passing through
+the TIA input devices. The tia bench opens its loops at the input gate, so it
+does not see this loop.
+
+No circuit change has been made. The bench takes its noise figures with the
+detector current 10 nA below the trip (receiving without carrier) and prints
+noise_near_trip_na at 1 nA above the trip. It also prints
+transimpedance_peaking_near_trip_db, the largest peaking at -1, 0, 0.3, 1 and
+3 nA from the trip. The noise run at the five corners gives 10.8 to 28.6 dB of
+peaking near the trip, and 1.8 to 2.4 nA near the trip against 1.35 to 1.50 nA
+below it.
