@@ -202,3 +202,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 800 300 0 0 {name=CVB model=cap_mim_m3_1 W=40 
 C {lab_pin.sym} 800 270 0 0 {name=l43 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 800 330 0 0 {name=l44 sig_type=std_logic lab=VSS}
 T {about 3.3 pf holds vb at rf and limits its noise to about 1 mhz} 840 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 300 0 0 {name=CBOOT model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1000 270 0 0 {name=l45 sig_type=std_logic lab=G}
+C {lab_pin.sym} 1000 330 0 0 {name=l46 sig_type=std_logic lab=RB_GATE}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 300 0 0 {name=CBOOTLOW model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 270 0 0 {name=l47 sig_type=std_logic lab=RB_GATE}
+C {lab_pin.sym} 1200 330 0 0 {name=l48 sig_type=std_logic lab=VSS}
+T {rb's gate carries about 0.28 of the rf on g, so rb conducts alike on both half-cycles and does not rectify the carrier} 1040 200 0 0 0.2 0.2 {}

@@ -23,7 +23,11 @@ builds and decays with Rb times the board capacitance (22 us to 30 us). After
 a long mark the receiver sees a slowly decaying excess in the following
 spaces.
 
-This is open. A capacitor from G to the Rb gate reduces the shift (a 2 um by
-2 um cap_mim_m3_1 turned it into -0.11 mV at typical and added about 2 fF at
-G), but the cancellation depends on a ratio of MIM to MOS capacitance, and it
-was not adopted.
+The first whole-receiver runs at typical showed it: after the first mark every
+following bit read high. Rb's gate now takes about 0.28 of the RF on G, through
+a 2 um by 2 um cap_mim_m3_1 from G and a 1.2 um by 1.2 um one to VSS. Rb then
+conducts alike on both half-cycles. The gate_bias bench gives a shift of
+0.049 mV at typical, 0.078 mV at ss -20 C and 0.059 mV at ss 85 C at -55 dBm,
+where it was 0.36 to 0.44 mV. The capacitance at G rose from 13.5 fF to
+16.9 fF at typical. The cancellation rests on the ratio of the MIM capacitors
+to Rb's gate capacitance, so it is checked at each corner.
