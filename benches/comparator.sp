@@ -22,7 +22,7 @@ rinn inn_src inn 40k
 cinp inp 0 10f
 cinn inn 0 10f
 
-xcomp inp inn out vbp vddc 0 comparator
+xcomp inp inn out vbn vddc 0 comparator
 
 * next stage, an inverter of sky130_fd_sc_hd__inv_1 size, and its wire
 xloadn outb out 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88

@@ -14,7 +14,7 @@ xbias ibias vb vbn vbp vdd 0 bias_gen
 xcore vb vb xsc xrc ys yr 0 det_core
 xtias xst ys vbp vdd 0 tia
 xtiar xrt yr vbp vdd 0 tia
-xcomp ys yr dout vbp vdd 0 comparator
+xcomp ys yr dout vbn vdd 0 comparator
 cdout dout 0 5f
 
 * trim dac, code 0 and calibration off while receiving

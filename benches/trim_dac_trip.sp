@@ -14,7 +14,7 @@ xbias ibias vb vbn vbp vdd 0 bias_gen
 xcore vb vb xs xr ys yr 0 det_core
 xtias xs ys vbp vdd 0 tia
 xtiar xr yr vbp vdd 0 tia
-xcomp ys yr dout vbp vdd 0 comparator
+xcomp ys yr dout vbn vdd 0 comparator
 xdac xs xr d4 d3 d2 d1 d0 cal vbn vbp vdd 0 trim_dac
 cdout dout 0 5f
 

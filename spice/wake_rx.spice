@@ -19,7 +19,7 @@ xtiar XR YR VBP VDD VSS tia
 xdac XS XR D4 D3 D2 D1 D0 CAL VBN VBP VDD VSS trim_dac
 
 * comparator
-xcomp YS YR DOUT VBP VDD VSS comparator
+xcomp YS YR DOUT VBN VDD VSS comparator
 
 * sequencer output buffers
 xbufcal CAL_D VSS VSS VDD VDD CAL sky130_fd_sc_hd__buf_2
