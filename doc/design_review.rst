@@ -22,7 +22,8 @@ A finding whose bench is not built yet names the bench that will cover it, and s
      - high
      - RFIN is DC-coupled to the gate, so the board's 22 pF DC-block capacitor is the gate node's baseband
        capacitance. Rb is a long-channel MOS of about 1 MOhm with a few fF at the gate.
-     - ``model`` (.noise breakdown with Rb's share at each corner). Not built yet.
+     - ``noise`` prints the .noise breakdown at each corner, Rb's share among it (0.32 nA at ss, 85 C). R_f's
+       share shows that the poly resistors make noise.
    * - DR2
      - The stacked replica carries about 6% less current than the detector at the TIA input voltage, because the
        upper devices of each stack see less drain-induced barrier lowering. That is 8 to 9 LSB of systematic
@@ -87,7 +88,7 @@ A finding whose bench is not built yet names the bench that will cover it, and s
      - medium
      - Flicker noise is in the budget, .noise is integrated from 10 Hz, and the datasheet asks for recalibration at
        least every 100 ms.
-     - ``model`` (not built yet).
+     - ``noise`` integrates from 10 Hz and prints the flicker share at each corner.
    * - DR11
      - A whole-receiver run on a 2.45 GHz carrier may take 8 to 15 minutes, the trim bench 2 to 3 minutes a sample.
      - medium
@@ -121,7 +122,8 @@ A finding whose bench is not built yet names the bench that will cover it, and s
      - high
      - Budget the comparator delay at the smallest required overdrive and measure it on transistors at each
        corner. The model counts late bits as errors.
-     - The comparator's own delay bench. ``receive`` runs -55 dBm at typical only. The model part is not built yet.
+     - ``benches/comparator.sp`` measures the delay at 0.75 mV and 2 mV at each corner (outside CI). ``receive``
+       runs -55 dBm at typical only. The model part is not built yet.
    * - DR16
      - The trim margins had no defined no-input level. Counted in codes, or with the sweep taken with CAL high, a die
        that misses the signal passes both trim rows.

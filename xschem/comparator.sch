@@ -20,57 +20,12 @@ C {lab_pin.sym} -980 -230 0 0 {name=l204 sig_type=std_logic lab=leg1}
 C {lab_pin.sym} -980 -170 0 0 {name=l205 sig_type=std_logic lab=leg2}
 C {lab_pin.sym} -1020 -200 0 0 {name=l206 sig_type=std_logic lab=bias}
 C {lab_pin.sym} -980 -200 0 0 {name=l207 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} -1000 0 0 0 {name=M27 W=2 L=16 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -980 -30 0 0 {name=l208 sig_type=std_logic lab=leg2}
-C {lab_pin.sym} -980 30 0 0 {name=l209 sig_type=std_logic lab=leg3}
-C {lab_pin.sym} -1020 0 0 0 {name=l210 sig_type=std_logic lab=bias}
-C {lab_pin.sym} -980 0 0 0 {name=l211 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} -1000 200 0 0 {name=M28 W=2 L=16 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -980 170 0 0 {name=l212 sig_type=std_logic lab=leg3}
-C {lab_pin.sym} -980 230 0 0 {name=l213 sig_type=std_logic lab=leg4}
-C {lab_pin.sym} -1020 200 0 0 {name=l214 sig_type=std_logic lab=bias}
-C {lab_pin.sym} -980 200 0 0 {name=l215 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} -1000 400 0 0 {name=M29 W=2 L=16 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -980 370 0 0 {name=l216 sig_type=std_logic lab=leg4}
-C {lab_pin.sym} -980 430 0 0 {name=l217 sig_type=std_logic lab=leg5}
-C {lab_pin.sym} -1020 400 0 0 {name=l218 sig_type=std_logic lab=bias}
-C {lab_pin.sym} -980 400 0 0 {name=l219 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} -1000 600 0 0 {name=M30 W=2 L=16 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -980 570 0 0 {name=l220 sig_type=std_logic lab=leg5}
-C {lab_pin.sym} -980 630 0 0 {name=l221 sig_type=std_logic lab=leg6}
-C {lab_pin.sym} -1020 600 0 0 {name=l222 sig_type=std_logic lab=bias}
-C {lab_pin.sym} -980 600 0 0 {name=l223 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} -1000 800 0 0 {name=M31 W=2 L=16 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -980 770 0 0 {name=l224 sig_type=std_logic lab=leg6}
-C {lab_pin.sym} -980 830 0 0 {name=l225 sig_type=std_logic lab=leg7}
-C {lab_pin.sym} -1020 800 0 0 {name=l226 sig_type=std_logic lab=bias}
-C {lab_pin.sym} -980 800 0 0 {name=l227 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} -1000 1000 0 0 {name=M32 W=2 L=16 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -980 970 0 0 {name=l228 sig_type=std_logic lab=leg7}
-C {lab_pin.sym} -980 1030 0 0 {name=l229 sig_type=std_logic lab=leg8}
-C {lab_pin.sym} -1020 1000 0 0 {name=l230 sig_type=std_logic lab=bias}
-C {lab_pin.sym} -980 1000 0 0 {name=l231 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} -1000 1200 0 0 {name=M33 W=2 L=16 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -980 1170 0 0 {name=l232 sig_type=std_logic lab=leg8}
-C {lab_pin.sym} -980 1230 0 0 {name=l233 sig_type=std_logic lab=leg9}
-C {lab_pin.sym} -1020 1200 0 0 {name=l234 sig_type=std_logic lab=bias}
-C {lab_pin.sym} -980 1200 0 0 {name=l235 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} -1000 1400 0 0 {name=M34 W=2 L=16 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -980 1370 0 0 {name=l236 sig_type=std_logic lab=leg9}
-C {lab_pin.sym} -980 1430 0 0 {name=l237 sig_type=std_logic lab=leg10}
-C {lab_pin.sym} -1020 1400 0 0 {name=l238 sig_type=std_logic lab=bias}
-C {lab_pin.sym} -980 1400 0 0 {name=l239 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} -1000 1600 0 0 {name=M35 W=2 L=16 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -980 1570 0 0 {name=l240 sig_type=std_logic lab=leg10}
-C {lab_pin.sym} -980 1630 0 0 {name=l241 sig_type=std_logic lab=leg11}
-C {lab_pin.sym} -1020 1600 0 0 {name=l242 sig_type=std_logic lab=bias}
-C {lab_pin.sym} -980 1600 0 0 {name=l243 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} -1000 1800 0 0 {name=M36 W=2 L=16 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -980 1770 0 0 {name=l244 sig_type=std_logic lab=leg11}
+C {lab_pin.sym} -980 1770 0 0 {name=l244 sig_type=std_logic lab=leg2}
 C {lab_pin.sym} -980 1830 0 0 {name=l245 sig_type=std_logic lab=bias}
 C {lab_pin.sym} -1020 1800 0 0 {name=l246 sig_type=std_logic lab=bias}
 C {lab_pin.sym} -980 1800 0 0 {name=l247 sig_type=std_logic lab=VDD}
-T {twelve units against the strings' six, so each string carries twice the leg current} -960 -460 0 0 0.2 0.2 {}
+T {three units against the strings' six, so each string carries half the leg current} -960 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -700 -400 0 0 {name=M37 W=1 L=8 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -680 -430 0 0 {name=l248 sig_type=std_logic lab=bias}
 C {lab_pin.sym} -680 -370 0 0 {name=l249 sig_type=std_logic lab=sink1}
@@ -86,66 +41,12 @@ C {lab_pin.sym} -680 -30 0 0 {name=l256 sig_type=std_logic lab=sink2}
 C {lab_pin.sym} -680 30 0 0 {name=l257 sig_type=std_logic lab=sink3}
 C {lab_pin.sym} -720 0 0 0 {name=l258 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} -680 0 0 0 {name=l259 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -700 200 0 0 {name=M40 W=1 L=8 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -680 170 0 0 {name=l260 sig_type=std_logic lab=sink3}
-C {lab_pin.sym} -680 230 0 0 {name=l261 sig_type=std_logic lab=sink4}
-C {lab_pin.sym} -720 200 0 0 {name=l262 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} -680 200 0 0 {name=l263 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -700 400 0 0 {name=M41 W=1 L=8 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -680 370 0 0 {name=l264 sig_type=std_logic lab=sink4}
-C {lab_pin.sym} -680 430 0 0 {name=l265 sig_type=std_logic lab=sink5}
-C {lab_pin.sym} -720 400 0 0 {name=l266 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} -680 400 0 0 {name=l267 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -700 600 0 0 {name=M42 W=1 L=8 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -680 570 0 0 {name=l268 sig_type=std_logic lab=sink5}
-C {lab_pin.sym} -680 630 0 0 {name=l269 sig_type=std_logic lab=sink6}
-C {lab_pin.sym} -720 600 0 0 {name=l270 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} -680 600 0 0 {name=l271 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -700 800 0 0 {name=M43 W=1 L=8 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -680 770 0 0 {name=l272 sig_type=std_logic lab=sink6}
-C {lab_pin.sym} -680 830 0 0 {name=l273 sig_type=std_logic lab=sink7}
-C {lab_pin.sym} -720 800 0 0 {name=l274 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} -680 800 0 0 {name=l275 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -700 1000 0 0 {name=M44 W=1 L=8 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -680 970 0 0 {name=l276 sig_type=std_logic lab=sink7}
-C {lab_pin.sym} -680 1030 0 0 {name=l277 sig_type=std_logic lab=sink8}
-C {lab_pin.sym} -720 1000 0 0 {name=l278 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} -680 1000 0 0 {name=l279 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -700 1200 0 0 {name=M45 W=1 L=8 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -680 1170 0 0 {name=l280 sig_type=std_logic lab=sink8}
-C {lab_pin.sym} -680 1230 0 0 {name=l281 sig_type=std_logic lab=sink9}
-C {lab_pin.sym} -720 1200 0 0 {name=l282 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} -680 1200 0 0 {name=l283 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -700 1400 0 0 {name=M46 W=1 L=8 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -680 1370 0 0 {name=l284 sig_type=std_logic lab=sink9}
-C {lab_pin.sym} -680 1430 0 0 {name=l285 sig_type=std_logic lab=sink10}
-C {lab_pin.sym} -720 1400 0 0 {name=l286 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} -680 1400 0 0 {name=l287 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -700 1600 0 0 {name=M47 W=1 L=8 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -680 1570 0 0 {name=l288 sig_type=std_logic lab=sink10}
-C {lab_pin.sym} -680 1630 0 0 {name=l289 sig_type=std_logic lab=sink11}
-C {lab_pin.sym} -720 1600 0 0 {name=l290 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} -680 1600 0 0 {name=l291 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -700 1800 0 0 {name=M48 W=1 L=8 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -680 1770 0 0 {name=l292 sig_type=std_logic lab=sink11}
-C {lab_pin.sym} -680 1830 0 0 {name=l293 sig_type=std_logic lab=sink12}
-C {lab_pin.sym} -720 1800 0 0 {name=l294 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} -680 1800 0 0 {name=l295 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -700 2000 0 0 {name=M49 W=1 L=8 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -680 1970 0 0 {name=l296 sig_type=std_logic lab=sink12}
-C {lab_pin.sym} -680 2030 0 0 {name=l297 sig_type=std_logic lab=sink13}
-C {lab_pin.sym} -720 2000 0 0 {name=l298 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} -680 2000 0 0 {name=l299 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} -700 2200 0 0 {name=M50 W=1 L=8 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -680 2170 0 0 {name=l300 sig_type=std_logic lab=sink13}
+C {lab_pin.sym} -680 2170 0 0 {name=l300 sig_type=std_logic lab=sink3}
 C {lab_pin.sym} -680 2230 0 0 {name=l301 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -720 2200 0 0 {name=l302 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} -680 2200 0 0 {name=l303 sig_type=std_logic lab=VSS}
-T {fourteen vbn units in series sink about 60 na, so the comparator draws nothing from vbp} -660 -460 0 0 0.2 0.2 {}
-T {5 pf to vdd holds the bias node while the output string changes its channel charge} -160 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -200 700 0 0 {name=C1 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
-C {lab_pin.sym} -200 670 0 0 {name=l4 sig_type=std_logic lab=bias}
-C {lab_pin.sym} -200 730 0 0 {name=l5 sig_type=std_logic lab=VDD}
+T {four vbn units in series sink about 250 na, so the bias node slews its 5 pf of string gates within about 35 us, and nothing is drawn from vbp} -660 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 W=2 L=16 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l6 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 30 0 0 {name=l7 sig_type=std_logic lab=tail0_1}

@@ -10,6 +10,6 @@ falling edge took up to 8 us, because the string's bottom node followed the
 output and its channel charge loaded it.
 
 The switch (pfet_01v8_lvt, W 1 um, L 1 um) now sits at VDD with the string
-below it, the strings have six units (tail 0.32 uA, inverter 0.16 uA), and the
+below it, the strings had six units (tail 0.32 uA, inverter 0.16 uA, later about 0.25 uA and 0.13 uA from the comparator's own bias leg), and the
 mirror and inverter nfets are W 2 um, L 2 um. The comparator bench gives 1.8 us
 to 2.5 us at 0.75 mV and 1.0 us to 1.5 us at 2 mV over the five corners.

@@ -19,10 +19,12 @@ the pfet load of Y in both TIAs, which closes the loop without passing through
 the TIA input devices. The tia bench opens its loops at the input gate, so it
 does not see this loop.
 
-No circuit change has been made. The bench takes its noise figures with the
-detector current 10 nA below the trip (receiving without carrier) and prints
-noise_near_trip_na at 1 nA above the trip. It also prints
-transimpedance_peaking_near_trip_db, the largest peaking at -1, 0, 0.3, 1 and
-3 nA from the trip. The noise run at the five corners gives 10.8 to 28.6 dB of
-peaking near the trip, and 1.8 to 2.4 nA near the trip against 1.35 to 1.50 nA
-below it.
+The comparator now takes its bias from a leg of its own fed from VBN (see the
+note on the comparator's output stage kicking VBP), so this loop no longer
+closes through VBP. The peaking near the trip fell from 24.4 dB to 0.01 dB at
+typical and from 9.4 dB to 2.88 dB at ss, 1.62 V, -20 C, in the comparator's
+own wrapper runs. The remaining 2.88 dB lies near 140 kHz and is not traced yet.
+The bench takes its noise figures with the detector current 10 nA below the
+trip (receiving without carrier), prints noise_near_trip_na at 1 nA above the
+trip, and prints transimpedance_peaking_near_trip_db, the largest peaking at
+-1, 0, 0.3, 1 and 3 nA from the trip.

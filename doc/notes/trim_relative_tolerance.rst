@@ -9,5 +9,6 @@ ngspice accepts a node voltage within reltol times its value, 0.65 mV on the
 TIA outputs with the default reltol of 1e-3, and YR - YS is the difference of
 two such nodes.
 
-Every bench now runs with reltol=1e-4. The same two decks then both gave
+The trim bench now runs with reltol=1e-4 (set in its own deck, since the other
+benches do not need it and run far slower with it). The same two decks then both gave
 -0.4017 mV, and the 101 us run took 13 s.
