@@ -194,14 +194,14 @@ echo noise_supplies_na = $&noise_supplies_na
 let listed = listed + group
 
 * comparator, through its input devices only at this output
-let group = onoise_total_r.xrx.xcomp.xr1.rbody + onoise_total_r.xrx.xcomp.xr1.rhead
-foreach dev xm1 xm2 xm3 xm4 xm5 xm6 xm7 xm8 xm9 xm10 xm11 xm12 xm18 xm19 xm20 xm21 xm22 xm23
+let group = 0
+foreach dev xm1 xm2 xm3 xm4 xm5 xm6 xm7 xm8 xm9 xm10 xm11 xm12 xm18 xm19 xm20 xm21 xm22 xm23 xm25 xm26 xm36
   let group = group + onoise_total.m.xrx.xcomp.{$dev}.msky130_fd_pr__pfet_01v8
 end
 foreach dev xm13 xm14 xm17
   let group = group + onoise_total.m.xrx.xcomp.{$dev}.msky130_fd_pr__pfet_01v8_lvt
 end
-foreach dev xm15 xm16 xm24
+foreach dev xm15 xm16 xm24 xm37 xm38 xm39 xm50
   let group = group + onoise_total.m.xrx.xcomp.{$dev}.msky130_fd_pr__nfet_01v8
 end
 let noise_comparator_na = sqrt(group)/$zlow*1e9

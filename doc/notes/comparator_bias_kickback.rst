@@ -49,3 +49,16 @@ to 88.3 degrees at the five corners, and the comparator bench gives 2.1 us to
 3.0 us at 0.75 mV and 1.3 us to 1.9 us at 2 mV (1.8 us to 2.4 us and 1.0 us to
 1.5 us before, because the strings now carry 127 nA instead of 160 nA). The
 comparator draws at most 0.44 uA at tt, the leg included.
+
+The first version of the leg (fourteen sinks, twelve diode units and the 5 pF
+capacitor) carried 63 nA into about 13 pF, so the bias node took a few hundred
+microseconds to slew from VDD after power-up. The sequencer then calibrated
+against a comparator that was still starting, and returned codes 0 to 5
+against slow-sweep trip codes of 13 to 18. The leg is now four sinks feeding
+three diode units, about 250 nA, and the capacitor is gone, so the node carries
+only the strings' gates and slews within about 35 us. The six-unit strings
+still carry about 125 nA each. The trim bench then gave sar_error_lsb 0 and
+fixed-code spreads of 0.043 to 0.046 LSB at tt, ss -20 C and ss 85 C, and the
+tia bench 86.9 to 87.9 degrees at the five corners. The comparator is estimated
+(not simulated alone) to draw about 0.63 uA at tt, above its 0.5 uA share of
+the current budget; the receive bench measures the whole macro.
