@@ -77,4 +77,12 @@ sequencer's operation.
 Results
 -------
 
-RESULTS_TABLE
+The figures are from the schematic netlists, in the run ``signoff run signoff/bisquarewake.toml`` at commit
+7bc3627. The README carries the whole table of rows. In brief, the receive current is 8.15 uA at 1.8 V, 27 C,
+and the TIA phase margin is at least 86.9 degrees at every corner. The calibration finds its code within 1 LSB of
+a slow sweep. The whole receiver does not yet recover the 6-bit pattern: after a mark the detector gate stays
+high for tens of microseconds, and the following spaces read high. This is listed in ``signoff/pending``.
+
+Current at 1.8 V, 27 C, typical, with CLK running, from the receive bench (VDD and IBIAS together): 8.15 uA. The
+sequencer is simulated in d_cosim and draws no current there, so its share (0.2 uA in the plan) is not in this
+figure.
