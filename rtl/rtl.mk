@@ -25,12 +25,16 @@ $(COSIM)/export.h:
 	printf '%s\n' '#pragma once' '#ifdef __cplusplus' 'extern "C"' '#endif' \
 	    '__attribute__((visibility("default"))) void Cosim_setup(struct co_info *pinfo);' > $@
 
+# the trim model wraps the receive model and adds only the forcing
+COSIM_WRAPPED_trim_cosim := benches/cosim/sar_cosim.sv
+$(COSIM)/trim_cosim.so: $(COSIM_WRAPPED_trim_cosim)
+
 # vlnggen names the model after the first .v file on its command line
 $(COSIM)/%.so: benches/cosim/%.sv $(RTL_SOURCES) $(COSIM)/export.h
 	rm -rf $@ $(COSIM)/$*_obj_dir
 	cp $< $(COSIM)/$*.v
 	cd $(COSIM) && ngspice vlnggen -- --CFLAGS -fvisibility=hidden --CFLAGS -include$(abspath $(COSIM)/export.h) \
-	    --top-module $* $*.v $(abspath $(RTL_SOURCES)) < /dev/null > $*.log 2>&1 || { cat $*.log; exit 1; }
+	    --top-module $* $*.v $(abspath $(COSIM_WRAPPED_$*) $(RTL_SOURCES)) < /dev/null > $*.log 2>&1 || { cat $*.log; exit 1; }
 	@test -s $@ || { cat $(COSIM)/$*.log; echo "vlnggen built no $@"; exit 1; }
 
 # a missing model only warns in ngspice, so the deck checks its own results

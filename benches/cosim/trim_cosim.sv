@@ -10,28 +10,17 @@ module trim_cosim (
     output logic [7:0]  dout
 );
 
-    logic       cal;
-    logic [4:0] code;
-    logic       ready;
-    logic       serial;
+    logic [7:0] sequenced;
 
-    sar_sequencer sequencer (
-        .CLK(din[14]),
-        .RST_N(din[13]),
-        .WAKE_CAL(din[12]),
-        .TEST(din[11]),
-        .MARGIN(din[10:8]),
-        .COMP(din[7]),
-        .CAL(cal),
-        .DAC(code),
-        .READY(ready),
-        .SO(serial)
+    sar_cosim sequencer (
+        .din(din[14:7]),
+        .dout(sequenced)
     );
 
     wire       force_on = din[6];
     wire       force_cal = din[5];
     wire [4:0] force_code = din[4:0];
 
-    assign dout = force_on ? {force_cal, force_code, ready, serial} : {cal, code, ready, serial};
+    assign dout = force_on ? {force_cal, force_code, sequenced[1:0]} : sequenced;
 
 endmodule
