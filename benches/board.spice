@@ -1,8 +1,8 @@
 * application circuit: antenna resistance, dc block, series inductor of q 35, pad and esd
-* lmatch resonates with 75 fF and the 72 fF that tune.sp reads at the macro input at typical,
-* and is kept at every corner
+* lmatch resonates with 75 fF and the 62.6 to 65.8 fF that tune.sp reads at the macro input over the corners,
+* centred between the corners and kept at every corner
 
-.subckt board ant rfin lmatch=28.6n
+.subckt board ant rfin lmatch=30.3n
 rant ant a1 25
 cblock a1 a2 22p
 lseries a2 a3 {lmatch}

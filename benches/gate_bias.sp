@@ -1,76 +1,83 @@
-* gate_bias switch and bias resistance, capacitance at g, rectification in rb
+* gate_bias: rb, scal and the capacitance at g, then a -50 dbm mark through the board into the front end
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/xschem/bias_gen.spice
 .include ../build/xschem/gate_bias.spice
+.include ../build/xschem/det_core.spice
+.include ../build/xschem/tia.spice
+.include ../build/xschem/trim_dac.spice
+.include board.spice
 .param vdd=1.8
+.param prf_dbm=-50
+.param emf={sqrt(8*25*1e-3*pwr(10,prf_dbm/10))}
+.param mark_start=1u
+.param mark_end=6u
 .temp 27
-.options reltol=1e-5 abstol=1e-15
+* the default truncation tolerance damps the tank
+.options trtol=1
 
 * supplies and reference
 vdd vdd 0 {vdd}
-vrefsup refsup 0 {vdd}
-bref refsup ibias i=1u*(1-exp(-max(v(refsup,ibias),0)/0.05))
+iref vdd ibias 1u
 xbias ibias vb vbn vbp vdd 0 bias_gen
-vcalhigh calhigh 0 {vdd}
 
-* scal on, at the bias point and with vb held at 0.4 v
-* a 10 uv drive keeps the test current from moving vb
-vscal gscal vb dc 10u
-xscal gscal vb calhigh vdd 0 gate_bias
-v04 vb04 0 0.4
-vscal04 gscal04 vb04 dc 10u
-xscal04 gscal04 vb04 calhigh vdd 0 gate_bias
+* front end at code 16, calibration off, rfin through the board
+venv env 0 pwl(0 0 {mark_start} 0 {mark_start+20n} 1 {mark_end} 1 {mark_end+20n} 0)
+bemf ant 0 v={emf}*v(env)*sin(2*pi*2.45g*time)
+xboard ant g board
+xgate g vb vbp 0 vdd 0 gate_bias
+xcore g vb xsm xr ys yr 0 det_core
+vms xsm xs 0
+xtias xs ys vbp vdd 0 tia
+xtiar xr yr vbp vdd 0 tia
+xdac xs xr d4 0 0 0 0 0 vbn vbp vdd 0 trim_dac
+vd4 d4 0 {vdd}
+cwg g 0 3f
 
-* rb and the admittance at g
+* rb and the admittance at g, on a copy
 vrb grb vb dc 0 ac 1
-xrb grb vb 0 vdd 0 gate_bias
+xrb grb vb vbp 0 vdd 0 gate_bias
 
-* cal falling edge with the board capacitor on g
-vcaledge caledge 0 pwl(0 {vdd} 100n {vdd} 100.1n 0)
-xinj ginj vb caledge vdd 0 gate_bias
-cboard ginj 0 22p
-
-* carrier on g at -55 and -50 dBm
-vrf55 g55 vb sin(0 10.6m 2.45g)
-xrf55 g55 vb 0 vdd 0 gate_bias
-vrf50 g50 vb sin(0 18.9m 2.45g)
-xrf50 g50 vb 0 vdd 0 gate_bias
+* scal closed, on a copy
+vscal gscal vb dc 0
+vcalhigh calhigh 0 {vdd}
+xscal gscal vb vbp calhigh vdd 0 gate_bias
 
 .control
 set num_threads=1
-op
-let scal_ohm = -10u/i(vscal)
-let scal_ohm_vb_0v4 = -10u/i(vscal04)
-let vb_v = v(vb)
-print vb_v scal_ohm scal_ohm_vb_0v4
-
-dc vrb -2m 2m 1m
-meas dc i_minus find i(vrb) at=-1m
-meas dc i_plus find i(vrb) at=1m
-let rb_mohm = 2m/(i_minus-i_plus)/1e6
-print rb_mohm
-
+dc vrb -1m 1m 1m
+let rb_kohm = 2m/(i(vrb)[0]-i(vrb)[2])/1e3
+dc vscal -1m 1m 1m
+let scal_ohm = 2m/(i(vscal)[0]-i(vscal)[2])
 ac lin 1 2.45g 2.45g
-let c_g_ff = abs(imag(i(vrb)))/(2*pi*2.45g)*1e15
-let rp_g_kohm = 1/abs(real(i(vrb)))/1e3
-print c_g_ff rp_g_kohm
+let c_g_ff = -imag(i(vrb))/(2*pi*2.45g)*1e15
+echo rb_kohm = $&dc1.rb_kohm
+echo scal_ohm = $&dc2.scal_ohm
+echo c_g_ff = $&c_g_ff
 
-* ten carrier cycles settle, fifty are averaged
-tran 2p 24.49n 0 2p
-meas tran rb_avg55 avg i(vrf55) from=4.082n to=24.49n
-meas tran rb_avg50 avg i(vrf50) from=4.082n to=24.49n
-* with the board capacitor in series no dc can flow, so g moves until the rectified current is gone
-let rb_shift_55dbm_mv = rb_avg55*dc1.rb_mohm*1e9
-let rb_shift_50dbm_mv = rb_avg50*dc1.rb_mohm*1e9
-print rb_shift_55dbm_mv rb_shift_50dbm_mv
-
-* injection, carrier off; g holds its step for about rb times 22 pF while vb recovers
-alter @vrf55[sin] = [ 0 0 2.45g ]
-alter @vrf50[sin] = [ 0 0 2.45g ]
-tran 20p 1u 0 20p
-meas tran gate_before find v(ginj) at=99n
-meas tran gate_after find v(ginj) at=1u
-let injection_mv = (gate_after-gate_before)*1e3
-print injection_mv
+tran 20p 14u 0 25p
+let gate = v(g)-v(vb)
+let step = v(yr)-v(ys)
+meas tran gate_quiet avg gate from=0.5u to=1u
+meas tran gate_mark avg gate from=5.5u to=6u
+meas tran gate_space avg gate from=9.25u to=9.75u
+meas tran step_quiet avg step from=0.5u to=1u
+meas tran step_mark avg step from=5.5u to=6u
+meas tran step_space avg step from=9.25u to=9.75u
+meas tran id_quiet avg i(vms) from=0.5u to=1u
+meas tran id_mark avg i(vms) from=5.5u to=6u
+meas tran rf_peak_mv pp v(g) from=5.99u to=6u
+* g's rise at the end of a 5 us mark, and what is left 3.5 us after it, where the next bit is sampled
+let gate_shift_mv = (gate_mark-gate_quiet)*1e3
+let gate_left_mv = (gate_space-gate_quiet)*1e3
+let step_mv = (step_quiet-step_mark)*1e3
+let step_left_pct = 100*(step_quiet-step_space)/(step_quiet-step_mark)
+let detector_rise_na = (id_quiet-id_mark)*1e9
+let rf_peak_mv = rf_peak_mv*1e3/2
+echo gate_shift_mv = $&gate_shift_mv
+echo gate_left_mv = $&gate_left_mv
+echo step_mv = $&step_mv
+echo step_left_pct = $&step_left_pct
+echo detector_rise_na = $&detector_rise_na
+echo rf_peak_mv = $&rf_peak_mv
 .endc
 .end

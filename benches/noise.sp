@@ -136,11 +136,13 @@ let listed = listed + group
 
 * rb, its bias and the open calibration switch
 let group = 0
-foreach dev xmscal xmdummy xminvn xmrb xmrbref xmrbsink xmrbreturn
+let group = group + onoise_total.m.xrx.xgate.xmscal.msky130_fd_pr__nfet_01v8_lvt
+let flicker = flicker + onoise_total.m.xrx.xgate.xmscal.msky130_fd_pr__nfet_01v8_lvt.1overf
+foreach dev xmrb xmrbref xmrbreturn
   let group = group + onoise_total.m.xrx.xgate.{$dev}.msky130_fd_pr__nfet_01v8
   let flicker = flicker + onoise_total.m.xrx.xgate.{$dev}.msky130_fd_pr__nfet_01v8.1overf
 end
-foreach dev xminvp xmrbmir xmrbdiode
+foreach dev xmrbfeed1 xmrbfeed2 xmrbfeed3 xmrbfeed4
   let group = group + onoise_total.m.xrx.xgate.{$dev}.msky130_fd_pr__pfet_01v8
   let flicker = flicker + onoise_total.m.xrx.xgate.{$dev}.msky130_fd_pr__pfet_01v8.1overf
 end

@@ -50,7 +50,7 @@ cso so 0 10f
 vdds vdds 0 {vdd}
 irefs vdds ibiass 1u
 xbiass ibiass vbs vbns vbps vdds 0 bias_gen
-xscal gscal vbs calhi vdds 0 gate_bias
+xscal gscal vbs vbps calhi vdds 0 gate_bias
 itest vbs gscal 10u
 vcalhi calhi 0 {vdd}
 
@@ -65,6 +65,10 @@ vcalhi calhi 0 {vdd}
 .meas tran vbit4 find v(dout) at={tdata+4.5*tbit+tdelay}
 .meas tran vbit5 find v(dout) at={tdata+5.5*tbit+tdelay}
 .meas tran bits_correct param='(vbit0>vdd/2)+(vbit1<vdd/2)+(vbit2>vdd/2)+(vbit3>vdd/2)+(vbit4<vdd/2)+(vbit5<vdd/2)'
+* detector gate against vb, before the pattern and in the space after its longest run of marks
+.meas tran gate_before avg par('v(rfin)-v(xrx.vb)') from={tdata-4u} to={tdata}
+.meas tran gate_after_run avg par('v(rfin)-v(xrx.vb)') from={tdata+4.5*tbit+tdelay-0.25u} to={tdata+4.5*tbit+tdelay+0.25u}
+.meas tran gate_shift_uv param='(gate_after_run-gate_before)*1e6'
 .meas tran scal_ohm find par('(v(gscal)-v(vbs))/10u') at={tdata}
 
 .tran 2n 186u 0 20n

@@ -6,7 +6,7 @@
 
 * bias and gate
 xbias IBIAS VB VBN VBP VDD VSS bias_gen
-xgate RFIN VB CAL VDD VSS gate_bias
+xgate RFIN VB VBP CAL VDD VSS gate_bias
 
 * detector, replica and tia input devices
 xcore RFIN VB XS XR YS YR VSS det_core

@@ -1,0 +1,70 @@
+Rb's rectified shift settled within a bit
+-----------------------------------------
+
+With a weak-inversion MOS between G and VB, the carrier drives a DC current
+through Rb, and the board capacitor lets G rise until that current is gone.
+The settled rise depends on the RF swing and on how the device is biased, but
+not on Rb's value, which only sets how fast G gets there. The first gate bias
+had Rb near 1 MOhm, so with the board's 22 pF the rise took 23 us to build and
+to decay, and every space after a mark read high (see the note on spaces read
+high after a mark).
+
+Rb is now short. It is an nfet_01v8 of 4 um by 0.15 um, with its gate held by
+a diode-connected 0.5 um by 0.15 um device that carries 250 nA from four VBP
+units in series. Because that reference sits at a drain voltage of about 0.7 V,
+drain-induced barrier lowering makes Rb about four times weaker than the width
+ratio. Rb reads 27 kOhm at typical and 17 kOhm to 42 kOhm over the five
+corners. A quarter-size copy of the VB diode takes the 250 nA back from VB, so
+the detector current density is unchanged. The bootstrap capacitors are gone,
+and a 3 um by 3 um MIM holds Rb's gate to VB at RF.
+
+The charge for the board capacitor flows through VB, whose diode adds about
+30 kOhm in series, so G settles with about (Rb + 1/gm) times 22 pF, or 1.4 us at
+typical. The replica gates sit on the same VB, so about half of the rise
+appears at once as a dip of VB under the replica, and the differential step
+follows the envelope faster than G itself.
+
+``benches/gate_bias.sp`` (front end with the board, a 5 us mark at -50 dBm,
+run by hand at typical) gives:
+
+==========================================  ==========
+Figure                                      Value
+==========================================  ==========
+Rb                                          27.1 kOhm
+Scal closed                                 675 Ohm
+capacitance at G (gate_bias alone)          5.9 fF
+RF at G, peak                               13.5 mV
+rise of G against VB at the end of the mark 0.99 mV
+detector current rise                       47.8 nA
+step of YR - YS                             21.2 mV
+step left 3.5 us after the mark             1.7 %
+==========================================  ==========
+
+Scratch runs of the same front end, not kept, compared three gate biases at
+-50 dBm. The first gate bias gave a 12.4 mV step. Rb of 4 um gave 19.8 mV with
+2.1 % left at the next sampling point, and Rb of 2.8 um (42 kOhm) gave 20.8 mV
+with 3.8 % left, so the narrower one was dropped. About half of the detector
+current rise is now Rb's settled shift and half the direct conversion. Rb's
+conductance shunts the tank, which costs about a fifth of the direct
+conversion, most at ss where Rb is lowest.
+
+Scal is an nfet_01v8_lvt of 1.5 um by 0.15 um (681 Ohm at typical, 1.3 kOhm
+at ss, 1.62 V), because VB sits near 0.58 V at ss, -20 C and leaves a standard
+device little overdrive. The dummy and its inverter are removed. The charge
+that Scal injects when CAL falls now decays with G's 1.4 us, well before
+READY rises 8 us later. The gate_bias block dropped from 17.9 fF to 5.9 fF at G
+at typical, and the macro input reads 62.6 fF to 65.8 fF over the corners, so
+the series inductor is now 30.3 nH, centred between the corners' values of
+30.0 nH and 30.7 nH.
+
+In the receive bench at typical the whole receiver reads 6 of 6 bits at -55 dBm
+and at -50 dBm. At the sampling point of the space after the pattern's two
+marks, G stands 20 uV (-55 dBm) and 52 uV (-50 dBm) above VB, against its level
+before the pattern.
+
+The trim bench still reads the detector signal from a 60-cycle carrier, which
+holds only the direct conversion, so its signal figures are about half the
+settled signal. Rb's mean drain current cannot stand in for the rectified
+current, because ngspice reports a BSIM4 device's drain current in its own
+forward direction, and Rb's drain and source change places every half-cycle. A
+trial of that read 185 nA at -55 dBm, where a few nA were expected.
