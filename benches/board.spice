@@ -1,5 +1,5 @@
 * application circuit: antenna resistance, dc block, series inductor of q 35, pad and esd
-* lmatch resonates with 75 fF and the 62.6 to 65.8 fF that tune.sp reads at the macro input over the corners,
+* lmatch resonates with 75 fF and the 62.7 to 65.8 fF that tune.sp reads at the macro input over the corners,
 * centred between the corners and kept at every corner
 
 .subckt board ant rfin lmatch=30.3n

@@ -48,16 +48,16 @@ C {lab_pin.sym} 20 270 0 0 {name=lMRBd sig_type=std_logic lab=G}
 C {lab_pin.sym} -20 300 0 1 {name=lMRBg sig_type=std_logic lab=RB_GATE}
 C {lab_pin.sym} 20 330 0 0 {name=lMRBs sig_type=std_logic lab=VB}
 C {lab_pin.sym} 20 300 0 0 {name=lMRBb sig_type=std_logic lab=VSS}
-T {rb near 27 kohm at tt (17 to 42 kohm over the corners), so with the board's 22 pf the rectified shift of g settles within a bit and adds to the signal} 40 240 0 0 0.2 0.2 {}
+T {rb near 22 kohm at tt (14 to 32 kohm over the corners), so with the board's 22 pf the rectified shift of g settles within a bit and adds to the signal} 40 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=MRBREF
-W=0.5
-L=0.15
+W=1
+L=2.4
 nf=1
 mult=1
-ad=0.145
-pd=1.58
-as=0.145
-ps=1.58
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -67,7 +67,7 @@ C {lab_pin.sym} 320 270 0 0 {name=lMRBREFd sig_type=std_logic lab=RB_GATE}
 C {lab_pin.sym} 280 300 0 1 {name=lMRBREFg sig_type=std_logic lab=RB_GATE}
 C {lab_pin.sym} 320 330 0 0 {name=lMRBREFs sig_type=std_logic lab=VB}
 C {lab_pin.sym} 320 300 0 0 {name=lMRBREFb sig_type=std_logic lab=VSS}
-T {same length as rb; its drain sits at vgs, so dibl makes rb about four times weaker than the w ratio} 340 340 0 0 0.2 0.2 {}
+T {long, so that its mismatch no longer sets rb: a 0.5 by 0.15 um reference spread rb from 4 to 72 kohm over 30 dies at ss, 85 c} 340 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 100 0 0 {name=MRBFEED1
 W=2
 L=16
