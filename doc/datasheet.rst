@@ -56,9 +56,15 @@ Application
 
 The board places a 22 pF DC-block capacitor and a series inductor of Q 35 between the antenna and RFIN. The
 inductor resonates with the pad and ESD capacitance (75 fF) and the macro's own input capacitance, which is
-72 fF at 2.45 GHz at typical (``benches/tune.sp``). The benches use 28.6 nH, tuned once at typical and kept at
-every corner. Because RFIN is DC-coupled, a production tester must leave RFIN open or AC-coupled during the
-self-test.
+62.7 fF to 65.8 fF at 2.45 GHz over the five corners (64.2 fF at typical, ``benches/tune.sp``). The benches use
+30.3 nH, centred between the values that the corners call for (30.0 nH to 30.6 nH) and kept at every corner.
+Because RFIN is DC-coupled, a production tester must leave RFIN open or AC-coupled during the self-test.
+
+The detector gate takes its bias from VB through Rb, a short MOS whose nominal value is 14 kOhm to 32 kOhm
+over the corners. Rb rectifies the carrier, so during a mark the gate rises by about 1 mV at -50 dBm. With the
+board's 22 pF this rise settles in about 1.1 us at typical and adds to the detector's own conversion, nearly
+doubling the baseband signal. The board capacitor must therefore stay near 22 pF, because a much larger one
+stretches the rise over more than a bit.
 
 Operation
 ---------
@@ -77,12 +83,13 @@ sequencer's operation.
 Results
 -------
 
-The figures are from the schematic netlists, in the run ``signoff run signoff/bisquarewake.toml`` at commit
-7bc3627. The README carries the whole table of rows. In brief, the receive current is 8.15 uA at 1.8 V, 27 C,
-and the TIA phase margin is at least 86.9 degrees at every corner. The calibration finds its code within 1 LSB of
-a slow sweep. The whole receiver does not yet recover the 6-bit pattern: after a mark the detector gate stays
-high for tens of microseconds, and the following spaces read high. This is listed in ``signoff/pending``.
+The figures are from the schematic netlists. The whole-receiver figures come from
+``signoff sim signoff/bisquarewake.toml receive --corner C`` at commit 4ebff44, one run a corner. The README
+carries the whole table of rows. In brief, the receiver recovers the 6-bit pattern at -50 dBm at all five
+corners and at -55 dBm at typical, after its own calibration. The receive current is 8.30 uA at 1.8 V, 27 C, and
+the TIA phase margin is at least 86.9 degrees at every corner. The trim rows and the sensitivity are not met yet
+and stand in ``signoff/pending``.
 
-Current at 1.8 V, 27 C, typical, with CLK running, from the receive bench (VDD and IBIAS together): 8.15 uA. The
+Current at 1.8 V, 27 C, typical, with CLK running, from the receive bench (VDD and IBIAS together): 8.30 uA. The
 sequencer is simulated in d_cosim and draws no current there, so its share (0.2 uA in the plan) is not in this
 figure.

@@ -21,9 +21,12 @@ A finding whose bench is not built yet names the bench that will cover it, and s
        res_high_po bias resistor put up to 87 fF on the gate.
      - high
      - RFIN is DC-coupled to the gate, so the board's 22 pF DC-block capacitor is the gate node's baseband
-       capacitance. Rb is a long-channel MOS of about 1 MOhm with a few fF at the gate.
-     - ``noise`` prints the .noise breakdown at each corner, Rb's share among it (0.32 nA at ss, 85 C). R_f's
-       share shows that the poly resistors make noise.
+       capacitance. Rb is a short MOS of 14 to 32 kOhm with about 4 fF at the gate, so its rectified shift of
+       the gate settles within a bit and adds to the signal (first built as a 1 MOhm device, whose shift outlasted
+       five bits).
+     - ``noise`` prints the .noise breakdown at each corner, Rb's share among it (0.21 nA at ss, 85 C). R_f's
+       share shows that the poly resistors make noise. ``receive`` prints the gate's shift after the pattern's
+       longest run of marks.
    * - DR2
      - The stacked replica carries about 6% less current than the detector at the TIA input voltage, because the
        upper devices of each stack see less drain-induced barrier lowering. That is 8 to 9 LSB of systematic
@@ -58,7 +61,9 @@ A finding whose bench is not built yet names the bench that will cover it, and s
      - A minimum-size calibration switch leaves 29% of the RF on the gate, so a -50 dBm packet during calibration
        moves the trip code by one.
      - medium
-     - Scal is below 300 Ohm at ss, 1.62 V, -20 C, with a half-size dummy. Its capacitance is in the RF budget.
+     - First built below 300 Ohm with a half-size dummy, which cost 13 fF at the gate. Scal is now an lvt
+       device of 0.68 kOhm at typical and 1.3 kOhm at ss, 1.62 V, with no dummy, because its injected charge
+       decays with the gate's 1.1 us before READY. The 300 Ohm row stays unmet and listed.
      - ``receive`` prints scal_ohm at each corner. The run of ``trim`` with a -50 dBm pattern during calibration is
        not built yet.
    * - DR7

@@ -12,3 +12,6 @@ The dummy is kept. Without it, opening Scal with 22 pF on G moves G by
 decays with Rb and the board capacitor over about 22 us. With it the step is
 below 0.01 mV. The budget is not met and the overrun is left for the RF
 budget.
+
+The gate bias described here was replaced by a short Rb and a small lvt Scal without a dummy, as the
+note on Rb's rectified shift settled within a bit describes.

@@ -12,3 +12,6 @@ bench reads 396 kOhm to 648 kOhm at the five corners (rp_g_kohm). Of what
 remains, Rb accounts for about 600 kOhm at 2.45 GHz and the other devices
 about 1.7 MOhm. The charge injection measured with the capacitor in place
 stays below 0.01 mV at G (injection_mv).
+
+The gate bias described here was replaced by a short Rb and a small lvt Scal without a dummy, as the
+note on Rb's rectified shift settled within a bit describes.

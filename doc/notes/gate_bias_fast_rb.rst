@@ -10,16 +10,31 @@ to decay, and every space after a mark read high (see the note on spaces read
 high after a mark).
 
 Rb is now short. It is an nfet_01v8 of 4 um by 0.15 um, with its gate held by
-a diode-connected 0.5 um by 0.15 um device that carries 250 nA from four VBP
-units in series. Because that reference sits at a drain voltage of about 0.7 V,
-drain-induced barrier lowering makes Rb about four times weaker than the width
-ratio. Rb reads 27 kOhm at typical and 17 kOhm to 42 kOhm over the five
-corners. A quarter-size copy of the VB diode takes the 250 nA back from VB, so
-the detector current density is unchanged. The bootstrap capacitors are gone,
-and a 3 um by 3 um MIM holds Rb's gate to VB at RF.
+a diode-connected 1 um by 2.4 um device that carries 250 nA from four VBP
+units in series. A quarter-size copy of the VB diode takes the 250 nA back
+from VB, so the detector current density is unchanged. The bootstrap
+capacitors are gone, and a 3 um by 3 um MIM holds Rb's gate to VB at RF.
+
+The first short Rb had a reference of Rb's own length, 0.5 um by 0.15 um. Its
+nominal values were right (27 kOhm at typical), but the 30 mismatch samples of
+the trim bench at ss, 85 C showed the detector's 60-cycle conversion spread
+from 1.6 nA to 7.2 nA, where the first gate bias had given 6.6 nA to 7.4 nA.
+A scratch deck (not kept) of thirty dies of Rb and its bias alone, at the same
+corner, gave 3.7 kOhm to 72 kOhm. The reference's 0.075 um2 of gate carries about 13 mV of threshold
+mismatch, and a die with Rb near 4 kOhm shunts most of the tank's 5 kOhm. With
+a 1 um by 2.4 um reference the same deck gives 19 kOhm to 38 kOhm over thirty
+dies at ss, 85 C, and the rest of the spread is Rb's own. Its nominal Rb reads 21.5 kOhm at typical,
+31.7 kOhm and 27.6 kOhm at ss (-20 C and 85 C) and 13.8 kOhm and 19.0 kOhm at
+ff. A short reference had put ss lowest and ff highest, because drain-induced
+barrier lowering raises the reference's current at its 0.7 V drain but not
+Rb's, and a long reference turns that round. A reference of 1.25 um by 2.4 um
+(28 kOhm at typical, 43 kOhm at ss, -20 C) was tried first: the receive bench
+at ss, -20 C still read 6 of 6 bits at -50 dBm, but DOUT stood at only 0.65 V at
+the sampling point of the space after the two marks, with G 118 uV above its
+quiet level, so Rb was made a quarter lower.
 
 The charge for the board capacitor flows through VB, whose diode adds about
-30 kOhm in series, so G settles with about (Rb + 1/gm) times 22 pF, or 1.4 us at
+30 kOhm in series, so G settles with about (Rb + 1/gm) times 22 pF, or 1.1 us at
 typical. The replica gates sit on the same VB, so about half of the rise
 appears at once as a dip of VB under the replica, and the differential step
 follows the envelope faster than G itself.
@@ -30,37 +45,38 @@ run by hand at typical) gives:
 ==========================================  ==========
 Figure                                      Value
 ==========================================  ==========
-Rb                                          27.1 kOhm
-Scal closed                                 675 Ohm
+Rb                                          21.4 kOhm
+Scal closed                                 671 Ohm
 capacitance at G (gate_bias alone)          5.9 fF
-RF at G, peak                               13.5 mV
-rise of G against VB at the end of the mark 0.99 mV
-detector current rise                       47.8 nA
-step of YR - YS                             21.2 mV
-step left 3.5 us after the mark             1.7 %
+RF at G, peak                               12.9 mV
+rise of G against VB at the end of the mark 0.91 mV
+detector current rise                       43.9 nA
+step of YR - YS                             19.4 mV
+step left 3.5 us after the mark             1.1 %
 ==========================================  ==========
 
-Scratch runs of the same front end, not kept, compared three gate biases at
--50 dBm. The first gate bias gave a 12.4 mV step. Rb of 4 um gave 19.8 mV with
+Scratch runs of the same front end with the first reference, not kept,
+compared three gate biases at -50 dBm. The first gate bias gave a 12.4 mV step. Rb of 4 um gave 19.8 mV with
 2.1 % left at the next sampling point, and Rb of 2.8 um (42 kOhm) gave 20.8 mV
 with 3.8 % left, so the narrower one was dropped. About half of the detector
 current rise is now Rb's settled shift and half the direct conversion. Rb's
 conductance shunts the tank, which costs about a fifth of the direct
-conversion, most at ss where Rb is lowest.
+conversion, most at ff where Rb is lowest.
 
-Scal is an nfet_01v8_lvt of 1.5 um by 0.15 um (681 Ohm at typical, 1.3 kOhm
+Scal is an nfet_01v8_lvt of 1.5 um by 0.15 um (677 Ohm at typical, 1.3 kOhm
 at ss, 1.62 V), because VB sits near 0.58 V at ss, -20 C and leaves a standard
 device little overdrive. The dummy and its inverter are removed. The charge
-that Scal injects when CAL falls now decays with G's 1.4 us, well before
+that Scal injects when CAL falls now decays with G's 1.1 us, well before
 READY rises 8 us later. The gate_bias block dropped from 17.9 fF to 5.9 fF at G
-at typical, and the macro input reads 62.6 fF to 65.8 fF over the corners, so
+at typical, and the macro input reads 62.7 fF to 65.8 fF over the corners, so
 the series inductor is now 30.3 nH, centred between the corners' values of
-30.0 nH and 30.7 nH.
+30.0 nH and 30.6 nH.
 
 In the receive bench at typical the whole receiver reads 6 of 6 bits at -55 dBm
 and at -50 dBm. At the sampling point of the space after the pattern's two
-marks, G stands 20 uV (-55 dBm) and 52 uV (-50 dBm) above VB, against its level
-before the pattern.
+marks, G stands 13 uV (-55 dBm) and 33 uV (-50 dBm) above VB, against its level
+before the pattern. At -50 dBm every corner reads 6 of 6 bits, with G 11 uV
+(ff, -20 C) to 65 uV (ss, -20 C) above its quiet level at that point.
 
 The trim bench still reads the detector signal from a 60-cycle carrier, which
 holds only the direct conversion, so its signal figures are about half the

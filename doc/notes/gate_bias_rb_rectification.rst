@@ -31,3 +31,6 @@ conducts alike on both half-cycles. The gate_bias bench gives a shift of
 where it was 0.36 to 0.44 mV. The capacitance at G rose from 13.5 fF to
 16.9 fF at typical. The cancellation rests on the ratio of the MIM capacitors
 to Rb's gate capacitance, so it is checked at each corner.
+
+The gate bias described here was replaced by a short Rb and a small lvt Scal without a dummy, as the
+note on Rb's rectified shift settled within a bit describes.

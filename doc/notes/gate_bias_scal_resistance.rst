@@ -13,3 +13,6 @@ and dummy), and G is already above its budget. At 560 Ohm against the 7.4 kOhm
 tank, about 8% of the RF stays on the gate during calibration. At -50 dBm that
 is estimated (not simulated) at 0.25 nA of detector current, about 0.04 LSB.
 The gate_bias bench prints both figures (scal_ohm and scal_ohm_vb_0v4).
+
+The gate bias described here was replaced by a short Rb and a small lvt Scal without a dummy, as the
+note on Rb's rectified shift settled within a bit describes.

@@ -18,8 +18,8 @@ the gate_bias bench, with Rb's gate taking a share of the RF, gave only 0.05 mV
 of final shift. The whole receiver and that bench therefore disagree on Rb's
 rectification, and the cause of the disagreement is not found yet.
 
-This is open. The next step is a gate bias whose current is odd in the RF
-swing, such as two MOS resistors back to back (source to source, gates at their
-common node), checked in the whole receiver rather than in the block bench.
-Recorded attempts on this row so far: the tank damping by the time step, the
-calibration during bias start-up, and Rb's bootstrapped gate.
+Three attempts on the row failed before the cause was fixed: the tank damping
+by the time step, the calibration during bias start-up, and Rb's bootstrapped
+gate. The fourth made Rb fast enough that its shift settles within a bit and
+counts as signal, described in the note on Rb's rectified shift settled within
+a bit. With it the receive bench reads 6 of 6 bits at typical.

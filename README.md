@@ -20,20 +20,25 @@ until the comparator trips, then adds a static margin in LSBs.
 
 ## Results
 
-Every figure below comes from the schematic netlists (no part is drawn yet), from the run
-`signoff run signoff/bisquarewake.toml` at commit 7bc3627 (spec/values.csv of that run), unless a note says
-otherwise. The model is not built, so no figure is from the model.
+Every figure below comes from the schematic netlists (no part is drawn yet). The model is not built, so no figure is
+from the model. The whole-receiver rows come from `signoff sim signoff/bisquarewake.toml receive --corner C` (one run
+a corner, -50 dBm, and -55 dBm at typical), the trim figures from `signoff sim signoff/bisquarewake.toml trim
+--samples 0` on the nominal die of each corner, and the TIA and noise rows from `signoff sim
+signoff/bisquarewake.toml noise det_core tia tune`, all at the design of commit 4ebff44. The logic and flow rows
+come from the run `signoff run signoff/bisquarewake.toml` at commit 7bc3627, and their sources have not changed
+since. The trim rows over 30 mismatch samples are judged by the whole sign-off, whose printout names each sample.
 
 | Row | Limit | Typical | Worst | Where | Status |
 |---|---|---|---|---|---|
-| 6-bit pattern at -55 dBm, typical | 6 bits | 3 bits | 3 bits | tt | unmet, pending |
-| 6-bit pattern at -50 dBm, every corner | 6 bits | 3 bits | 3 bits | all five | unmet, pending |
-| Receive current, 1.8 V, 27 C | at most 15 uA | 8.15 uA | | tt | met |
-| Receive current, stretch | at most 8 uA | 8.15 uA | | tt | missed (stretch) |
+| 6-bit pattern at -55 dBm, typical | 6 bits | 6 bits | | tt | met |
+| 6-bit pattern at -50 dBm, every corner | 6 bits | 6 bits | 6 bits | all five | met |
+| Receive current, 1.8 V, 27 C | at most 15 uA | 8.30 uA | | tt | met |
+| Receive current, stretch | at most 8 uA | 8.30 uA | | tt | missed (stretch) |
 | TIA phase margin | at least 60 deg | 87.3 deg | 86.9 deg | ss_cold | met |
-| Trimmed threshold above the no-input level | at least 1 LSB | 1.65 LSB | 0.64 LSB | ss_hot, one sample | unmet, pending |
-| Signal at -55 dBm above the threshold | at least 0 LSB | 0.96 LSB | -0.97 LSB | ss_cold, one sample | unmet, pending |
-| Sequencer code against a slow sweep | within 1 LSB | 0 LSB | -1 to 1 LSB | ss samples | not judged, pending |
+| Bias loop phase margin | at least 60 deg | | | | bench not built, pending |
+| Trimmed threshold above the no-input level | at least 1 LSB | 1.64 LSB | 1.64 LSB | ss_cold, nominal die | not judged, pending |
+| Signal at -55 dBm above the threshold | at least 0 LSB | 0.41 LSB | -0.13 LSB | ss_hot, nominal die | unmet, pending |
+| Sequencer code against a slow sweep | within 1 LSB | 0 LSB | 0 LSB | four corners | ff_hot not judged, pending |
 | Sensitivity at BER 1e-3 (model) | at most -55 dBm | | | | model not built |
 | Model against transistors | within 1.5 dB | | | | model not built |
 | Logic bench failures | 0 | 0 | | | met |
@@ -42,35 +47,39 @@ otherwise. The model is not built, so no figure is from the model.
 | Setup slack, 5% derate | at least 0 ns | 44.4 ns | | slow corner | met |
 | Hold slack, 5% derate | at least 0 ns | 0.098 ns | | fast corner | met |
 
-The trim rows are measured, but 32 of the 60 samples fail the trim bench's own check that its parts agree within
-0.05 LSB, so the rows are not judged. The figures above come from every sample's printout in that run.
-The whole-receiver rows miss because a mark leaves the detector gate about 0.3 mV high for tens of microseconds
-(see the note on spaces read high after a mark). `signoff/pending` lists every unmet row with its reason.
+Rb, the gate's bias resistor, rectifies the carrier and raises the detector gate during a mark. It is now a short
+MOS of 14 kOhm to 32 kOhm (nominal over the corners), so with the board's 22 pF the rise settles within a bit and
+adds to the signal, where the first 1 MOhm Rb held it for five bits and every space after a mark read high (see the
+note on Rb's rectified shift settled within a bit). At the sampling point of the space after the pattern's two
+marks the gate stands 13 uV above its quiet level at -55 dBm, typical, and 11 uV to 65 uV at -50 dBm over the
+corners. The trim bench still reads the signal from a 60-cycle carrier, which holds the direct conversion alone, so
+its signal figures are about half of the settled signal. `signoff/pending` lists every unmet row with its reason.
 
 | Project row | Limit | Typical | Worst | Where | Status |
 |---|---|---|---|---|---|
 | Detector minus replica current at V_X (DR2) | -110 to -15 nA | -53.6 nA | -86.2 nA | ff_hot | met |
-| Scal on-resistance at the bias point (DR6) | at most 300 Ohm | 253 Ohm | 570 Ohm | ss_cold | unmet, pending |
-| Noise referred to the detector current, 10 Hz to 500 kHz (.noise, an estimate) | at most 1.2 nA | 1.41 nA | 1.46 nA | ff_cold | unmet, pending |
-| Transimpedance peaking just above the trip | at most 3 dB | 0.003 dB | 1.42 dB | ss_cold | met |
+| Scal on-resistance at the bias point (DR6) | at most 300 Ohm | 677 Ohm | 1.31 kOhm | ss_cold | unmet, pending |
+| Noise referred to the detector current, 10 Hz to 500 kHz (.noise, an estimate) | at most 1.2 nA | 1.11 nA | 1.15 nA | ss_cold | met |
+| Transimpedance peaking just above the trip | at most 3 dB | 0 dB | 0.76 dB | ss_cold | met |
 
-The two noise rows come from `signoff sim signoff/bisquarewake.toml noise` at commit 29b4a40.
+The noise at ss, 1.62 V, 85 C is 1.08 nA: the detector pair 0.86 nA (0.68 nA of it flicker), the TIAs 0.52 nA, the
+TIA supplies 0.25 nA, Rb 0.21 nA, the bias 0.17 nA and the DAC 0.15 nA. VB now reaches the detector gate through Rb
+as fast as it reaches the replica gates, so its noise is common to both paths below a few hundred kHz. The macro
+presents 62.7 fF to 65.8 fF at RFIN over the corners, and the series inductor is 30.3 nH, centred between them.
 
-Measured at ss, 1.62 V, 85 C: the detector signal at -55 dBm is 6.6 to 7.4 nA over the 30 samples (trim bench,
-50 carrier cycles). The spread of the no-input trip code gives an offset sigma of about 19 nA, a ratio of 0.37.
-The noise is 1.33 nA.
-
-CPU time of one run of each bench (single-threaded, on a loaded 8-core machine, the same sign-off run):
+CPU time of one run of each bench (single-threaded, on an 8-core machine running up to nine such runs at once):
 
 | Bench | Runs in a sign-off | Minutes per run |
 |---|---|---|
-| receive | 6 | 21 to 22 |
+| receive | 6 | 14 to 15 |
 | trim | 65 | 0.8 to 1.6 |
 | tia | 5 | 0.3 to 1.3 |
 | noise | 5 | 0.3 to 1.0 |
 | det_core | 5 | under 0.1 |
 | logic | 1 | 0.5 |
 | flow | 1 | 5.3 |
+
+The trim, tia, noise, det_core, logic and flow times are from the sign-off at commit 7bc3627.
 
 ## Sign-off
 
@@ -86,8 +95,7 @@ includes the locked limits of the specification unchanged.
 | `make typical` | builds everything, then runs the whole receiver at typical (-50 and -55 dBm) and prints its figures |
 | `make test` | builds everything, runs the unit tests, then `signoff run` on the whole configuration, and prints `signoff/pending` |
 
-`.ci/run` installs the packages that these need and calls `make test`. The spec check of a whole sign-off took
-31 minutes on 8 cores.
+`.ci/run` installs the packages that these need and calls `make test`.
 
 ## Layout of the repository
 
