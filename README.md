@@ -67,19 +67,26 @@ TIA supplies 0.25 nA, Rb 0.21 nA, the bias 0.17 nA and the DAC 0.15 nA. VB now r
 as fast as it reaches the replica gates, so its noise is common to both paths below a few hundred kHz. The macro
 presents 62.7 fF to 65.8 fF at RFIN over the corners, and the series inductor is 30.3 nH, centred between them.
 
-CPU time of one run of each bench (single-threaded, on an 8-core machine running up to nine such runs at once):
+Over 30 mismatch samples in `.ci/run` on a clean clone of commit fccff84, 22 of the 30 samples at ss, -20 C and
+10 of 30 at ss, 85 C failed the trim bench's 0.05 LSB agreement check, and two dies at 85 C lay outside the DAC
+range, so the trim rows are not judged. Over the samples that printed figures, floor_margin_lsb is 1.10 to 2.62 at
+-20 C and 0.65 to 2.66 at 85 C, signal_margin_lsb -0.81 to 0.89 and -0.64 to 1.58, and the SAR ends one code low in
+3 of 30 and 12 of 28 dies. At ss, 85 C the 60-cycle signal is 5.3 to 6.6 nA (direct conversion alone), the offset
+sigma over the 28 dies in range 20.4 nA (7.4 codes of 3.0 nA), and the LSB spreads by 6.6% sigma.
+
+CPU time of one run of each bench in that run, single-threaded on 8 cores, read from the times of each run's files:
 
 | Bench | Runs in a sign-off | Minutes per run |
 |---|---|---|
-| receive | 6 | 14 to 15 |
-| trim | 65 | 0.8 to 1.6 |
-| tia | 5 | 0.3 to 1.3 |
-| noise | 5 | 0.3 to 1.0 |
+| receive | 6 | 15.3 to 16.2 |
+| trim | 65 | 0.7 to 1.0 |
+| tia | 5 | 0.2 to 1.0 |
+| noise | 5 | 0.2 to 0.3 |
 | det_core | 5 | under 0.1 |
-| logic | 1 | 0.5 |
-| flow | 1 | 5.3 |
+| logic | 1 | 0.4 |
+| flow | 1 | 4.9 |
 
-The trim, tia, noise, det_core, logic and flow times are from the sign-off at commit 7bc3627.
+The whole of `.ci/run` took 25.2 minutes and 162 CPU-minutes there.
 
 ## Sign-off
 
