@@ -140,7 +140,7 @@ C {lab_pin.sym} 620 520 0 0 {name=lMRBFEED4d sig_type=std_logic lab=RB_FEED3}
 C {lab_pin.sym} 580 550 0 1 {name=lMRBFEED4g sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 620 580 0 0 {name=lMRBFEED4s sig_type=std_logic lab=RB_GATE}
 C {lab_pin.sym} 620 550 0 0 {name=lMRBFEED4b sig_type=std_logic lab=VDD}
-T {four vbp units in series give about 250 na} 640 40 0 0 0.2 0.2 {}
+T {four vbp units in series give about 240 na; at ss, 1.62 v, -20 c rb's gate near 1.35 v leaves them 0.27 v, the top unit leaves saturation and they give 213 na} 640 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=MRBRETURN
 W=3.875
 L=0.775

@@ -33,6 +33,14 @@ at ss, -20 C still read 6 of 6 bits at -50 dBm, but DOUT stood at only 0.65 V at
 the sampling point of the space after the two marks, with G 118 uV above its
 quiet level, so Rb was made a quarter lower.
 
+Rb's gate sits near 1.35 V at ss, 1.62 V, -20 C, which leaves the four VBP
+units that feed the reference only 0.27 V. The top unit's drain voltage there
+is 0.10 V against a saturation voltage of 0.23 V, so the feed gives 213 nA where
+it gives 240 nA at typical (234 nA at ss, 85 C), read from operating points of
+the same scratch deck. Rb is then about a tenth higher at the lowest supply,
+which the corner values above include. A feed that keeps its current at 1.62 V
+would need a low-overdrive pfet mirror instead of VBP units.
+
 The charge for the board capacitor flows through VB, whose diode adds about
 30 kOhm in series, so G settles with about (Rb + 1/gm) times 22 pF, or 1.1 us at
 typical. The replica gates sit on the same VB, so about half of the rise
@@ -77,6 +85,16 @@ and at -50 dBm. At the sampling point of the space after the pattern's two
 marks, G stands 13 uV (-55 dBm) and 33 uV (-50 dBm) above VB, against its level
 before the pattern. At -50 dBm every corner reads 6 of 6 bits, with G 11 uV
 (ff, -20 C) to 65 uV (ss, -20 C) above its quiet level at that point.
+
+A rerun of the receive deck at ss, 1.62 V, -20 C, -50 dBm with the gate, VB
+and both TIA outputs saved shows how close the spaces are. YR - YS sits 3.9 mV
+above the trip before the pattern (1.4 LSB of 2.76 mV) and swings to -25 mV to
+-28 mV in a mark. DOUT rises 0.7 us after a mark starts but falls 2.8 us to
+2.9 us after it ends, only 0.6 us before the space is sampled. At that sampling
+point after the two marks, YR - YS is 3.0 mV, so about 0.9 mV (0.3 LSB) of the
+mark is still there, and G stands about 0.09 mV above VB. That is above the
+0.25 LSB that the plan allows for memory, though the bit reads right. The bias
+had settled by 50 us, and CAL ran from 103 us to 139 us with READY at 147 us.
 
 The trim bench still reads the detector signal from a 60-cycle carrier, which
 holds only the direct conversion, so its signal figures are about half the
