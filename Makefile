@@ -6,9 +6,12 @@ BUILD := build
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists test typical clean
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := $(BUILD)/layout/det_core.mag
 
-all: netlists cosim
+.PHONY: all netlists layout plots test typical clean
+
+all: netlists cosim layout
 
 -include rtl/rtl.mk
 
@@ -19,6 +22,20 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(@D)) $<
 	@test -s $@
+
+layout: $(LAYOUT)
+
+# magic stops at its prompt after a script error, so stdin is closed and the log is read
+$(BUILD)/layout/det_core.mag: layout/det_core.tcl
+	@mkdir -p $(@D)
+	LAYOUT_DIR=$(@D) magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(BUILD)/layout.log 2>&1
+	@! grep -E '^Error' $(BUILD)/layout.log || { cat $(BUILD)/layout.log; exit 1; }
+	@test -s $@
+
+plots: doc/det_core_layout.png
+
+doc/det_core_layout.png: $(LAYOUT) layout/plot.py
+	python3 layout/plot.py $(BUILD)/layout/det_core.gds $@
 
 # the whole receiver at typical, -55 dBm
 typical: all
