@@ -75,6 +75,9 @@ proc label_at {name layer x y} {
 
 # unit: two fingers of 7.75 um around a shared drain. It is painted, not generated,
 # because the generator centres each finger on the 5 nm grid and so draws 0.78 um.
+# The diffusion contacts cover only the middle 2 um of each finger: their strips beside
+# the gate were the largest share of the wiring at GS, and at 1 uA the diffusion beyond
+# them drops well under a millivolt.
 load det_unit
 rect ndiff -1.215 -3.875 1.215 3.875
 foreach x {-0.925 0.15} {
@@ -82,10 +85,10 @@ foreach x {-0.925 0.15} {
 }
 rect poly -0.15 3.95 0.15 4.315
 foreach x {-1.07 0 1.07} {
-    rect ndiffc [expr {$x - 0.085}] -3.815 [expr {$x + 0.085}] 3.815
-    rect li [expr {$x - 0.085}] -3.895 [expr {$x + 0.085}] 3.895
-    rect viali [expr {$x - 0.085}] -3.815 [expr {$x + 0.085}] 3.815
-    rect m1 [expr {$x - 0.115}] -3.875 [expr {$x + 0.115}] 3.875
+    rect ndiffc [expr {$x - 0.085}] -1.04 [expr {$x + 0.085}] 1.04
+    rect li [expr {$x - 0.085}] -1.12 [expr {$x + 0.085}] 1.12
+    rect viali [expr {$x - 0.085}] -1.04 [expr {$x + 0.085}] 1.04
+    rect m1 [expr {$x - 0.115}] -1.1 [expr {$x + 0.115}] 1.1
 }
 rect polycont -0.845 4.065 -0.23 4.235
 rect polycont 0.23 4.065 0.845 4.235
@@ -95,15 +98,15 @@ rect viali 0.23 4.065 0.845 4.235
 rect m1 -0.905 4.035 0.905 4.355
 
 # sources joined in a bar below the fingers
-rect m1 -1.185 -4.345 -0.955 -3.875
-rect m1 0.955 -4.345 1.185 -3.875
+rect m1 -1.185 -4.345 -0.955 -1.0
+rect m1 0.955 -4.345 1.185 -1.0
 rect m1 -1.185 -4.345 1.185 -4.115
 
 # dummy: the same unit with its drain tied to gate and source
 load det_dummy
 place det_unit 0 0
-rect m1 -0.115 3.855 0.115 4.055
-rect m1 -0.115 -4.135 0.115 -3.855
+rect m1 -0.115 1.0 0.115 4.055
+rect m1 -0.115 -4.135 0.115 -1.0
 
 # tia input pair from the kit's generator
 box 0 0 0 0
@@ -114,9 +117,9 @@ load det_core
 set pitch 3.2
 set row 10.5
 set gate 4.195
-set link 2.6
-set xs 1.4
-set xr 0.2
+set link 0.9
+set xs 0
+set xr -0.9
 
 proc at {position} {
     global pitch
@@ -203,15 +206,17 @@ foreach {x y} [list [at -1.5] [expr {-$row + $xr}] [at 1.5] [expr {-$row + $xr}]
 spine [at -1.5] [expr {-$row + $xr - 0.2}] [expr {$xr + 0.2}]
 spine [at 1.5] [expr {-$row + $xr - 0.2}] [expr {$row + $xr + 0.2}]
 
-# detector gate straight up to the top edge
+# detector gate up to the top edge on m4, which halves its coupling to the top row
 via2 0 $gate
-spine 0 [expr {$gate - 0.2}] 16.6
+rect m3 -0.21 [expr {$gate - 0.3}] 0.21 [expr {$gate + 0.3}]
+rect via3 -0.16 [expr {$gate - 0.16}] 0.16 [expr {$gate + 0.16}]
+rect m4 -0.165 [expr {$gate - 0.165}] 0.165 16.6
 
 via1 0 $xs v
 
 # tia input pair: fingers S S R R R R S S between two dummies, drains shared in pairs
 set px 25.7
-set py -3.2
+set py -4.1
 proc finger {i} {
     global px
     return [expr {$px - 5.805 + 1.29 * $i}]
@@ -253,10 +258,10 @@ foreach y [list $bottom -5.7 4.8 [expr {$row + 4.8}]] {
 tap -18.42 $bottom -17.82 $top
 tap 17.82 $bottom 18.42 $top
 tap 17.82 [expr {$py - 3.9}] 33.5 [expr {$py - 3.3}]
-tap 17.82 2.2 33.5 2.8
-tap 32.9 [expr {$py - 3.9}] 33.5 2.8
+tap 17.82 0.8 33.5 1.4
+tap 32.9 [expr {$py - 3.9}] 33.5 1.4
 
-label_at GS m3 0 16.4
+label_at GS m4 0 16.4
 label_at GR m3 [at -2.5] -16.7
 label_at XS m2 18.9 $xs
 label_at XR m2 18.9 $xr
