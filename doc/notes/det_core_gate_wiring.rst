@@ -10,11 +10,11 @@ strips over the source and drain contacts ran the whole 7.75 um of each finger,
 between two units of the top row and over its gate, link and drain tracks.
 
 The unit's diffusion contacts now cover only the middle 2 um of each finger. At
-1 uA the diffusion beyond them (2.8 um at each end, about 130 Ohm per square)
-drops at most about 0.1 mV at the far end of a source. GS rises on m4, the
-top row's gate track is split at the centre, and the replica drains are joined
-in the bottom row instead of the top one, so that only one link track of stack A
-passes under GS.
+1 uA the diffusion beyond them (2.8 um at each end of a 0.29 um strip, at most
+132 Ohm per square) drops at most about 0.12 mV at the far end of a source. GS
+rises on m4, the top row's gate track is split at the centre, and the replica
+drains are joined in the bottom row instead of the top one, so that only one
+link track of stack A passes under GS.
 
 The table gives the total capacitance on each net (to ground and to every other
 net) in the netlist from ``signoff extract signoff/det_core.toml det_core``.
