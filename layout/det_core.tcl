@@ -1,5 +1,4 @@
-# run from the project root; writes det_core.mag, its subcells and det_core.gds
-# to $LAYOUT_DIR (default build/layout)
+# run from the project root; the layout goes to $LAYOUT_DIR (default build/layout)
 
 # magic loads a cell from disk when a file of that name exists, so start from an empty folder
 set folder build/layout

@@ -1,5 +1,3 @@
-"""Render the drawn det_core to a PNG with the kit's layer colours."""
-
 import os
 import sys
 
