@@ -41,10 +41,12 @@ doc/det_core_layout.png: $(LAYOUT) layout/plot.py
 typical: all
 	signoff sim signoff/bisquarewake.toml receive --corner tt
 
-# unit tests, then the whole sign-off; the pending list is printed either way
+# unit tests, then every configuration's sign-off; the pending list is printed either way
 test: all
 	python3 -m pytest -q tests
-	signoff run signoff/bisquarewake.toml; status=$$?; echo "signoff/pending:"; cat signoff/pending; exit $$status
+	status=0; \
+	for config in signoff/det_core.toml signoff/bisquarewake.toml; do signoff run $$config || status=1; done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf $(BUILD)

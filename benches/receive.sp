@@ -54,6 +54,17 @@ xscal gscal vbs vbps calhi vdds 0 gate_bias
 itest vbs gscal 10u
 vcalhi calhi 0 {vdd}
 
+* detector copies at vb and 1 mv above it, for the detector's gm
+vcopy copyd 0 0.5
+xcopy copyd xrx.vb 0 0 sky130_fd_pr__nfet_01v8 W=15.5 L=0.775 nf=1 ad=4.495 as=4.495 pd=31.58 ps=31.58
+vcopyup copyupd 0 0.5
+bcopyup copyupg 0 v=v(xrx.vb)+1m
+xcopyup copyupd copyupg 0 0 sky130_fd_pr__nfet_01v8 W=15.5 L=0.775 nf=1 ad=4.495 as=4.495 pd=31.58 ps=31.58
+
+* a dac unit copy on the dac's gate, for the lsb current
+vunit unitd 0 0.45
+xunit unitd xrx.xdac.gate 0 0 sky130_fd_pr__nfet_01v8 W=2.2 L=4 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+
 * figures
 .meas tran tready when v(ready)={vdd/2} rise=1
 .meas tran ivdd avg i(vdd) from={tdata-8u} to={tdata}
@@ -69,6 +80,9 @@ vcalhi calhi 0 {vdd}
 .meas tran gate_before avg par('v(rfin)-v(xrx.vb)') from={tdata-4u} to={tdata}
 .meas tran gate_after_run avg par('v(rfin)-v(xrx.vb)') from={tdata+4.5*tbit+tdelay-0.25u} to={tdata+4.5*tbit+tdelay+0.25u}
 .meas tran gate_shift_uv param='(gate_after_run-gate_before)*1e6'
+.meas tran gm_detector avg par('(i(vcopy)-i(vcopyup))/1m') from={tdata-4u} to={tdata}
+.meas tran lsb_current avg par('-i(vunit)') from={tdata-4u} to={tdata}
+.meas tran gate_shift_lsb param='(gate_after_run-gate_before)*gm_detector/lsb_current'
 .meas tran scal_ohm find par('(v(gscal)-v(vbs))/10u') at={tdata}
 
 .tran 2n 186u 0 20n

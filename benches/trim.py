@@ -16,21 +16,33 @@ CODES = 32
 STEP = 4e-6
 MARGIN = 1
 PRF_DBM = -55.0
+SCAL_PRF_DBM = -50.0
 CLOCK_START = 3e-6
 RESET_RELEASE = 4e-6
 REQUEST = 100e-6
-FORCE_START = 160e-6
+FORCE_START = 176e-6
 SWEEP_HIGH = FORCE_START
 SWEEP_LOW = SWEEP_HIGH + CODES * STEP
-FIXED_START = SWEEP_LOW + CODES * STEP
+FINE_START = SWEEP_LOW + CODES * STEP
+FINE_CODE = 16
+# servo slew in LSB per us: acquire, narrow, then track
+FINE_SLEW = ((24e-6, 1.0), (12e-6, 0.2), (44e-6, 0.03))
+FINE_AVERAGED = 24e-6
+FIXED_START = FINE_START + sum(time for time, _ in FINE_SLEW)
 FIXED_CODE = 16
-RELEASE = FIXED_START + 6e-6
-CARRIER_START = RELEASE + 6e-6
+FIXED_SETTLE = 8e-6
 CARRIER_PERIOD = 1 / 2.45e9
 CARRIER_SETTLE = 10 * CARRIER_PERIOD
 AVERAGED = 50 * CARRIER_PERIOD
-STOP = CARRIER_START + CARRIER_SETTLE + AVERAGED + 1e-9
+# the tank rings up over about 11 cycles and moves the gates' charge meanwhile, so the signal waits longer
+SIGNAL_SETTLE = 60 * CARRIER_PERIOD
+SIGNAL_AVERAGED = 100 * CARRIER_PERIOD
+SCAL_START = FIXED_START + FIXED_SETTLE
+RELEASE = SCAL_START + 2e-6
+CARRIER_START = RELEASE + 6e-6
+STOP = CARRIER_START + SIGNAL_SETTLE + SIGNAL_AVERAGED + 1e-9
 SETTLED = 0.1e-6
+GATE_WINDOW = 1e-6
 MSB_DECISION = 19.4e-6
 MSB_UNITS = 16
 FIXED_TOLERANCE_LSB = 0.05
@@ -60,9 +72,10 @@ def steps(levels, start, edge=5e-9):
 
 
 def force_sources(vdd):
-    """FORCE, FORCE_CAL and FORCE_CODE as PWL sources over the sweeps and the fixed-code part."""
-    codes = list(range(CODES)) * 2 + [FIXED_CODE]
-    cal = [1] * CODES + [0] * CODES + [1]
+    """FORCE, FORCE_CAL and FORCE_CODE as PWL sources over the sweeps, the fine part and the fixed-code part."""
+    fine_steps = round((FIXED_START - FINE_START) / STEP)
+    codes = list(range(CODES)) * 2 + [FINE_CODE] * fine_steps + [FIXED_CODE]
+    cal = [1] * CODES + [0] * CODES + [0] * fine_steps + [1]
     lines = []
     force = [(0, 0), (FORCE_START - 5e-9, 0), (FORCE_START, vdd), (RELEASE, vdd), (RELEASE + 5e-9, 0)]
     lines.append(f"vforce force 0 {pwl(force)}")
@@ -74,6 +87,32 @@ def force_sources(vdd):
     return lines
 
 
+def servo_sources(unit):
+    """A test current into XR that integrates DOUT, so YR - YS dithers about the comparator's trip.
+
+    unit: the words of one DAC unit sink. A copy of it on the DAC's gate gives the test current its scale,
+    so the servo's state is in LSB and its slew is the same fraction of an LSB at every corner.
+    """
+    points, time = [(0, 0), (FINE_START, 0)], FINE_START
+    for length, slew in FINE_SLEW:
+        points += [(time + 5e-9, slew), (time + length, slew)]
+        time += length
+    points += [(time + 5e-9, 0)]
+    enable = [(0, 0), (FINE_START - 5e-9, 0), (FINE_START, 1), (time, 1), (time + 5e-9, 0)]
+    model = unit[5]
+    sizes = " ".join(word for word in unit[6:] if "=" in word and not word.lower().startswith(("mult=", "m=")))
+    return [
+        f"vslew slew 0 {pwl(points)}",
+        f"vfine fine 0 {pwl(enable)}",
+        "bservo 0 servo i=v(slew)*tanh(20*(v(dout)-v(vdd)/2))",
+        "cservo servo 0 1u",
+        "rservo servo 0 1e15",
+        "vunit unitd 0 0.45",
+        f"xunit unitd xrx.xdac.{unit[2].lower()} 0 0 {model} {sizes}",
+        "btest xrx.xr 0 i=-v(fine)*v(servo)*i(vunit)",
+    ]
+
+
 def subcircuit(text, name):
     """Element lines of one .subckt, continuation lines joined."""
     text = re.sub(r"\n\+", " ", text)
@@ -83,30 +122,63 @@ def subcircuit(text, name):
     return [line.split() for line in match[1].splitlines() if line.strip() and line[0] not in "*."]
 
 
+def device(cell, words, model):
+    return f"@m.xrx.{cell}.{words[0].lower()}.{model}"
+
+
 def probes(text):
-    """ngspice names of the detector's drain current and of the MSB unit sinks' currents."""
+    """ngspice names of the detector, of Rb and of the MSB's current, and the words of one DAC unit.
+
+    The MSB's current is read from its cascode where there is one, otherwise from its unit sinks.
+    """
     model = "msky130_fd_pr__nfet_01v8"
-    core = [words for words in subcircuit(text, "det_core") if words[1:3] == ["XS", "GS"]]
-    if len(core) != 1:
-        raise BenchError("det_core has no single device from XS to GS")
+    # a drawn detector's fingers share their drain, so half of them list XS as their source;
+    # ngspice gives a bsim4 device's id in its forward direction, so every finger adds
+    core = [words for words in subcircuit(text, "det_core") if words[2] == "GS" and "XS" in (words[1], words[3])]
+    core.sort(key=lambda words: words[1] != "XS")
+    if not core or core[0][1] != "XS":
+        raise BenchError("det_core has no device from XS to GS")
+    bias = [words for words in subcircuit(text, "gate_bias")
+            if {words[1].upper(), words[3].upper()} == {"G", "VB"} and words[2].upper() != "CAL"]
+    if len(bias) != 1:
+        raise BenchError(f"gate_bias has {len(bias)} devices from G to VB other than Scal, not one Rb")
     dac = subcircuit(text, "trim_dac")
-    switch = [words for words in dac if words[1:3] == ["XR", "D4"]]
+    switch = [words for words in dac if words[1] == "XR" and words[2] == "D4"]
     if len(switch) != 1:
         raise BenchError("trim_dac has no single MSB switch from XR gated by D4")
-    units = [words for words in dac if words[1] == switch[0][3]]
+    top = switch[0][3]
+    gates = {words[2] for words in dac if words[3] == top and words[1] in ("XR", "VDD")}
+    below = [words for words in dac if words[1] == top and words[2] not in gates]
+    units = below
+    if len(below) == 1:
+        units = [words for words in dac if words[1] == below[0][3]]
     if len(units) != MSB_UNITS:
         raise BenchError(f"trim_dac has {len(units)} MSB unit sinks, not {MSB_UNITS}")
-    detector = f"@m.xrx.xcore.{core[0][0].lower()}.{model}[id]"
-    sinks = [f"@m.xrx.xdac.{words[0].lower()}.{model}[id]" for words in units]
-    return detector, sinks
+    detector = [device("xcore", words, model) + "[id]" for words in core]
+    msb = [device("xdac", words, model) + "[id]" for words in below]
+    return {
+        "detector": detector,
+        "msb": msb,
+        "gm": device("xcore", core[0], model) + "[gm]",
+        "fingers": len(core),
+        "rb": device("xgate", bias[0], model) + "[gds]",
+        "unit": units[0],
+    }
 
 
-def deck(header, netlist, root, vdd, detector, sinks):
+def deck(header, netlist, root, vdd, probe):
     sample = lambda start, index: start + (index + 1) * STEP - SETTLED
     quiet = (CARRIER_START - AVERAGED, CARRIER_START)
-    loud = (CARRIER_START + CARRIER_SETTLE, CARRIER_START + CARRIER_SETTLE + AVERAGED)
-    saved = " ".join(["v(xrx.yr)", "v(xrx.ys)", "v(dout)", "v(ready)", *(f"v(d{bit}_d)" for bit in range(5)), detector, *sinks])
-    control = [f"save {saved}", "tran 2n {:.9g} 0 20n".format(STOP), "let diff = v(xrx.yr) - v(xrx.ys)"]
+    loud = (CARRIER_START + SIGNAL_SETTLE, CARRIER_START + SIGNAL_SETTLE + SIGNAL_AVERAGED)
+    scal_quiet = (SCAL_START - AVERAGED, SCAL_START)
+    scal_loud = (SCAL_START + CARRIER_SETTLE, SCAL_START + CARRIER_SETTLE + AVERAGED)
+    fine = (FIXED_START - FINE_AVERAGED, FIXED_START)
+    detector = " + ".join(probe["detector"])
+    saved = " ".join(["v(xrx.yr)", "v(xrx.ys)", "v(dout)", "v(ready)", "v(cal_d)", "v(rfin)", "v(xrx.vb)",
+                      "i(v.xboard.vblock)", *(f"v(d{bit}_d)" for bit in range(5)),
+                      *probe["detector"], *probe["msb"], probe["gm"], probe["rb"]])
+    control = [f"save {saved}", "tran 2n {:.9g} 0 20n".format(STOP), "let diff = v(xrx.yr) - v(xrx.ys)",
+               "let gate = v(rfin) - v(xrx.vb)", f"let idet = {detector}", "let imsb = " + " + ".join(probe["msb"])]
     for name, start in (("hi", SWEEP_HIGH), ("lo", SWEEP_LOW)):
         for code in range(CODES):
             time = sample(start, code)
@@ -116,14 +188,32 @@ def deck(header, netlist, root, vdd, detector, sinks):
         "meas tran tmsb when v(d4_d)={:.6g} rise=1".format(vdd / 2),
         "let tfix = tmsb + {:.9g}".format(MSB_DECISION),
         "meas tran dcal find diff at=$&tfix",
-        f"meas tran dfix find diff at={RELEASE - SETTLED:.9g}",
-        f"meas tran iquiet avg {detector} from={quiet[0]:.9g} to={quiet[1]:.9g}",
-        f"meas tran iloud avg {detector} from={loud[0]:.9g} to={loud[1]:.9g}",
-        "let isinks = " + " + ".join(sinks),
-        f"meas tran imsb avg isinks from={quiet[0]:.9g} to={quiet[1]:.9g}",
+        f"meas tran dfix find diff at={SCAL_START - SETTLED:.9g}",
+        f"meas tran dfine avg diff from={fine[0]:.9g} to={fine[1]:.9g}",
+        f"meas tran fine_low min diff from={fine[0]:.9g} to={fine[1]:.9g}",
+        f"meas tran fine_high max diff from={fine[0]:.9g} to={fine[1]:.9g}",
+        f"meas tran iquiet avg idet from={quiet[0]:.9g} to={quiet[1]:.9g}",
+        f"meas tran iloud avg idet from={loud[0]:.9g} to={loud[1]:.9g}",
+        f"meas tran iboard avg i(v.xboard.vblock) from={loud[0]:.9g} to={loud[1]:.9g}",
+        f"meas tran vbquiet avg v(xrx.vb) from={quiet[0]:.9g} to={quiet[1]:.9g}",
+        f"meas tran vbloud avg v(xrx.vb) from={loud[0]:.9g} to={loud[1]:.9g}",
+        f"meas tran gm avg {probe['gm']} from={quiet[0]:.9g} to={quiet[1]:.9g}",
+        f"meas tran grb avg {probe['rb']} from={quiet[0]:.9g} to={quiet[1]:.9g}",
+        f"meas tran imsb avg imsb from={quiet[0]:.9g} to={quiet[1]:.9g}",
+        f"meas tran iscalquiet avg idet from={scal_quiet[0]:.9g} to={scal_quiet[1]:.9g}",
+        f"meas tran iscalloud avg idet from={scal_loud[0]:.9g} to={scal_loud[1]:.9g}",
+        "meas tran tcalfall when v(cal_d)={:.6g} fall=1".format(vdd / 2),
+        "meas tran tready when v(ready)={:.6g} rise=1".format(vdd / 2),
+        "let tbefore = tcalfall - {:.9g}".format(GATE_WINDOW),
+        "let tafter = tready + {:.9g}".format(GATE_WINDOW),
+        "meas tran gatecal avg gate from=$&tbefore to=$&tcalfall",
+        "meas tran gateready avg gate from=$&tready to=$&tafter",
         f"meas tran ready find v(ready) at={FORCE_START - 1e-6:.9g}",
     ]
     control += [f"meas tran bit{bit} find v(d{bit}_d) at={FORCE_START - 1e-6:.9g}" for bit in range(5)]
+    envelope = [(0, 0), (SCAL_START, 0), (SCAL_START + 2e-9, 10 ** ((SCAL_PRF_DBM - PRF_DBM) / 20)),
+                (scal_loud[1], 10 ** ((SCAL_PRF_DBM - PRF_DBM) / 20)), (scal_loud[1] + 2e-9, 0),
+                (CARRIER_START, 0), (CARRIER_START + 2e-9, 1)]
     emf = emf_peak(PRF_DBM)
     lines = [
         "* trim bench",
@@ -139,8 +229,8 @@ def deck(header, netlist, root, vdd, detector, sinks):
         f"vdd vdd 0 pwl(0 0 2u {vdd})",
         "iref vdd ibias 1u",
         "",
-        "* carrier at the sensitivity limit, after the sweeps",
-        f"venv env 0 {pwl([(0, 0), (CARRIER_START, 0), (CARRIER_START + 2e-9, 1)])}",
+        "* -50 dbm with scal closed, then the sensitivity limit after release",
+        f"venv env 0 {pwl(envelope)}",
         f"bemf ant 0 v={emf:.6g}*v(env)*sin(2*pi*2.45g*time)",
         "xboard ant rfin board",
         "",
@@ -153,6 +243,9 @@ def deck(header, netlist, root, vdd, detector, sinks):
         "vm1 margin1 0 0",
         f"vm0 margin0 0 {vdd if MARGIN & 1 else 0}",
         *force_sources(vdd),
+        "",
+        "* fine no-input level",
+        *servo_sources(probe["unit"]),
         "",
         "* sequencer with forcing, through d_cosim",
         f".model tolog adc_bridge(in_low={0.3 * vdd:.6g} in_high={0.7 * vdd:.6g} rise_delay=1n fall_delay=1n)",
@@ -207,11 +300,12 @@ def comparator_threshold(points):
 
     points: (yr_minus_ys, dout_high) pairs. DOUT is high below the threshold.
     Returns (threshold, bracket width); a negative width means the decisions overlap.
+    Both are nan when the comparator never changed its decision.
     """
     high = [level for level, decision in points if decision]
     low = [level for level, decision in points if not decision]
     if not high or not low:
-        raise BenchError("the comparator never changed its decision in the sweeps")
+        return math.nan, math.nan
     below, above = max(high), min(low)
     return (below + above) / 2, above - below
 
@@ -250,14 +344,30 @@ def code_of(bits, vdd):
     return sum(1 << index for index, volts in enumerate(bits) if volts > vdd / 2)
 
 
-def figures(values, vdd):
+def settled_signal(direct, vb_move, board_current, gm, rb_conductance):
+    """Detector current less replica current under a continuous carrier, once Rb's rectified current has settled.
+
+    Early in the carrier Rb's rectified current is drawn from VB, which moves by vb_move and takes the replica
+    with it, and flows on through the board's blocking capacitor (board_current, into G). G settles against
+    VB once no current flows through that capacitor, a further -board_current / rb_conductance, and VB comes
+    back. The detector's gm turns both moves into current.
+    """
+    return direct - gm * vb_move - gm * board_current / rb_conductance
+
+
+def figures(values, vdd, fingers=1):
     high, low = series(values, "dhi"), series(values, "dlo")
     high_decisions = series(values, "chi") > vdd / 2
     low_decisions = series(values, "clo") > vdd / 2
 
-    threshold, bracket = comparator_threshold(list(zip(high, high_decisions)) + list(zip(low, low_decisions)))
+    bracketed, bracket = comparator_threshold(list(zip(high, high_decisions)) + list(zip(low, low_decisions)))
+    threshold = values["dfine"]
     no_input = crossing(low, threshold)
     lsb = lsb_volts(low, no_input)
+    if not math.isnan(bracketed):
+        outside = max(0.0, abs(threshold - bracketed) - abs(bracket) / 2) / lsb
+    else:
+        outside = math.nan
 
     code = code_of([values[f"bit{bit}"] for bit in range(5)], vdd)
     trip = code - MARGIN
@@ -266,7 +376,10 @@ def figures(values, vdd):
     fixed = [values["dcal"], values["dfix"], high[FIXED_CODE]]
     spread = (max(fixed) - min(fixed)) / lsb
     lsb_current = values["imsb"] / MSB_UNITS
-    signal = (values["iloud"] - values["iquiet"]) / lsb_current
+    direct = values["iloud"] - values["iquiet"]
+    gm = values["gm"] * fingers
+    settled = settled_signal(direct, values["vbloud"] - values["vbquiet"], values["iboard"], gm, values["grb"])
+    signal = settled / lsb_current
     floor_margin = code - no_input
     return {
         "floor_margin_lsb": floor_margin,
@@ -278,10 +391,16 @@ def figures(values, vdd):
         "signal_lsb": signal,
         "lsb_mv": lsb * 1e3,
         "lsb_na": lsb_current * 1e9,
-        "signal_na": (values["iloud"] - values["iquiet"]) * 1e9,
+        "signal_na": settled * 1e9,
+        "direct_signal_na": direct * 1e9,
+        "rb_ohm": 1 / values["grb"],
         "comparator_threshold_mv": threshold * 1e3,
+        "comparator_dither_lsb": (values["fine_high"] - values["fine_low"]) / lsb,
         "comparator_bracket_lsb": bracket / lsb,
+        "fine_outside_bracket_lsb": outside,
         "fixed_code_spread_lsb": spread,
+        "scal_carrier_lsb": (values["iscalloud"] - values["iscalquiet"]) / lsb_current,
+        "scal_injection_lsb": (values["gateready"] - values["gatecal"]) * gm / lsb_current,
         "ready": float(values["ready"] > vdd / 2),
     }
 
@@ -291,19 +410,22 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     netlist = os.environ["SIGNOFF_NETLIST"]
-    detector, sinks = probes(Path(netlist).read_text())
-    text = deck(os.environ["SIGNOFF_HEADER"], netlist, root, vdd, detector, sinks)
+    probe = probes(Path(netlist).read_text())
+    text = deck(os.environ["SIGNOFF_HEADER"], netlist, root, vdd, probe)
     (folder / "trim.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "trim.log").write_text(log)
     if done.returncode or re.search(r"(?m)^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small", log):
         raise BenchError(f"ngspice failed (exit {done.returncode}); see {folder / 'trim.log'}")
-    result = figures(read_values(log), vdd)
+    result = figures(read_values(log), vdd, probe["fingers"])
     for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+        if not math.isnan(value):
+            print(f"{name} = {value:.6g}")
     if result["fixed_code_spread_lsb"] > FIXED_TOLERANCE_LSB:
         raise BenchError(f"the parts disagree by {result['fixed_code_spread_lsb']:.3g} LSB at code {FIXED_CODE}")
+    if not result["ready"]:
+        raise BenchError("the sequencer flagged the die out of the DAC range, so READY stayed low")
 
 
 if __name__ == "__main__":

@@ -3,7 +3,8 @@ Design review
 
 The plan was read by reviewers who had no part in it. They worked cases through it by hand and by arithmetic from
 the kit's models; nothing was simulated at that stage. A second reading of the plan and the specification added
-DR13 to DR17. Each finding below names the failing case, its severity, the fix, and the bench or run that covers it.
+DR13 to DR17. The first whole-receiver sign-off (schematic netlists, five corners, 2 x 30 trim samples) was then
+read in the same way, and its failing cases are DR18 to DR33. Each finding below names the failing case, its severity, the fix, and the bench or run that covers it.
 A finding whose bench is not built yet names the bench that will cover it, and stands in the pending list.
 
 .. list-table::
@@ -63,9 +64,10 @@ A finding whose bench is not built yet names the bench that will cover it, and s
      - medium
      - First built below 300 Ohm with a half-size dummy, which cost 13 fF at the gate. Scal is now an lvt
        device of 0.68 kOhm at typical and 1.3 kOhm at ss, 1.62 V, with no dummy, because its injected charge
-       decays with the gate's 1.1 us before READY. The 300 Ohm row stays unmet and listed.
-     - ``receive`` prints scal_ohm at each corner. The run of ``trim`` with a -50 dBm pattern during calibration is
-       not built yet.
+       decays with the gate's 1.1 us before READY. The 300 Ohm stand-in row is replaced by the rows of DR27.
+     - The project rows scal_carrier and scal_injection (``trim`` at ss at both ends, 30 samples) hold what the
+       300 Ohm stood for, and ``receive`` still prints scal_ohm. A whole calibration under a -50 dBm pattern is not
+       run, and stands in the pending list.
    * - DR7
      - Five SAR steps never test code 0. A die below range reads as in range, code 31 is flagged though valid, and
        a saturated margin is silent.
@@ -84,8 +86,8 @@ A finding whose bench is not built yet names the bench that will cover it, and s
      - With the kit's slope factor and the conversion at this inversion coefficient the 85 C signal at -55 dBm is
        9.9 nA, and the ratio of signal to offset sigma was 0.36 where 0.5 to 0.6 is needed.
      - high
-     - DC-coupled input, the 16-unit replica and non-detector offsets below 3 nA raise the ratio to about 0.51.
-       The ss_hot rows remain at risk by about 1 dB of signal current.
+     - DC-coupled input, the 16-unit replica and non-detector offsets below 3 nA raised the ratio to about 0.3 in
+       the first sign-off. Rb's settled shift, counted as signal (DR18, DR33), roughly doubles it.
      - ``trim`` at ss_hot and ss_cold with 30 samples runs in CI, met or pending. ``model`` (not built yet) will
        print i_s and the offset sigma at each corner.
    * - DR10
@@ -143,3 +145,113 @@ A finding whose bench is not built yet names the bench that will cover it, and s
      - The request synchronisers and edge detection run on the free-running clock. Only the rest is gated, after
        READY and any SO frame, and a request ungates it.
      - ``logic``: a second calibration after READY is seen and completes.
+   * - DR18
+     - Rb, a single MOS pseudo-resistor, rectifies the carrier. With 1 MOhm and the board's 22 pF the rise of G
+       outlasted a 4 us mark by five bits, so every bit after the first mark read high.
+     - high
+     - Rb is a short nfet of 14 to 32 kOhm biased from a long reference, so that the shift settles in about 1 us and
+       adds to the signal. G's shift in the space after the pattern's longest run of marks is printed in LSB.
+     - ``receive`` prints gate_shift_lsb at each corner; receive_typical and ook_pattern.
+   * - DR19
+     - The pedestal was fixed while the replica's excess over the detector moves from 26 nA at -20 C to 86 nA at 85
+       C, so the nominal die tripped at 11.9 at ss, 85 C and 16.4 at ss, -20 C.
+     - high
+     - The LSB now falls with temperature as the settled signal does, so a fixed pedestal of about 175 nA nearly
+       follows excess plus 15 LSB at ss at both ends. The excess itself is not copied, so tt and ff at -20 C sit
+       higher.
+     - The project row no_input_code (trim without mismatch at every corner).
+   * - DR20
+     - The LSB fell as 1/T squared while the signal fell 1.5 times, and differed between dies by 6.5 to 8.3% sigma.
+     - high
+     - The unit is 2.2/4 with a lift of about 1.5 MOhm, scaled to the settled signal, so the nominal -55 dBm signal
+       is 2.41 and 2.51 LSB at ss at both ends.
+     - ``trim`` prints signal_lsb and lsb_na in every sample; trim_below_signal.
+   * - DR21
+     - The SAR ended one code below the slow sweep on up to a third of the dies. After a 16-code step the DAC's
+       shared unit gate was still settling (the switch edges kicked it) and the comparator had not decided at small
+       overdrive.
+     - high
+     - Cascodes keep the switch edges off the unit gate, and the sequencer decides r and r + 1 again after one-code
+       steps, as the slow sweep does.
+     - ``benches/comparator.sp`` with a 40 mV step then 0.25 mV of the other sign at each corner; ``trim``:
+       sar_error_lsb in every sample.
+   * - DR22
+     - The no-input level was bracketed by decisions at DAC steps, which resolves about a third of an LSB.
+     - medium
+     - A servo of a small test current into XR, with the code held, dithers YR - YS about the comparator's trip with
+       0.03 LSB per us of slew, and its mean is the trip. A die out of the DAC range still prints its level.
+     - ``trim`` (comparator_dither_lsb, no_input_trip_code) and its unit tests with known dies.
+   * - DR23
+     - The trim bench's readings at code 16 drifted by 0.05 to 0.085 LSB over 300 us, so most trim figures were not
+       judged.
+     - medium
+     - The cause was the DAC switch kick on the unit gate, which recovered with about 2 us. The cascodes removed it
+       and the spread of the three readings is now 0.002 to 0.015 LSB on the nominal dies. The tolerance stays 0.05
+       LSB.
+     - ``trim`` itself.
+   * - DR24
+     - The macro presented 76 fF at RFIN and gate_bias 16 fF.
+     - high
+     - gate_bias is a short Rb with two fingers sharing its diffusion at G and a 1.5 um lvt Scal without a dummy. The
+       drawn core puts 2.7 fF of wiring on G. The inductor is 30.3 nH, centred between the corners.
+     - ``tune`` prints the macro input capacitance and resonance at each corner (outside CI).
+   * - DR25
+     - VB's diode noise reached the replica gates unfiltered, 0.76 nA of 1.33 nA at ss, 85 C.
+     - medium
+     - VB now reaches G through Rb as well, so below G's corner its noise is common to both paths. The noise is 1.08
+       to 1.15 nA at the five corners.
+     - ``noise``: noise_budget at every corner.
+   * - DR26
+     - At a ratio of signal to offset near 0.4 the highest trimmed threshold lies at 0.9 of the -55 dBm signal at 85
+       C, and sensitivity misses by 1 to 1.5 dB at ss, 85 C.
+     - high
+     - With the settled signal the ratio roughly doubled. The model, which will judge the sensitivity at the highest
+       trimmed threshold, is not built yet.
+     - ``model`` (not built yet). Listed as pending.
+   * - DR27
+     - Scal below 300 Ohm cost 9 fF and its figure did not test what DR6 feared.
+     - medium
+     - Scal is sized by the detector current under a -50 dBm carrier with Scal closed (at most 0.25 LSB) and by its
+       charge once READY is high (at most 0.1 LSB).
+     - Project rows scal_carrier and scal_injection, from ``trim`` at ss at both ends with 30 samples; ``receive``
+       still prints scal_ohm.
+   * - DR28
+     - The ss, 85 C offset sigma counted only the dies in range, and the range was centred at 16 where MARGIN 1 needs
+       15.
+     - high
+     - Every die prints its no-input level from the servo, in range or not, and the nominal code is near 14.5 at ss.
+     - ``trim`` at ss at both ends with 30 samples; the ratio from all 30 dies is in the README.
+   * - DR29
+     - A shift of G that outlasts a bit grows with the run of marks before it.
+     - high
+     - Rb's time constant with the board's 22 pF is about 1 us, so the shift follows the envelope and 97.7% of it is
+       in place 3.5 us into a mark at tt.
+     - ``receive`` prints the shift after the pattern's longest run; ``model`` (not built yet) will carry it into the
+       BER.
+   * - DR30
+     - With VB filtered only to the replica gates, Scal tied G to raw VB during calibration, and at power-up the
+       filtered gates lagged VB.
+     - high
+     - G, through Rb and Scal, and the replica gates take VB from one node, held by 3.3 pF of MIM, which settles by
+       50 us, before the calibration at 100 us.
+     - ``receive`` and ``trim`` both power up and calibrate at 100 us at every corner.
+   * - DR31
+     - Scal is weakest at ss, 85 C and 1.62 V.
+     - medium
+     - The detector current with Scal closed under a 50-cycle -50 dBm carrier is a project row at ss at both ends.
+     - Project row scal_carrier.
+   * - DR32
+     - A comparator that resolves 0.1 LSB after an opposite step still errs on dies within 0.1 LSB of a code
+       boundary.
+     - medium
+     - The sequencer's final decisions of r and r + 1 are each taken after a one-code step from below, as in the slow
+       sweep. Majority decisions (DR13) are not built yet.
+     - ``logic``: dies 0.02 LSB either side of a boundary with a comparator model that has memory; ``trim``:
+       sar_error_lsb in every die.
+   * - DR33
+     - The gate_bias bench averaged 50 cycles with G forced and read a thirtieth of the shift that the whole receiver
+       showed.
+     - high
+     - Rb is judged only with the board's 22 pF and microseconds of carrier. The trim bench's estimate of the settled
+       signal from a short run was checked against an 8 us carrier at tt (4% low).
+     - ``benches/gate_bias.sp`` (5 us mark, by hand); ``trim`` and ``receive``.

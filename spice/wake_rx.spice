@@ -29,11 +29,4 @@ xbufd2 D2_D VSS VSS VDD VDD D2 sky130_fd_sc_hd__buf_1
 xbufd1 D1_D VSS VSS VDD VDD D1 sky130_fd_sc_hd__buf_1
 xbufd0 D0_D VSS VSS VDD VDD D0 sky130_fd_sc_hd__buf_1
 
-* estimated wire loads, until the core is extracted
-cwrfin RFIN VSS 3f
-cwxs XS VSS 5f
-cwxr XR VSS 5f
-cwys YS VSS 10f
-cwyr YR VSS 10f
-
 .ends wake_rx

@@ -25,8 +25,17 @@ def synthetic(no_input=13.3, lsb=2e-3, offset=0.4e-3, code=16, signal_lsb=2.6, c
     for bit in range(5):
         values[f"bit{bit}"] = VDD if (code >> bit) & 1 else 0.0
     values["dcal"] = values["dfix"] = high[trim.FIXED_CODE]
+    values["dfine"] = offset
+    values["fine_low"], values["fine_high"] = offset - 0.05 * lsb, offset + 0.05 * lsb
+    # half the signal from the direct conversion, half from rb's settled shift
     values["iquiet"] = 1e-6
-    values["iloud"] = 1e-6 + signal_lsb * lsb_amps
+    values["iloud"] = 1e-6 + signal_lsb * lsb_amps / 2
+    values["gm"], values["grb"] = 25e-6, 50e-6
+    values["iboard"] = -signal_lsb * lsb_amps / 2 * values["grb"] / values["gm"]
+    values["vbquiet"] = values["vbloud"] = 0.52
+    values["iscalquiet"] = 1e-6
+    values["iscalloud"] = 1e-6 + 0.1 * lsb_amps
+    values["gatecal"], values["gateready"] = 0.0, 0.02 * lsb_amps / values["gm"]
     values["imsb"] = trim.MSB_UNITS * lsb_amps
     values["ready"] = VDD
     return values
@@ -54,9 +63,9 @@ def test_comparator_threshold_in_either_order():
     assert trim.comparator_threshold(points[::-1]) == pytest.approx((0.2, 0.2))
 
 
-def test_comparator_that_never_flips_fails():
-    with pytest.raises(trim.BenchError):
-        trim.comparator_threshold([(0.1, True), (0.2, True)])
+def test_comparator_that_never_flips_has_no_bracket():
+    threshold, width = trim.comparator_threshold([(0.1, True), (0.2, True)])
+    assert np.isnan(threshold) and np.isnan(width)
 
 
 def test_first_low():
@@ -71,14 +80,39 @@ def test_figures_of_a_known_die():
     # trip with cal high at 13.55, so codes up to 13 are below it and r + 1 = 14
     assert result["sweep_trip_code"] == 14
     assert result["sar_error_lsb"] == pytest.approx(1.0)
-    assert result["no_input_trip_code"] == pytest.approx(13.3, abs=0.13)
-    assert result["floor_margin_lsb"] == pytest.approx(2.7, abs=0.13)
-    assert result["signal_margin_lsb"] == pytest.approx(2.6 - 2.7, abs=0.13)
+    assert result["no_input_trip_code"] == pytest.approx(13.3, abs=1e-9)
+    assert result["floor_margin_lsb"] == pytest.approx(2.7, abs=1e-9)
+    assert result["signal_margin_lsb"] == pytest.approx(2.6 - 2.7, abs=1e-9)
+    assert result["scal_carrier_lsb"] == pytest.approx(0.1)
+    assert result["scal_injection_lsb"] == pytest.approx(0.02)
+
+
+def test_no_input_level_between_codes():
+    # the fine level resolves fractions of an lsb that bracketing at dac steps cannot
+    for level in (13.02, 13.48, 13.97):
+        result = trim.figures(synthetic(no_input=level), VDD)
+        assert result["no_input_trip_code"] == pytest.approx(level, abs=1e-9)
+
+
+def test_die_out_of_range_still_prints_its_level():
+    # the comparator never flips in the sweeps, yet the servo finds the trip
+    result = trim.figures(synthetic(no_input=-2.4), VDD)
+    assert result["no_input_trip_code"] == pytest.approx(-2.4, abs=1e-9)
+    assert "comparator_bracket_lsb" in result
+
+
+def test_settled_signal_adds_rb_shift():
+    # 20 nA out of g through the blocking capacitor, rb of 20 kOhm and gm of 25 uS settle 10 nA more
+    assert trim.settled_signal(8e-9, 0.0, -20e-9, 25e-6, 50e-6) == pytest.approx(18e-9)
+    assert trim.settled_signal(8e-9, 0.0, 0.0, 25e-6, 50e-6) == pytest.approx(8e-9)
+    # vb pulled down 100 uV by rb's current comes back once g has settled
+    assert trim.settled_signal(8e-9, -100e-6, -20e-9, 25e-6, 50e-6) == pytest.approx(20.5e-9)
 
 
 def test_signal_sign_matters():
     # a carrier that lowers YS instead of raising it must read as a negative signal
-    result = trim.figures(synthetic(signal_lsb=-2.6), VDD)
+    values = synthetic(signal_lsb=-2.6)
+    result = trim.figures(values, VDD)
     assert result["signal_lsb"] == pytest.approx(-2.6, rel=1e-6)
 
 
@@ -115,26 +149,46 @@ NETLIST = """.subckt det_core GS GR XS XR YS YR VSS
 XMDET XS GS VSS VSS sky130_fd_pr__nfet_01v8 l=0.775 w=15.5
 XMREP XR GR VSS VSS sky130_fd_pr__nfet_01v8 l=0.775 w=15.5
 .ends
+.subckt gate_bias G VB VBP CAL VDD VSS
+XMSCAL G CAL VB VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.5
+XMRB G RB_GATE VB VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4
+.ends
 .subckt trim_dac XS XR D4 D3 D2 D1 D0 CAL VBN VBP VDD VSS
-""" + "".join(f"XM{index} top4 gate VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=1\n" for index in range(16)) + """XM40 top3 gate VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=1
+""" + "".join(f"XM{index} unit4 gate VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=1\n" for index in range(16)) + """XM40 unit3 gate VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=1
+XMC4 top4 cascode unit4 VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1
+XMC3 top3 cascode unit3 VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1
 XM53 XR D4 top4 VSS sky130_fd_pr__nfet_01v8 L=0.5
 + W=1
 XM54 VDD d4_n top4 VSS sky130_fd_pr__nfet_01v8 L=0.5
 .ends
 """
 
+UNCASCODED = NETLIST.replace("XMC4 top4 cascode unit4", "XMC9 top9 cascode unit9").replace(" unit4 gate", " top4 gate")
 
-def test_probes_find_detector_and_msb_units():
-    detector, sinks = trim.probes(NETLIST)
-    assert detector == "@m.xrx.xcore.xmdet.msky130_fd_pr__nfet_01v8[id]"
-    assert len(sinks) == 16
-    assert "@m.xrx.xdac.xm0.msky130_fd_pr__nfet_01v8[id]" in sinks
-    assert not any("xm40" in sink or "xm53" in sink for sink in sinks)
+
+def test_probes_read_the_msb_through_its_cascode():
+    probe = trim.probes(NETLIST)
+    assert probe["detector"] == ["@m.xrx.xcore.xmdet.msky130_fd_pr__nfet_01v8[id]"]
+    assert probe["msb"] == ["@m.xrx.xdac.xmc4.msky130_fd_pr__nfet_01v8[id]"]
+    assert probe["rb"] == "@m.xrx.xgate.xmrb.msky130_fd_pr__nfet_01v8[gds]"
+    assert probe["unit"][1:3] == ["unit4", "gate"]
+
+
+def test_probes_read_uncascoded_units():
+    probe = trim.probes(UNCASCODED)
+    assert len(probe["msb"]) == 16
+    assert "@m.xrx.xdac.xm0.msky130_fd_pr__nfet_01v8[id]" in probe["msb"]
+    assert not any("xm40" in sink or "xm53" in sink for sink in probe["msb"])
 
 
 def test_probes_refuse_a_dac_without_sixteen_units():
     with pytest.raises(trim.BenchError):
-        trim.probes(NETLIST.replace("XM3 top4", "XM3 top3"))
+        trim.probes(NETLIST.replace("XM3 unit4", "XM3 unit3"))
+
+
+def test_probes_refuse_a_gate_bias_without_rb():
+    with pytest.raises(trim.BenchError):
+        trim.probes(NETLIST.replace("XMRB G RB_GATE VB", "XMRB G RB_GATE VX"))
 
 
 def test_signal_in_lsb_uses_the_unit_current():
@@ -143,3 +197,10 @@ def test_signal_in_lsb_uses_the_unit_current():
     values = synthetic()
     values["imsb"] *= 2
     assert trim.figures(values, VDD)["signal_lsb"] == pytest.approx(1.3, rel=1e-6)
+
+
+def test_deck_runs_the_servo_only_in_its_part():
+    text = trim.deck("h.spice", "n.spice", Path("/root"), VDD, trim.probes(NETLIST))
+    assert "btest xrx.xr 0 i=-v(fine)*v(servo)*i(vunit)" in text
+    assert "xunit unitd xrx.xdac.gate 0 0 sky130_fd_pr__nfet_01v8 L=4 W=1" in text
+    assert trim.FINE_START < trim.FIXED_START < trim.RELEASE < trim.CARRIER_START

@@ -33,12 +33,12 @@ T {lvt, since vb sits near 0.58 v at ss -20 c; w 1.5 gives 1.3 kohm at ss, 1.62 
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MRB
 W=4
 L=0.15
-nf=1
+nf=2
 mult=1
-ad=1.16
-pd=8.58
+ad=0.58
+pd=0.58
 as=1.16
-ps=8.58
+ps=5.16
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -48,7 +48,7 @@ C {lab_pin.sym} 20 270 0 0 {name=lMRBd sig_type=std_logic lab=G}
 C {lab_pin.sym} -20 300 0 1 {name=lMRBg sig_type=std_logic lab=RB_GATE}
 C {lab_pin.sym} 20 330 0 0 {name=lMRBs sig_type=std_logic lab=VB}
 C {lab_pin.sym} 20 300 0 0 {name=lMRBb sig_type=std_logic lab=VSS}
-T {rb near 22 kohm at tt (14 to 32 kohm over the corners), so with the board's 22 pf the rectified shift of g settles within a bit and adds to the signal} 40 240 0 0 0.2 0.2 {}
+T {rb near 22 kohm at tt (14 to 32 kohm over the corners), so with the board's 22 pf the rectified shift of g settles within a bit and adds to the signal; two fingers share the diffusion at g, which halves its junction} 40 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=MRBREF
 W=1
 L=2.4

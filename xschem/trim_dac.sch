@@ -97,189 +97,189 @@ C {lab_pin.sym} 220 1430 0 0 {name=l62 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 180 1400 0 0 {name=l63 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 220 1400 0 0 {name=l64 sig_type=std_logic lab=VDD}
 T {sixteen vbp units in series give about 60 na} -40 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 0 0 0 {name=R1 W=0.35 L=1700 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 0 0 0 {name=R1 W=0.35 L=1500 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 -30 0 0 {name=l65 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 600 30 0 0 {name=l66 sig_type=std_logic lab=diode}
 C {lab_pin.sym} 580 0 0 0 {name=l67 sig_type=std_logic lab=VSS}
-T {1.7 mohm lifts the ladder gate about 65 mv above the diode, so the unit current falls as 1/(n u_t) rises} 640 -60 0 0 0.2 0.2 {}
+T {about 1.5 mohm lifts the ladder gate above the diode, so the unit current falls with temperature about as fast as the settled signal} 640 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=M17 W=143 L=4 nf=13 mult=1 ad=22.33 as=22.33 pd=158.06 ps=158.06 nrd=0.0020 nrs=0.0020 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 270 0 0 {name=l68 sig_type=std_logic lab=diode}
 C {lab_pin.sym} 620 330 0 0 {name=l69 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 580 300 0 0 {name=l70 sig_type=std_logic lab=diode}
 C {lab_pin.sym} 620 300 0 0 {name=l71 sig_type=std_logic lab=VSS}
-T {w sets the lsb, about 3.5 na at 27 c, the -55 dbm signal over 2.6 at 9 mv on the gate} 640 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1200 0 0 {name=M18 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 1170 0 0 {name=l72 sig_type=std_logic lab=top4}
+T {the diode against the unit sets the lsb, 6.8 na at tt, so that the settled -55 dbm signal is about 2.5 lsb at ss at both ends} 640 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1200 0 0 {name=M18 W=2.2 L=4 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 1170 0 0 {name=l72 sig_type=std_logic lab=unit4}
 C {lab_pin.sym} 1020 1230 0 0 {name=l73 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 980 1200 0 0 {name=l74 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1020 1200 0 0 {name=l75 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=M19 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 1170 0 0 {name=l76 sig_type=std_logic lab=top4}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=M19 W=2.2 L=4 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1170 0 0 {name=l76 sig_type=std_logic lab=unit4}
 C {lab_pin.sym} 1220 1230 0 0 {name=l77 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1180 1200 0 0 {name=l78 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1220 1200 0 0 {name=l79 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 1200 0 0 {name=M20 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 1170 0 0 {name=l80 sig_type=std_logic lab=top4}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1200 0 0 {name=M20 W=2.2 L=4 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 1170 0 0 {name=l80 sig_type=std_logic lab=unit4}
 C {lab_pin.sym} 1420 1230 0 0 {name=l81 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1380 1200 0 0 {name=l82 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1420 1200 0 0 {name=l83 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1200 0 0 {name=M21 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 1170 0 0 {name=l84 sig_type=std_logic lab=top4}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1200 0 0 {name=M21 W=2.2 L=4 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 1170 0 0 {name=l84 sig_type=std_logic lab=unit4}
 C {lab_pin.sym} 1620 1230 0 0 {name=l85 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1580 1200 0 0 {name=l86 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1620 1200 0 0 {name=l87 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1200 0 0 {name=M22 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 1170 0 0 {name=l88 sig_type=std_logic lab=top4}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1200 0 0 {name=M22 W=2.2 L=4 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 1170 0 0 {name=l88 sig_type=std_logic lab=unit4}
 C {lab_pin.sym} 1820 1230 0 0 {name=l89 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1780 1200 0 0 {name=l90 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1820 1200 0 0 {name=l91 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1200 0 0 {name=M23 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 1170 0 0 {name=l92 sig_type=std_logic lab=top4}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1200 0 0 {name=M23 W=2.2 L=4 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 1170 0 0 {name=l92 sig_type=std_logic lab=unit4}
 C {lab_pin.sym} 2020 1230 0 0 {name=l93 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1980 1200 0 0 {name=l94 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 2020 1200 0 0 {name=l95 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 1200 0 0 {name=M24 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2220 1170 0 0 {name=l96 sig_type=std_logic lab=top4}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 1200 0 0 {name=M24 W=2.2 L=4 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 1170 0 0 {name=l96 sig_type=std_logic lab=unit4}
 C {lab_pin.sym} 2220 1230 0 0 {name=l97 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2180 1200 0 0 {name=l98 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 2220 1200 0 0 {name=l99 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 1200 0 0 {name=M25 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 1170 0 0 {name=l100 sig_type=std_logic lab=top4}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1200 0 0 {name=M25 W=2.2 L=4 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 1170 0 0 {name=l100 sig_type=std_logic lab=unit4}
 C {lab_pin.sym} 2420 1230 0 0 {name=l101 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2380 1200 0 0 {name=l102 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 2420 1200 0 0 {name=l103 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 1200 0 0 {name=M26 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2620 1170 0 0 {name=l104 sig_type=std_logic lab=top4}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 1200 0 0 {name=M26 W=2.2 L=4 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 1170 0 0 {name=l104 sig_type=std_logic lab=unit4}
 C {lab_pin.sym} 2620 1230 0 0 {name=l105 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2580 1200 0 0 {name=l106 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 2620 1200 0 0 {name=l107 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 1200 0 0 {name=M27 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820 1170 0 0 {name=l108 sig_type=std_logic lab=top4}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 1200 0 0 {name=M27 W=2.2 L=4 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 1170 0 0 {name=l108 sig_type=std_logic lab=unit4}
 C {lab_pin.sym} 2820 1230 0 0 {name=l109 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2780 1200 0 0 {name=l110 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 2820 1200 0 0 {name=l111 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 1200 0 0 {name=M28 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 1170 0 0 {name=l112 sig_type=std_logic lab=top4}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 1200 0 0 {name=M28 W=2.2 L=4 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 1170 0 0 {name=l112 sig_type=std_logic lab=unit4}
 C {lab_pin.sym} 3020 1230 0 0 {name=l113 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2980 1200 0 0 {name=l114 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 3020 1200 0 0 {name=l115 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 1200 0 0 {name=M29 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3220 1170 0 0 {name=l116 sig_type=std_logic lab=top4}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 1200 0 0 {name=M29 W=2.2 L=4 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3220 1170 0 0 {name=l116 sig_type=std_logic lab=unit4}
 C {lab_pin.sym} 3220 1230 0 0 {name=l117 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3180 1200 0 0 {name=l118 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 3220 1200 0 0 {name=l119 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3400 1200 0 0 {name=M30 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3420 1170 0 0 {name=l120 sig_type=std_logic lab=top4}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 1200 0 0 {name=M30 W=2.2 L=4 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3420 1170 0 0 {name=l120 sig_type=std_logic lab=unit4}
 C {lab_pin.sym} 3420 1230 0 0 {name=l121 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3380 1200 0 0 {name=l122 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 3420 1200 0 0 {name=l123 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 1200 0 0 {name=M31 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3620 1170 0 0 {name=l124 sig_type=std_logic lab=top4}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 1200 0 0 {name=M31 W=2.2 L=4 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3620 1170 0 0 {name=l124 sig_type=std_logic lab=unit4}
 C {lab_pin.sym} 3620 1230 0 0 {name=l125 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3580 1200 0 0 {name=l126 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 3620 1200 0 0 {name=l127 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3800 1200 0 0 {name=M32 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3820 1170 0 0 {name=l128 sig_type=std_logic lab=top4}
+C {sky130_fd_pr/nfet_01v8.sym} 3800 1200 0 0 {name=M32 W=2.2 L=4 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3820 1170 0 0 {name=l128 sig_type=std_logic lab=unit4}
 C {lab_pin.sym} 3820 1230 0 0 {name=l129 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3780 1200 0 0 {name=l130 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 3820 1200 0 0 {name=l131 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 1200 0 0 {name=M33 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4020 1170 0 0 {name=l132 sig_type=std_logic lab=top4}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 1200 0 0 {name=M33 W=2.2 L=4 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4020 1170 0 0 {name=l132 sig_type=std_logic lab=unit4}
 C {lab_pin.sym} 4020 1230 0 0 {name=l133 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3980 1200 0 0 {name=l134 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 4020 1200 0 0 {name=l135 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1400 0 0 {name=M34 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 1370 0 0 {name=l136 sig_type=std_logic lab=top3}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1400 0 0 {name=M34 W=2.2 L=4 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 1370 0 0 {name=l136 sig_type=std_logic lab=unit3}
 C {lab_pin.sym} 1020 1430 0 0 {name=l137 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 980 1400 0 0 {name=l138 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1020 1400 0 0 {name=l139 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1400 0 0 {name=M35 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 1370 0 0 {name=l140 sig_type=std_logic lab=top3}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1400 0 0 {name=M35 W=2.2 L=4 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1370 0 0 {name=l140 sig_type=std_logic lab=unit3}
 C {lab_pin.sym} 1220 1430 0 0 {name=l141 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1180 1400 0 0 {name=l142 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1220 1400 0 0 {name=l143 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 1400 0 0 {name=M36 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 1370 0 0 {name=l144 sig_type=std_logic lab=top3}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1400 0 0 {name=M36 W=2.2 L=4 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 1370 0 0 {name=l144 sig_type=std_logic lab=unit3}
 C {lab_pin.sym} 1420 1430 0 0 {name=l145 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1380 1400 0 0 {name=l146 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1420 1400 0 0 {name=l147 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1400 0 0 {name=M37 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 1370 0 0 {name=l148 sig_type=std_logic lab=top3}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1400 0 0 {name=M37 W=2.2 L=4 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 1370 0 0 {name=l148 sig_type=std_logic lab=unit3}
 C {lab_pin.sym} 1620 1430 0 0 {name=l149 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1580 1400 0 0 {name=l150 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1620 1400 0 0 {name=l151 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1400 0 0 {name=M38 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 1370 0 0 {name=l152 sig_type=std_logic lab=top3}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1400 0 0 {name=M38 W=2.2 L=4 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 1370 0 0 {name=l152 sig_type=std_logic lab=unit3}
 C {lab_pin.sym} 1820 1430 0 0 {name=l153 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1780 1400 0 0 {name=l154 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1820 1400 0 0 {name=l155 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1400 0 0 {name=M39 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 1370 0 0 {name=l156 sig_type=std_logic lab=top3}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1400 0 0 {name=M39 W=2.2 L=4 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 1370 0 0 {name=l156 sig_type=std_logic lab=unit3}
 C {lab_pin.sym} 2020 1430 0 0 {name=l157 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1980 1400 0 0 {name=l158 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 2020 1400 0 0 {name=l159 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 1400 0 0 {name=M40 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2220 1370 0 0 {name=l160 sig_type=std_logic lab=top3}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 1400 0 0 {name=M40 W=2.2 L=4 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 1370 0 0 {name=l160 sig_type=std_logic lab=unit3}
 C {lab_pin.sym} 2220 1430 0 0 {name=l161 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2180 1400 0 0 {name=l162 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 2220 1400 0 0 {name=l163 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 1400 0 0 {name=M41 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 1370 0 0 {name=l164 sig_type=std_logic lab=top3}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1400 0 0 {name=M41 W=2.2 L=4 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 1370 0 0 {name=l164 sig_type=std_logic lab=unit3}
 C {lab_pin.sym} 2420 1430 0 0 {name=l165 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2380 1400 0 0 {name=l166 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 2420 1400 0 0 {name=l167 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1600 0 0 {name=M42 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 1570 0 0 {name=l168 sig_type=std_logic lab=top2}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1600 0 0 {name=M42 W=2.2 L=4 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 1570 0 0 {name=l168 sig_type=std_logic lab=unit2}
 C {lab_pin.sym} 1020 1630 0 0 {name=l169 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 980 1600 0 0 {name=l170 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1020 1600 0 0 {name=l171 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1600 0 0 {name=M43 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 1570 0 0 {name=l172 sig_type=std_logic lab=top2}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1600 0 0 {name=M43 W=2.2 L=4 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1570 0 0 {name=l172 sig_type=std_logic lab=unit2}
 C {lab_pin.sym} 1220 1630 0 0 {name=l173 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1180 1600 0 0 {name=l174 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1220 1600 0 0 {name=l175 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 1600 0 0 {name=M44 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 1570 0 0 {name=l176 sig_type=std_logic lab=top2}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1600 0 0 {name=M44 W=2.2 L=4 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 1570 0 0 {name=l176 sig_type=std_logic lab=unit2}
 C {lab_pin.sym} 1420 1630 0 0 {name=l177 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1380 1600 0 0 {name=l178 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1420 1600 0 0 {name=l179 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1600 0 0 {name=M45 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 1570 0 0 {name=l180 sig_type=std_logic lab=top2}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1600 0 0 {name=M45 W=2.2 L=4 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 1570 0 0 {name=l180 sig_type=std_logic lab=unit2}
 C {lab_pin.sym} 1620 1630 0 0 {name=l181 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1580 1600 0 0 {name=l182 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1620 1600 0 0 {name=l183 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1800 0 0 {name=M46 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 1770 0 0 {name=l184 sig_type=std_logic lab=top1}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1800 0 0 {name=M46 W=2.2 L=4 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 1770 0 0 {name=l184 sig_type=std_logic lab=unit1}
 C {lab_pin.sym} 1020 1830 0 0 {name=l185 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 980 1800 0 0 {name=l186 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1020 1800 0 0 {name=l187 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1800 0 0 {name=M47 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 1770 0 0 {name=l188 sig_type=std_logic lab=top1}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1800 0 0 {name=M47 W=2.2 L=4 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1770 0 0 {name=l188 sig_type=std_logic lab=unit1}
 C {lab_pin.sym} 1220 1830 0 0 {name=l189 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1180 1800 0 0 {name=l190 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1220 1800 0 0 {name=l191 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 2000 0 0 {name=M48 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 1970 0 0 {name=l192 sig_type=std_logic lab=top0}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 2000 0 0 {name=M48 W=2.2 L=4 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 1970 0 0 {name=l192 sig_type=std_logic lab=unit0}
 C {lab_pin.sym} 1020 2030 0 0 {name=l193 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 980 2000 0 0 {name=l194 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1020 2000 0 0 {name=l195 sig_type=std_logic lab=VSS}
-T {unit w/l 1/4 sits in weak inversion at 4 to 8 na, so its current follows exp(65 mv / n u_t)} 1000 1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 2400 0 0 {name=M49 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 2370 0 0 {name=l196 sig_type=std_logic lab=topcal}
+T {unit w/l 2.2/4 sits in weak inversion at 4.6 to 10 na, so its current follows the lift over n u_t} 1000 1120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 2400 0 0 {name=M49 W=2.2 L=4 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 2370 0 0 {name=l196 sig_type=std_logic lab=unitcal}
 C {lab_pin.sym} 1020 2430 0 0 {name=l197 sig_type=std_logic lab=cal1}
 C {lab_pin.sym} 980 2400 0 0 {name=l198 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1020 2400 0 0 {name=l199 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 2400 0 0 {name=M50 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2400 0 0 {name=M50 W=2.2 L=4 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 2370 0 0 {name=l200 sig_type=std_logic lab=cal1}
 C {lab_pin.sym} 1220 2430 0 0 {name=l201 sig_type=std_logic lab=cal2}
 C {lab_pin.sym} 1180 2400 0 0 {name=l202 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1220 2400 0 0 {name=l203 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 2400 0 0 {name=M51 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 2400 0 0 {name=M51 W=2.2 L=4 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 2370 0 0 {name=l204 sig_type=std_logic lab=cal2}
 C {lab_pin.sym} 1420 2430 0 0 {name=l205 sig_type=std_logic lab=cal3}
 C {lab_pin.sym} 1380 2400 0 0 {name=l206 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1420 2400 0 0 {name=l207 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 2400 0 0 {name=M52 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 2400 0 0 {name=M52 W=2.2 L=4 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 2370 0 0 {name=l208 sig_type=std_logic lab=cal3}
 C {lab_pin.sym} 1620 2430 0 0 {name=l209 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1580 2400 0 0 {name=l210 sig_type=std_logic lab=gate}
@@ -405,19 +405,58 @@ C {lab_pin.sym} 2820 -180 0 0 {name=l304 sig_type=std_logic lab=cal_n}
 C {lab_pin.sym} 2820 -120 0 0 {name=l305 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2780 -150 0 0 {name=l306 sig_type=std_logic lab=CAL}
 C {lab_pin.sym} 2820 -150 0 0 {name=l307 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 0 0 0 {name=M77 W=0.95 L=20 nf=1 mult=1 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 nrd=0.3053 nrs=0.3053 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 0 0 0 {name=M77 W=1.31 L=20 nf=1 mult=1 ad=0.380 as=0.380 pd=3.2 ps=3.2 nrd=0.3053 nrs=0.3053 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3520 -30 0 0 {name=l308 sig_type=std_logic lab=XS}
 C {lab_pin.sym} 3520 30 0 0 {name=l309 sig_type=std_logic lab=pedestal1}
 C {lab_pin.sym} 3480 0 0 0 {name=l310 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 3520 0 0 0 {name=l311 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 200 0 0 {name=M78 W=0.95 L=20 nf=1 mult=1 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 nrd=0.3053 nrs=0.3053 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 200 0 0 {name=M78 W=1.31 L=20 nf=1 mult=1 ad=0.380 as=0.380 pd=3.2 ps=3.2 nrd=0.3053 nrs=0.3053 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3520 170 0 0 {name=l312 sig_type=std_logic lab=pedestal1}
 C {lab_pin.sym} 3520 230 0 0 {name=l313 sig_type=std_logic lab=pedestal2}
 C {lab_pin.sym} 3480 200 0 0 {name=l314 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 3520 200 0 0 {name=l315 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 400 0 0 {name=M79 W=0.95 L=20 nf=1 mult=1 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 nrd=0.3053 nrs=0.3053 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 400 0 0 {name=M79 W=1.31 L=20 nf=1 mult=1 ad=0.380 as=0.380 pd=3.2 ps=3.2 nrd=0.3053 nrs=0.3053 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3520 370 0 0 {name=l316 sig_type=std_logic lab=pedestal2}
 C {lab_pin.sym} 3520 430 0 0 {name=l317 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3480 400 0 0 {name=l318 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 3520 400 0 0 {name=l319 sig_type=std_logic lab=VSS}
-T {pedestal sink from xs, about 120 na, w sets it: the stacked replica carries 26 to 86 na more than the detector, and this centres the trip code between ss at -20 c and 85 c} 3540 -60 0 0 0.2 0.2 {}
+T {pedestal sink from xs, about 175 na, w sets it: the stacked replica carries 26 to 86 na more than the detector, and with the lsb falling as the temperature rises this puts the no-input code near 14.5 at ss at both ends} 3540 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 700 0 0 {name=MC4 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4420 670 0 0 {name=lc4d sig_type=std_logic lab=top4}
+C {lab_pin.sym} 4420 730 0 0 {name=lc4s sig_type=std_logic lab=unit4}
+C {lab_pin.sym} 4380 700 0 0 {name=lc4g sig_type=std_logic lab=cascode}
+C {lab_pin.sym} 4420 700 0 0 {name=lc4b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 4600 700 0 0 {name=MC3 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4620 670 0 0 {name=lc3d sig_type=std_logic lab=top3}
+C {lab_pin.sym} 4620 730 0 0 {name=lc3s sig_type=std_logic lab=unit3}
+C {lab_pin.sym} 4580 700 0 0 {name=lc3g sig_type=std_logic lab=cascode}
+C {lab_pin.sym} 4620 700 0 0 {name=lc3b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 4800 700 0 0 {name=MC2 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4820 670 0 0 {name=lc2d sig_type=std_logic lab=top2}
+C {lab_pin.sym} 4820 730 0 0 {name=lc2s sig_type=std_logic lab=unit2}
+C {lab_pin.sym} 4780 700 0 0 {name=lc2g sig_type=std_logic lab=cascode}
+C {lab_pin.sym} 4820 700 0 0 {name=lc2b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 5000 700 0 0 {name=MC1 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5020 670 0 0 {name=lc1d sig_type=std_logic lab=top1}
+C {lab_pin.sym} 5020 730 0 0 {name=lc1s sig_type=std_logic lab=unit1}
+C {lab_pin.sym} 4980 700 0 0 {name=lc1g sig_type=std_logic lab=cascode}
+C {lab_pin.sym} 5020 700 0 0 {name=lc1b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 5200 700 0 0 {name=MC0 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5220 670 0 0 {name=lc0d sig_type=std_logic lab=top0}
+C {lab_pin.sym} 5220 730 0 0 {name=lc0s sig_type=std_logic lab=unit0}
+C {lab_pin.sym} 5180 700 0 0 {name=lc0g sig_type=std_logic lab=cascode}
+C {lab_pin.sym} 5220 700 0 0 {name=lc0b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 5400 700 0 0 {name=MCCAL W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5420 670 0 0 {name=lccald sig_type=std_logic lab=topcal}
+C {lab_pin.sym} 5420 730 0 0 {name=lccals sig_type=std_logic lab=unitcal}
+C {lab_pin.sym} 5380 700 0 0 {name=lccalg sig_type=std_logic lab=cascode}
+C {lab_pin.sym} 5420 700 0 0 {name=lccalb sig_type=std_logic lab=VSS}
+T {cascodes keep the unit drains still, so the switch edges no longer kick the shared unit gate} 4360 610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 5700 700 0 0 {name=RCASC W=0.35 L=1100 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 5700 670 0 0 {name=lrct sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 5700 730 0 0 {name=lrcb sig_type=std_logic lab=cascode}
+C {lab_pin.sym} 5680 700 0 0 {name=lrcs sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5900 700 0 0 {name=CCASC model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {lab_pin.sym} 5900 670 0 0 {name=lcct sig_type=std_logic lab=cascode}
+C {lab_pin.sym} 5900 730 0 0 {name=lccb sig_type=std_logic lab=VSS}
+T {about 1 mohm and 2 pf keep the switches' kicks off vbn, which also sets the pedestal} 5660 610 0 0 0.2 0.2 {}
