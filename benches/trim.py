@@ -14,6 +14,8 @@ import numpy as np
 
 CODES = 32
 STEP = 4e-6
+# the cal-low sweep gives only levels, which settle within 2.5 us now that the dac is cascoded
+LOW_STEP = 2.5e-6
 MARGIN = 1
 PRF_DBM = -55.0
 SCAL_PRF_DBM = -50.0
@@ -23,10 +25,10 @@ REQUEST = 100e-6
 FORCE_START = 176e-6
 SWEEP_HIGH = FORCE_START
 SWEEP_LOW = SWEEP_HIGH + CODES * STEP
-FINE_START = SWEEP_LOW + CODES * STEP
+FINE_START = SWEEP_LOW + CODES * LOW_STEP
 FINE_CODE = 16
 # servo slew in LSB per us: acquire, narrow, then track
-FINE_SLEW = ((24e-6, 1.0), (12e-6, 0.2), (44e-6, 0.03))
+FINE_SLEW = ((16e-6, 1.5), (8e-6, 0.3), (40e-6, 0.03))
 FINE_AVERAGED = 24e-6
 FIXED_START = FINE_START + sum(time for time, _ in FINE_SLEW)
 FIXED_CODE = 16
@@ -61,29 +63,33 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.9g} {value}" for time, value in points) + ")"
 
 
-def steps(levels, start, edge=5e-9):
-    """PWL points of a signal that holds levels[k] from start + k*STEP."""
-    points = [(0, levels[0])]
-    for index in range(1, len(levels)):
-        if levels[index] != levels[index - 1]:
-            time = start + index * STEP
-            points += [(time, levels[index - 1]), (time + edge, levels[index])]
+def steps(segments, edge=5e-9):
+    """PWL points of a signal that holds each (start, level) of segments from its start."""
+    points = [(0, segments[0][1])]
+    for (_, before), (time, level) in zip(segments, segments[1:]):
+        if level != before:
+            points += [(time, before), (time + edge, level)]
     return points
+
+
+def forced_parts():
+    """(start, code, cal) of each forced part: the two sweeps, the fine part and the fixed code."""
+    parts = [(SWEEP_HIGH + code * STEP, code, 1) for code in range(CODES)]
+    parts += [(SWEEP_LOW + code * LOW_STEP, code, 0) for code in range(CODES)]
+    return parts + [(FINE_START, FINE_CODE, 0), (FIXED_START, FIXED_CODE, 1)]
 
 
 def force_sources(vdd):
     """FORCE, FORCE_CAL and FORCE_CODE as PWL sources over the sweeps, the fine part and the fixed-code part."""
-    fine_steps = round((FIXED_START - FINE_START) / STEP)
-    codes = list(range(CODES)) * 2 + [FINE_CODE] * fine_steps + [FIXED_CODE]
-    cal = [1] * CODES + [0] * CODES + [0] * fine_steps + [1]
+    parts = forced_parts()
     lines = []
     force = [(0, 0), (FORCE_START - 5e-9, 0), (FORCE_START, vdd), (RELEASE, vdd), (RELEASE + 5e-9, 0)]
     lines.append(f"vforce force 0 {pwl(force)}")
-    cal_points = [(time, level * vdd) for time, level in steps(cal, SWEEP_HIGH)]
+    cal_points = [(time, level * vdd) for time, level in steps([(start, cal) for start, _, cal in parts])]
     lines.append(f"vforcecal forcecal 0 {pwl(cal_points)}")
     for bit in range(5):
-        levels = [(code >> bit) & 1 for code in codes]
-        lines.append(f"vforce{bit} forcecode{bit} 0 {pwl([(time, level * vdd) for time, level in steps(levels, SWEEP_HIGH)])}")
+        levels = [(start, (code >> bit) & 1) for start, code, _ in parts]
+        lines.append(f"vforce{bit} forcecode{bit} 0 {pwl([(time, level * vdd) for time, level in steps(levels)])}")
     return lines
 
 
@@ -167,7 +173,7 @@ def probes(text):
 
 
 def deck(header, netlist, root, vdd, probe):
-    sample = lambda start, index: start + (index + 1) * STEP - SETTLED
+    sample = lambda start, index: start + (index + 1) * (STEP if start == SWEEP_HIGH else LOW_STEP) - SETTLED
     quiet = (CARRIER_START - AVERAGED, CARRIER_START)
     loud = (CARRIER_START + SIGNAL_SETTLE, CARRIER_START + SIGNAL_SETTLE + SIGNAL_AVERAGED)
     scal_quiet = (SCAL_START - AVERAGED, SCAL_START)
