@@ -15,7 +15,7 @@ module sar_sequencer (
         IDLE,
         WAIT,
         STEP,
-        ZERO,
+        CHECK,
         SETTLE
     } state_t;
 
@@ -30,6 +30,9 @@ module sar_sequencer (
     logic       test_mode;
     logic       flag;
     logic       comp_sample;
+    logic       comp_end;
+    logic [4:0] sar_code;
+    logic       below;
     logic [7:0] frame;
 
     // request edges, on the free-running clock
@@ -72,25 +75,43 @@ module sar_sequencer (
         .GCLK(gated_clk)
     );
 
-    // comparator sample
-    // COMP is taken on the falling edge half a cycle before the end of a step
-    // and used on the next rising edge, which leaves 3.5 cycles of settling
-    // and half a cycle for a metastable sample to resolve.
+    // comparator samples
+    // COMP is taken on the falling edge half a cycle before the end of a SAR
+    // step and used on the next rising edge, which leaves 3.5 cycles of
+    // settling and half a cycle for a metastable sample to resolve.
     always_ff @(negedge gated_clk or negedge RST_N)
         if (!RST_N)
             comp_sample <= 1'b0;
         else
             comp_sample <= COMP;
 
-    // sar decision and threshold
+    // The final check takes COMP on the rising edge that ends each of its
+    // steps, 4 cycles after the code changed, and uses it one cycle later.
+    always_ff @(posedge gated_clk or negedge RST_N)
+        if (!RST_N)
+            comp_end <= 1'b0;
+        else
+            comp_end <= COMP;
+
+    // sar decision
     wire [4:0] result = comp_sample ? DAC : DAC & ~mask;
-    wire       zero_trips = (state == ZERO) && !comp_sample;
-    wire [4:0] raw = (state == ZERO) ? 5'd0 : result;
+    wire       step_end = count == 4'd3;
+
+    // final check
+    // The comparator can still hold the decision of a large opposite step, so
+    // r and r + 1 are decided again, each after a one-code step from below as
+    // in the slow sweep. Code 0 or 31 is repeated at the ends of the range.
+    wire [4:0] lower_code = sar_code == 5'd0 ? 5'd0 : sar_code - 5'd1;
+    wire [4:0] upper_code = sar_code == 5'd31 ? 5'd31 : sar_code + 5'd1;
+    wire       upper_below = comp_end && sar_code != 5'd31;
+    wire       finish = state == CHECK && count == 4'd12;
+
+    // threshold
+    wire [4:0] raw = !below ? lower_code : upper_below ? upper_code : sar_code;
+    wire       zero_trips = !below && sar_code == 5'd0;
     wire [5:0] trip = zero_trips ? 6'd0 : {1'b0, raw} + 6'd1;
     wire [5:0] threshold = {1'b0, raw} + 6'd1 + {3'b000, MARGIN};
     wire       range_flag = zero_trips || raw == 5'd31 || threshold[5];
-    wire       step_end = count == 4'd3;
-    wire       finish = step_end && ((state == STEP && mask[0] && result != 5'd0) || state == ZERO);
 
     // sequence
     always_ff @(posedge gated_clk or negedge RST_N)
@@ -102,6 +123,8 @@ module sar_sequencer (
             code <= 5'd0;
             CAL <= 1'b0;
             READY <= 1'b0;
+            sar_code <= 5'd0;
+            below <= 1'b0;
             flag <= 1'b0;
             test_mode <= 1'b0;
             frame <= 8'd0;
@@ -132,11 +155,20 @@ module sar_sequencer (
                         count <= 4'd0;
                         DAC <= result | (mask >> 1);
                         mask <= mask >> 1;
-                    end else if (step_end && result == 5'd0) begin
-                        state <= ZERO;
+                    end else if (step_end) begin
+                        state <= CHECK;
                         count <= 4'd0;
-                        DAC <= 5'd0;
+                        sar_code <= result;
+                        DAC <= result == 5'd0 ? 5'd0 : result - 5'd1;
                     end
+
+                CHECK:
+                    if (count == 4'd3)
+                        DAC <= sar_code;
+                    else if (count == 4'd7)
+                        DAC <= upper_code;
+                    else if (count == 4'd8)
+                        below <= comp_end;
 
                 SETTLE:
                     if (count == 4'd7) begin

@@ -3,6 +3,7 @@
 module tb_sar_sequencer;
 
     localparam int PERIOD = 1000;
+    localparam int CAL_CYCLES = 49;
 
     logic       CLK = 1'b0;
     logic       RST_N = 1'b0;
@@ -35,10 +36,27 @@ module tb_sar_sequencer;
     // comparator sampled early in a step reads the previous code.
     real level = 16.3;
     real settled = 0.0;
+    real overdrive = 0.0;
+
+    // With memory set, COMP is the sign of a state that moves 2.5 per us and
+    // LSB of overdrive between -1 and 1, so a decision at 0.1 LSB against the
+    // previous one takes 4 us.
+    real swing = 0.0;
+    bit  memory = 1'b0;
+
+    // slow sweep of the model alone, with the sequencer idle
+    bit  sweeping = 1'b0;
+    int  sweep_code = 0;
 
     always #20 begin
-        settled = settled + (DAC - settled) * 0.0392;
-        COMP = settled < level + (CAL ? 0.25 : 0.0);
+        settled = settled + ((sweeping ? sweep_code : DAC) - settled) * 0.0392;
+        overdrive = level + ((sweeping || CAL) ? 0.25 : 0.0) - settled;
+        swing = swing + overdrive * 0.05;
+        if (swing > 1.0)
+            swing = 1.0;
+        if (swing < -1.0)
+            swing = -1.0;
+        COMP = memory ? swing > 0.0 : overdrive > 0.0;
     end
 
     // bookkeeping
@@ -68,20 +86,13 @@ module tb_sar_sequencer;
         end
     endtask
 
-    task automatic expect_result(input real lvl, input int m, output int r, output bit zero,
-                                 output int threshold, output bit flag, output int trip);
-        real target;
-
-        target = lvl + 0.25;
-        zero = !(target > 0.0);
-        r = 0;
+    // smallest code at which the memoryless comparator is low with CAL high
+    function automatic int first_low_of(input real lvl);
         for (int c = 0; c < 32; c++)
-            if (c < target)
-                r = c;
-        threshold = r + 1 + m;
-        flag = zero || r == 31 || threshold > 31;
-        trip = zero ? 0 : r + 1;
-    endtask
+            if (!(c < lvl + 0.25))
+                return c;
+        return 32;
+    endfunction
 
     task automatic cycles(input int n);
         repeat (n) @(negedge CLK);
@@ -116,48 +127,67 @@ module tb_sar_sequencer;
     endtask
 
     // one calibration, from the rise of CAL to the end of the settle window
-    task automatic follow(input real lvl, input int m, input bit test, input string name);
-        int r, threshold, trip, length, frame_bits;
-        bit zero, flag;
-        logic [7:0] frame;
+    int         seen_length;
+    logic [4:0] seen_code;
+    logic [7:0] seen_frame;
+    int         seen_frame_bits;
+    logic       seen_ready;
+    logic [4:0] seen_final;
 
-        expect_result(lvl, m, r, zero, threshold, flag, trip);
-
+    task automatic watch(input string name);
         for (int i = 0; i < 12 && !CAL; i++)
             @(negedge CLK);
         check(CAL === 1'b1, $sformatf("%s: CAL did not rise", name));
         check(READY === 1'b0, $sformatf("%s: READY high with CAL", name));
 
-        length = 0;
-        while (CAL === 1'b1 && length < 60) begin
+        seen_length = 0;
+        while (CAL === 1'b1 && seen_length < 80) begin
             @(negedge CLK);
-            length++;
+            seen_length++;
         end
-        check(length == (r == 0 ? 40 : 36),
-              $sformatf("%s: CAL high %0d cycles, level %.2f", name, length, lvl));
-        check(DAC == (flag ? good_code : threshold),
-              $sformatf("%s: DAC %0d after CAL, expected %0d (level %.2f margin %0d)",
-                        name, DAC, flag ? good_code : threshold, lvl, m));
+        check(seen_length == CAL_CYCLES, $sformatf("%s: CAL high %0d cycles", name, seen_length));
+        seen_code = DAC;
 
-        frame = 8'd0;
-        frame_bits = 0;
+        seen_frame = 8'd0;
+        seen_frame_bits = 0;
         for (int i = 0; i < 8; i++) begin
-            frame = {frame[6:0], SO};
-            frame_bits += SO;
+            seen_frame = {seen_frame[6:0], SO};
+            seen_frame_bits += SO;
             check(READY === 1'b0, $sformatf("%s: READY early", name));
             @(negedge CLK);
         end
         check(SO === 1'b0, $sformatf("%s: SO still high after the frame", name));
-        if (test)
-            check(frame == {1'b1, flag, 6'(trip)},
-                  $sformatf("%s: SO frame %b, expected 1 %b %06b", name, frame, flag, 6'(trip)));
-        else
-            check(frame_bits == 0, $sformatf("%s: SO frame outside test mode", name));
+        seen_ready = READY;
+        seen_final = DAC;
+    endtask
 
-        check(READY === !flag, $sformatf("%s: READY %b with flag %b", name, READY, flag));
-        check(DAC == (flag ? good_code : threshold), $sformatf("%s: DAC moved after CAL", name));
+    // outcome against the first low code of a slow sweep
+    task automatic judge(input int first_low, input int m, input bit test, input string name);
+        int r, threshold;
+        bit zero, flag;
+
+        zero = first_low == 0;
+        r = zero ? 0 : first_low - 1;
+        threshold = r + 1 + m;
+        flag = zero || r == 31 || threshold > 31;
+
+        check(seen_code == (flag ? good_code : threshold),
+              $sformatf("%s: DAC %0d after CAL, expected %0d (first low code %0d margin %0d)",
+                        name, seen_code, flag ? good_code : threshold, first_low, m));
+        if (test)
+            check(seen_frame == {1'b1, flag, 6'(first_low)},
+                  $sformatf("%s: SO frame %b, expected 1 %b %06b", name, seen_frame, flag, 6'(first_low)));
+        else
+            check(seen_frame_bits == 0, $sformatf("%s: SO frame outside test mode", name));
+        check(seen_ready === !flag, $sformatf("%s: READY %b with flag %b", name, seen_ready, flag));
+        check(seen_final == seen_code, $sformatf("%s: DAC moved after CAL", name));
         if (!flag)
             good_code = threshold;
+    endtask
+
+    task automatic follow(input real lvl, input int m, input bit test, input string name);
+        watch(name);
+        judge(first_low_of(lvl), m, test, name);
     endtask
 
     task automatic calibrate(input real lvl, input int m, input bit test, input string name);
@@ -173,6 +203,37 @@ module tb_sar_sequencer;
         rises = cal_rises;
         cycles(n);
         check(cal_rises == rises, $sformatf("%s: unexpected calibration", name));
+    endtask
+
+    // slow sweep as the trim bench makes it, 4 us a code from 0, CAL high,
+    // each decision read 0.1 us before the next code
+    task automatic sweep(output int first_low);
+        first_low = 32;
+        sweeping = 1'b1;
+        for (int c = 0; c < 32; c++) begin
+            sweep_code = c;
+            #3900;
+            if (!COMP && first_low == 32)
+                first_low = c;
+            #100;
+        end
+        sweeping = 1'b0;
+    endtask
+
+    // a die with a comparator that has memory, judged against its own sweep
+    task automatic recovery(input real trip, input int m, input string name);
+        int first_low;
+
+        level = trip - 0.25;
+        MARGIN = 3'(m);
+        memory = 1'b1;
+        cycles(20);
+        pulse(1'b1, 3);
+        watch(name);
+        sweep(first_low);
+        judge(first_low, m, 1'b1, name);
+        memory = 1'b0;
+        cycles(20);
     endtask
 
     task automatic reset_pulse();
@@ -220,6 +281,16 @@ module tb_sar_sequencer;
         end
         quiet(10, "sweep");
 
+        // comparator with memory, trip 0.02 LSB either side of every code boundary
+        for (int c = 0; c < 33; c++)
+            for (int side = -1; side < 2; side += 2)
+                recovery(c + 0.02 * side, c % 8, $sformatf("memory trip %.2f", c + 0.02 * side));
+
+        // trips 0.17 LSB below a code, whose decision at the first code above the
+        // trip comes between 3.5 and 3.9 us after a one-code step
+        recovery(15.83, 1, "memory trip 15.83");
+        recovery(16.83, 1, "memory trip 16.83");
+
         // request while gated
         calibrate(12.3, 1, 1'b0, "gated first");
         edges = gated_edges;
@@ -238,9 +309,9 @@ module tb_sar_sequencer;
                 real lvl;
 
                 lvl = when == 2 ? 0.3 : 16.3;
-                delay = when == 0 ? 5 : when == 1 ? 20 : when == 2 ? 38 : 40;
+                delay = when == 0 ? 5 : when == 1 ? 20 : when == 2 ? 42 : 52;
                 tag = $sformatf("dr8 %s in %s", pin ? "TEST" : "WAKE_CAL",
-                                when == 0 ? "wait" : when == 1 ? "sar" : when == 2 ? "zero" : "settle");
+                                when == 0 ? "wait" : when == 1 ? "sar" : when == 2 ? "check" : "settle");
                 level = lvl;
                 MARGIN = 3'd2;
                 pulse(1'b0, 3);
