@@ -6,7 +6,7 @@
 .param vdd=1.8
 .param emf={sqrt(8*25*1e-3*pwr(10,prf_dbm/10))}
 .param tbit=4u
-.param tdata=160u
+.param tdata=173u
 .param tdelay=1.5u
 .param tedge=20n
 
@@ -71,5 +71,5 @@ vcalhi calhi 0 {vdd}
 .meas tran gate_shift_uv param='(gate_after_run-gate_before)*1e6'
 .meas tran scal_ohm find par('(v(gscal)-v(vbs))/10u') at={tdata}
 
-.tran 2n 186u 0 20n
+.tran 2n 199u 0 20n
 .end
