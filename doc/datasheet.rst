@@ -70,11 +70,11 @@ Operation
 ---------
 
 After VDD reaches its level the bias needs about 50 us to settle. A calibration request must come at least
-100 us after VDD is up. A rising edge of WAKE_CAL or TEST starts a calibration, which takes about 48 clock
-cycles. CAL closes the calibration switch, which holds the detector gate at its bias, and sinks a quarter-LSB
-calibration offset from the detector path. The sequencer then runs a 5-step SAR from the MSB with 4 cycles a
-step, and the threshold code r + 1 + MARGIN is applied. READY rises 8 cycles after CAL opens, unless the range
-flag is set. The calibration must be repeated at least every 100 ms, because flicker noise and drift move the
+100 us after VDD is up. A rising edge of WAKE_CAL or TEST starts a calibration, which takes about 61 clock
+cycles up to READY. CAL closes the calibration switch, which holds the detector gate at its bias, and sinks a
+quarter-LSB calibration offset from the detector path. The sequencer then runs a 5-step SAR from the MSB with 4
+cycles a step, decides its result r and the code above it once more after one-code steps, and applies the
+threshold code r + 1 + MARGIN. READY rises 8 cycles after CAL opens, unless the range flag is set. The calibration must be repeated at least every 100 ms, because flicker noise and drift move the
 trip point.
 
 The sequencer's timing, its range flag and its test-mode frame are described in the note on the calibration

@@ -21,7 +21,7 @@ TEST, COMP and MARGIN change without regard to CLK, so their paths are bounded
 by set_max_delay of 50 ns from the pin and have no hold check. The outputs
 drive the DAC switches, the calibration switch and the tester pin, which have
 no clock, so they have the same bound. Note that OpenSTA's check_setup lists
-the first stages of the two request synchronisers and the COMP sample as
+the first stages of the two request synchronisers and the two COMP samples as
 unconstrained endpoints, because their only check is the path delay bound.
 
 The setup figure is set by the 50 ns bound (MARGIN to the DAC register at the
@@ -29,12 +29,15 @@ slow corner), since every register-to-register path has close to half a period
 or more. Hold is set by the fast corner, where the flow repairs to a margin of
 0.1 ns.
 
-+------------------+-----------+----------------------------------+
-| Figure           | Result    | Run                              |
-+==================+===========+==================================+
-| route_violations | 0         | ``python3 benches/flow.py``      |
-+------------------+-----------+----------------------------------+
-| setup_slack_ns   | 44.4229   | ``python3 benches/flow.py``      |
-+------------------+-----------+----------------------------------+
-| hold_slack_ns    | 0.0976    | ``python3 benches/flow.py``      |
-+------------------+-----------+----------------------------------+
++------------------+-----------+
+| Figure           | Result    |
++==================+===========+
+| route_violations | 0         |
++------------------+-----------+
+| setup_slack_ns   | 45.0455   |
++------------------+-----------+
+| hold_slack_ns    | 0.0973    |
++------------------+-----------+
+
+The figures come from ``signoff sim signoff/bisquarewake.toml flow -j 1`` at
+commit 2b25220.

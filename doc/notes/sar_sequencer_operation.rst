@@ -41,43 +41,72 @@ high when RST_N is released must go low and rise again before it starts a
 calibration. When both pins rise together, the calibration runs in test mode.
 
 The table gives the sequence in rising clock edges, counted from the edge at
-which CAL rises. The figures in parentheses apply when the SAR result is 0 and
-code 0 is compared once more.
+which CAL rises. Every calibration has the same length.
 
-+---------------------------------------+-----------+
-| Event                                 | Edge      |
-+=======================================+===========+
-| CAL rises, READY falls, DAC = 16      | 0         |
-+---------------------------------------+-----------+
-| first SAR decision                    | 20        |
-+---------------------------------------+-----------+
-| further decisions, one every 4 cycles | 24 to 36  |
-+---------------------------------------+-----------+
-| compare at code 0                     | (36 to 40)|
-+---------------------------------------+-----------+
-| CAL falls, threshold code on DAC      | 36 (40)   |
-+---------------------------------------+-----------+
-| READY rises unless the flag is set    | 44 (48)   |
-+---------------------------------------+-----------+
++---------------------------------------------+-----------+
+| Event                                       | Edge      |
++=============================================+===========+
+| CAL rises, READY falls, DAC = 16            | 0         |
++---------------------------------------------+-----------+
+| first SAR decision                          | 20        |
++---------------------------------------------+-----------+
+| further decisions, one every 4 cycles       | 24 to 36  |
++---------------------------------------------+-----------+
+| final check, DAC = r - 1                    | 36        |
++---------------------------------------------+-----------+
+| final check, DAC = r                        | 40        |
++---------------------------------------------+-----------+
+| COMP taken at r, DAC = r + 1                | 44        |
++---------------------------------------------+-----------+
+| COMP taken at r + 1                         | 48        |
++---------------------------------------------+-----------+
+| CAL falls, threshold code on DAC            | 49        |
++---------------------------------------------+-----------+
+| READY rises unless the flag is set          | 57        |
++---------------------------------------------+-----------+
 
-A calibration takes about 48 us at 1 MHz from the request to READY. The code
-under test is on DAC for the whole of each step, and the 16-cycle wait already
-carries the first trial code 16.
+A calibration takes 60 to 61 cycles from the rise of the request pin to READY,
+about 61 us at 1 MHz. The code under test is on DAC for the whole of each step,
+and the 16-cycle wait already carries the first trial code 16.
 
-COMP is sampled on the falling clock edge half a cycle before each decision
-edge, and the decision register takes that sample on the rising edge. This
-gives the TIAs 3.5 cycles (7 time constants) to settle after each code change,
-and gives a metastable sample half a cycle to resolve. A full two-flop
-synchroniser would have cost one cycle of settling in every step or one cycle
-more per step.
+In the SAR steps COMP is sampled on the falling clock edge half a cycle before
+each decision edge, and the decision register takes that sample on the rising
+edge. This gives the TIAs 3.5 cycles (7 time constants) to settle after each
+code change, and gives a metastable sample half a cycle to resolve. A full
+two-flop synchroniser would have cost one cycle of settling in every step or
+one cycle more per step. The final check samples COMP on the rising edge that
+ends its step, 4 cycles after the code changed, and uses the sample one cycle
+later.
 
 Result
 ~~~~~~
 
-The raw result r is the largest code at which COMP is high. The threshold code
-is r + 1 + MARGIN, formed in 6 bits. The range flag is set when COMP is already
-low at code 0, when r is 31, or when the threshold code exceeds 31. Note that
-r = 31 always gives a sum above 31, so the second condition never acts alone.
+The raw result r is the largest code at which COMP is high. The five SAR steps
+give a first value of r, and a final check decides it again. The check holds
+r - 1, r and r + 1 for 4 cycles each and takes COMP at r and at r + 1, so each
+of these decisions follows a one-code step from below as in a slow DAC sweep.
+A decision taken after a large step can still carry the comparator's previous
+decision (see the note on SAR decisions that depend on the previous code).
+
++------------+----------------+----------------+
+| COMP at r  | COMP at r + 1  | Raw result     |
++============+================+================+
+| high       | low            | r              |
++------------+----------------+----------------+
+| high       | high           | r + 1          |
++------------+----------------+----------------+
+| low        | either         | r - 1          |
++------------+----------------+----------------+
+
+At the ends of the range the check repeats a code. When the SAR gives 0, code 0
+is held for 8 cycles and COMP low there means that code 0 already trips. When
+the SAR gives 31, code 31 is held for 8 cycles and the decision at r + 1 is not
+used.
+
+The threshold code is r + 1 + MARGIN, formed in 6 bits. The range flag is set
+when COMP is already low at code 0, when r is 31, or when the threshold code
+exceeds 31. Note that r = 31 always gives a sum above 31, so the second
+condition never acts alone.
 
 The sequencer keeps the last threshold code that was in range in its own
 register. While CAL is high, DAC shows the trial codes. When CAL falls, DAC
@@ -145,16 +174,30 @@ Verification
 | unknown outputs after reset,    | 0       | `make logic`                   |
 | Icarus                          |         |                                |
 +---------------------------------+---------+--------------------------------+
-| generic cells after synthesis   | 211     | `make rtl`                     |
+| generic cells after synthesis   | 298     | `make rtl`                     |
 +---------------------------------+---------+--------------------------------+
 | d_cosim smoke, threshold code   | 18      | `make cosim-smoke`             |
 | at a trip level of 16.3 LSB     |         |                                |
 +---------------------------------+---------+--------------------------------+
 
-The self-checking bench models the TIA as a first-order lag of 0.5 us and the
-comparator as a no-input level in LSB plus 0.25 LSB while CAL is high. It
-covers a no-input level of 16.3 LSB with MARGIN 1 (threshold code 18), levels
-at both ends of the range with MARGIN 0 and 7, every code with every margin,
-trip levels 0.05 LSB either side of each code, each request pin raised in every
-state, RST_N during the SAR and during the SO frame, held requests, a request
-while the clock is gated, and the SO frame of every test-mode calibration.
+The figures are from commit 8032fc7. The self-checking bench models the TIA as
+a first-order lag of 0.5 us and the comparator as a no-input level in LSB plus
+0.25 LSB while CAL is high. It covers a no-input level of 16.3 LSB with MARGIN
+1 (threshold code 18), levels at both ends of the range with MARGIN 0 and 7,
+every code with every margin, trip levels 0.05 LSB either side of each code,
+each request pin raised in every state, RST_N during the SAR and during the SO
+frame, held requests, a request while the clock is gated, and the SO frame of
+every test-mode calibration.
+
+For 68 further dies the comparator model has memory. Its output is the sign of
+a state that moves at 2.5 per us and LSB of overdrive and stops at -1 and 1, so
+a decision at 0.1 LSB against the previous one takes 4 us. The trip with CAL
+high lies 0.02 LSB either side of every code boundary from 0 to 32, and 0.17
+LSB below codes 16 and 17. After each calibration (in test mode) the bench
+sweeps the model alone from code 0 with CAL high, 4 us a code, and reads COMP
+0.1 us before each code change, as the trim bench does. The threshold code,
+flag and SO frame must follow from the first low code of that sweep. Run in
+Icarus on other versions of the sequencer, the bench of commit 8032fc7 fails
+32 of these dies with the sequencer of commit 0fdddcf, 14 with a final check
+that has no step at r - 1, and the two dies whose trip lies 0.17 LSB below a
+code with a final check that takes COMP 3.5 cycles into its steps.
