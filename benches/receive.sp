@@ -6,7 +6,7 @@
 .param vdd=1.8
 .param emf={sqrt(8*25*1e-3*pwr(10,prf_dbm/10))}
 .param tbit=4u
-.param tdata=160u
+.param tdata=173u
 .param tdelay=1.5u
 .param tedge=20n
 
@@ -85,5 +85,5 @@ xunit unitd xrx.xdac.gate 0 0 sky130_fd_pr__nfet_01v8 W=2.2 L=4 nf=1 ad=0.638 as
 .meas tran gate_shift_lsb param='(gate_after_run-gate_before)*gm_detector/lsb_current'
 .meas tran scal_ohm find par('(v(gscal)-v(vbs))/10u') at={tdata}
 
-.tran 2n 186u 0 20n
+.tran 2n 199u 0 20n
 .end
