@@ -30,7 +30,8 @@ vm1 margin1 0 0
 vm0 margin0 0 {vdd}
 
 * sequencer through d_cosim
-.model tolog adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=1n fall_delay=1n)
+* the sequencer sees dout switch at half the supply, as a cmos input would
+.model tolog adc_bridge(in_low={0.49*vdd} in_high={0.51*vdd} rise_delay=1n fall_delay=1n)
 .model toana dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=2n t_fall=2n)
 .model sequencer d_cosim simulation="$ROOT/build/cosim/sar_cosim.so"
 ain [clk rst_n wake_cal test margin2 margin1 margin0 dout] [dclk drst dwake dtest dm2 dm1 dm0 dcomp] tolog

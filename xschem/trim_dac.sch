@@ -97,17 +97,17 @@ C {lab_pin.sym} 220 1430 0 0 {name=l62 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 180 1400 0 0 {name=l63 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 220 1400 0 0 {name=l64 sig_type=std_logic lab=VDD}
 T {sixteen vbp units in series give about 60 na} -40 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 0 0 0 {name=R1 W=0.35 L=1500 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 0 0 0 {name=R1 W=0.35 L=1580 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 -30 0 0 {name=l65 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 600 30 0 0 {name=l66 sig_type=std_logic lab=diode}
 C {lab_pin.sym} 580 0 0 0 {name=l67 sig_type=std_logic lab=VSS}
 T {about 1.5 mohm lifts the ladder gate above the diode, so the unit current falls with temperature about as fast as the settled signal} 640 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=M17 W=143 L=4 nf=13 mult=1 ad=22.33 as=22.33 pd=158.06 ps=158.06 nrd=0.0020 nrs=0.0020 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=M17 W=231 L=4 nf=21 mult=1 ad=35.08 as=35.08 pd=248.38 ps=248.38 nrd=0.0020 nrs=0.0020 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 270 0 0 {name=l68 sig_type=std_logic lab=diode}
 C {lab_pin.sym} 620 330 0 0 {name=l69 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 580 300 0 0 {name=l70 sig_type=std_logic lab=diode}
 C {lab_pin.sym} 620 300 0 0 {name=l71 sig_type=std_logic lab=VSS}
-T {the diode against the unit sets the lsb, 6.8 na at tt, so that the settled -55 dbm signal is about 2.5 lsb at ss at both ends} 640 240 0 0 0.2 0.2 {}
+T {the diode against the unit sets the lsb, about 4.3 na at ss and 85 c, so that the settled -55 dbm signal is about 3 lsb at ss at both ends} 640 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1200 0 0 {name=M18 W=2.2 L=4 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 1170 0 0 {name=l72 sig_type=std_logic lab=unit4}
 C {lab_pin.sym} 1020 1230 0 0 {name=l73 sig_type=std_logic lab=VSS}
@@ -263,7 +263,7 @@ C {lab_pin.sym} 1020 1970 0 0 {name=l192 sig_type=std_logic lab=unit0}
 C {lab_pin.sym} 1020 2030 0 0 {name=l193 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 980 2000 0 0 {name=l194 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1020 2000 0 0 {name=l195 sig_type=std_logic lab=VSS}
-T {unit w/l 2.2/4 sits in weak inversion at 4.6 to 10 na, so its current follows the lift over n u_t} 1000 1120 0 0 0.2 0.2 {}
+T {unit w/l 2.2/4 sits in weak inversion at 3 to 8 na, so its current follows the lift over n u_t} 1000 1120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 2400 0 0 {name=M49 W=2.2 L=4 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 2370 0 0 {name=l196 sig_type=std_logic lab=unitcal}
 C {lab_pin.sym} 1020 2430 0 0 {name=l197 sig_type=std_logic lab=cal1}
@@ -405,22 +405,22 @@ C {lab_pin.sym} 2820 -180 0 0 {name=l304 sig_type=std_logic lab=cal_n}
 C {lab_pin.sym} 2820 -120 0 0 {name=l305 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2780 -150 0 0 {name=l306 sig_type=std_logic lab=CAL}
 C {lab_pin.sym} 2820 -150 0 0 {name=l307 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 0 0 0 {name=M77 W=1.31 L=20 nf=1 mult=1 ad=0.380 as=0.380 pd=3.2 ps=3.2 nrd=0.3053 nrs=0.3053 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 0 0 0 {name=M77 W=1.13 L=20 nf=1 mult=1 ad=0.328 as=0.328 pd=2.84 ps=2.84 nrd=0.3053 nrs=0.3053 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3520 -30 0 0 {name=l308 sig_type=std_logic lab=XS}
 C {lab_pin.sym} 3520 30 0 0 {name=l309 sig_type=std_logic lab=pedestal1}
 C {lab_pin.sym} 3480 0 0 0 {name=l310 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 3520 0 0 0 {name=l311 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 200 0 0 {name=M78 W=1.31 L=20 nf=1 mult=1 ad=0.380 as=0.380 pd=3.2 ps=3.2 nrd=0.3053 nrs=0.3053 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 200 0 0 {name=M78 W=1.13 L=20 nf=1 mult=1 ad=0.328 as=0.328 pd=2.84 ps=2.84 nrd=0.3053 nrs=0.3053 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3520 170 0 0 {name=l312 sig_type=std_logic lab=pedestal1}
 C {lab_pin.sym} 3520 230 0 0 {name=l313 sig_type=std_logic lab=pedestal2}
 C {lab_pin.sym} 3480 200 0 0 {name=l314 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 3520 200 0 0 {name=l315 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 400 0 0 {name=M79 W=1.31 L=20 nf=1 mult=1 ad=0.380 as=0.380 pd=3.2 ps=3.2 nrd=0.3053 nrs=0.3053 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 400 0 0 {name=M79 W=1.13 L=20 nf=1 mult=1 ad=0.328 as=0.328 pd=2.84 ps=2.84 nrd=0.3053 nrs=0.3053 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3520 370 0 0 {name=l316 sig_type=std_logic lab=pedestal2}
 C {lab_pin.sym} 3520 430 0 0 {name=l317 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3480 400 0 0 {name=l318 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 3520 400 0 0 {name=l319 sig_type=std_logic lab=VSS}
-T {pedestal sink from xs, about 175 na, w sets it: the stacked replica carries 26 to 86 na more than the detector, and with the lsb falling as the temperature rises this puts the no-input code near 14.5 at ss at both ends} 3540 -60 0 0 0.2 0.2 {}
+T {pedestal sink from xs, about 145 na, w sets it: the stacked replica carries 26 to 86 na more than the detector, and with the lsb falling as the temperature rises this puts the no-input code near 15 at ss at both ends} 3540 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4400 700 0 0 {name=MC4 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4420 670 0 0 {name=lc4d sig_type=std_logic lab=top4}
 C {lab_pin.sym} 4420 730 0 0 {name=lc4s sig_type=std_logic lab=unit4}
