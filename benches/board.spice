@@ -1,5 +1,5 @@
 * application circuit: antenna resistance, dc block, series inductor of q 35, pad and esd
-* lmatch resonates with 75 fF and the 61.6 to 64.5 fF that tune.sp reads at the macro input over the corners,
+* lmatch resonates with 75 fF and the 61.8 to 64.7 fF that tune.sp reads at the macro input over the corners,
 * centred between the corners and kept at every corner
 * vblock reads the current into the gate through the blocking capacitor
 

@@ -12,14 +12,14 @@ C {ipin.sym} -200 -310 0 0 {name=p4 lab=CAL}
 C {iopin.sym} -200 -280 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -200 -250 0 0 {name=p6 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MSCAL
-W=1.5
+W=1.8
 L=0.15
 nf=1
 mult=1
-ad=0.435
-pd=3.58
-as=0.435
-ps=3.58
+ad=0.522
+pd=4.18
+as=0.522
+ps=4.18
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
@@ -29,7 +29,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=lMSCALd sig_type=std_logic lab=G}
 C {lab_pin.sym} -20 0 0 1 {name=lMSCALg sig_type=std_logic lab=CAL}
 C {lab_pin.sym} 20 30 0 0 {name=lMSCALs sig_type=std_logic lab=VB}
 C {lab_pin.sym} 20 0 0 0 {name=lMSCALb sig_type=std_logic lab=VSS}
-T {lvt, since vb sits near 0.58 v at ss -20 c; w 1.5 gives 1.3 kohm at ss, 1.62 v, and about 1.5 ff at g} 40 -60 0 0 0.2 0.2 {}
+T {lvt, since vb sits near 0.58 v at ss -20 c; w 1.8 keeps the detector within 0.25 lsb under a -50 dbm carrier at ss with mismatch, for about 1.8 ff at g} 40 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MRB
 W=4
 L=0.15
