@@ -208,13 +208,16 @@ def deck(header, netlist, root, vdd, probe):
         f"meas tran imsb avg imsb from={quiet[0]:.9g} to={quiet[1]:.9g}",
         f"meas tran iscalquiet avg idet from={scal_quiet[0]:.9g} to={scal_quiet[1]:.9g}",
         f"meas tran iscalloud avg idet from={scal_loud[0]:.9g} to={scal_loud[1]:.9g}",
-        "meas tran tcalfall when v(cal_d)={:.6g} fall=1".format(vdd / 2),
-        "meas tran tready when v(ready)={:.6g} rise=1".format(vdd / 2),
-        "let tbefore = tcalfall - {:.9g}".format(GATE_WINDOW),
-        "let tafter = tready + {:.9g}".format(GATE_WINDOW),
-        "meas tran gatecal avg gate from=$&tbefore to=$&tcalfall",
-        "meas tran gateready avg gate from=$&tready to=$&tafter",
         f"meas tran ready find v(ready) at={FORCE_START - 1e-6:.9g}",
+        "* a die out of the dac range never raises ready, and still prints its other figures",
+        f"if ready > {vdd / 2:.6g}",
+        "  meas tran tcalfall when v(cal_d)={:.6g} fall=1".format(vdd / 2),
+        "  meas tran tready when v(ready)={:.6g} rise=1".format(vdd / 2),
+        "  let tbefore = tcalfall - {:.9g}".format(GATE_WINDOW),
+        "  let tafter = tready + {:.9g}".format(GATE_WINDOW),
+        "  meas tran gatecal avg gate from=$&tbefore to=$&tcalfall",
+        "  meas tran gateready avg gate from=$&tready to=$&tafter",
+        "end",
     ]
     control += [f"meas tran bit{bit} find v(d{bit}_d) at={FORCE_START - 1e-6:.9g}" for bit in range(5)]
     envelope = [(0, 0), (SCAL_START, 0), (SCAL_START + 2e-9, 10 ** ((SCAL_PRF_DBM - PRF_DBM) / 20)),
@@ -407,7 +410,8 @@ def figures(values, vdd, fingers=1):
         "fine_outside_bracket_lsb": outside,
         "fixed_code_spread_lsb": spread,
         "scal_carrier_lsb": (values["iscalloud"] - values["iscalquiet"]) / lsb_current,
-        "scal_injection_lsb": (values["gateready"] - values["gatecal"]) * gm / lsb_current,
+        "scal_injection_lsb": (values["gateready"] - values["gatecal"]) * gm / lsb_current
+        if "gateready" in values and "gatecal" in values else math.nan,
         "ready": float(values["ready"] > vdd / 2),
     }
 

@@ -156,15 +156,17 @@ A finding whose bench is not built yet names the bench that will cover it, and s
      - The pedestal was fixed while the replica's excess over the detector moves from 26 nA at -20 C to 86 nA at 85
        C, so the nominal die tripped at 11.9 at ss, 85 C and 16.4 at ss, -20 C.
      - high
-     - The LSB now falls with temperature as the settled signal does, so a fixed pedestal of about 175 nA nearly
-       follows excess plus 15 LSB at ss at both ends. The excess itself is not copied, so tt and ff at -20 C sit
-       higher.
+     - The LSB now falls with temperature as the settled signal does, so a fixed pedestal of about 145 nA puts the
+       nominal die at 14.2 and 15.8 at ss at the two ends. The excess itself is not copied, so tt (18.4) and ff at
+       -20 C (21.4) sit higher, and the row stays pending.
      - The project row no_input_code (trim without mismatch at every corner).
    * - DR20
      - The LSB fell as 1/T squared while the signal fell 1.5 times, and differed between dies by 6.5 to 8.3% sigma.
      - high
-     - The unit is 2.2/4 with a lift of about 1.5 MOhm, scaled to the settled signal, so the nominal -55 dBm signal
-       is 2.41 and 2.51 LSB at ss at both ends.
+     - The lift and the reference diode set the LSB to about 3 LSB of settled signal at ss at both ends (3.05 and
+       2.76 on the nominal die), above the threshold's worst placement of about 2.3 to 2.5 LSB. The LSB still differs
+       between dies by 4.4% and 6.4% sigma, against a budget of 3%, because the lift multiplies reference errors by
+       about 3.4.
      - ``trim`` prints signal_lsb and lsb_na in every sample; trim_below_signal.
    * - DR21
      - The SAR ended one code below the slow sweep on up to a third of the dies. After a 16-code step the DAC's
@@ -172,14 +174,16 @@ A finding whose bench is not built yet names the bench that will cover it, and s
        overdrive.
      - high
      - Cascodes keep the switch edges off the unit gate, and the sequencer decides r and r + 1 again after one-code
-       steps, as the slow sweep does.
+       steps, as the slow sweep does. The SAR agreed with the sweep on all 60 dies at ss. The comparator itself still
+       takes 3.5 to 5.2 us at 0.1 LSB.
      - ``benches/comparator.sp`` with a 40 mV step then 0.25 mV of the other sign at each corner; ``trim``:
        sar_error_lsb in every sample.
    * - DR22
      - The no-input level was bracketed by decisions at DAC steps, which resolves about a third of an LSB.
      - medium
      - A servo of a small test current into XR, with the code held, dithers YR - YS about the comparator's trip with
-       0.03 LSB per us of slew, and its mean is the trip. A die out of the DAC range still prints its level.
+       0.03 LSB per us of slew (0.13 to 0.27 LSB peak to peak), and its mean is the trip. A die out of the DAC range
+       still prints its level.
      - ``trim`` (comparator_dither_lsb, no_input_trip_code) and its unit tests with known dies.
    * - DR23
      - The trim bench's readings at code 16 drifted by 0.05 to 0.085 LSB over 300 us, so most trim figures were not
@@ -219,7 +223,9 @@ A finding whose bench is not built yet names the bench that will cover it, and s
      - The ss, 85 C offset sigma counted only the dies in range, and the range was centred at 16 where MARGIN 1 needs
        15.
      - high
-     - Every die prints its no-input level from the servo, in range or not, and the nominal code is near 14.5 at ss.
+     - Every die prints its no-input level from the servo, in range or not. Over 30 dies the sigma is 4.73 codes
+       (20.5 nA) at ss, 85 C and 3.35 codes (25.9 nA) at ss, -20 C, and all 60 dies lie in range. The settled signal
+       is 11.3 to 15.7 nA and 18.3 to 25.9 nA, a ratio to the offset sigma of about 0.64 and 0.85.
      - ``trim`` at ss at both ends with 30 samples; the ratio from all 30 dies is in the README.
    * - DR29
      - A shift of G that outlasts a bit grows with the run of marks before it.

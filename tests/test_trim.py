@@ -95,10 +95,14 @@ def test_no_input_level_between_codes():
 
 
 def test_die_out_of_range_still_prints_its_level():
-    # the comparator never flips in the sweeps, yet the servo finds the trip
-    result = trim.figures(synthetic(no_input=-2.4), VDD)
+    # the comparator never flips in the sweeps and ready stays low, yet the servo finds the trip
+    values = synthetic(no_input=-2.4)
+    values["ready"] = 0.0
+    del values["gatecal"], values["gateready"]
+    result = trim.figures(values, VDD)
     assert result["no_input_trip_code"] == pytest.approx(-2.4, abs=1e-9)
-    assert "comparator_bracket_lsb" in result
+    assert np.isnan(result["scal_injection_lsb"]) and np.isnan(result["comparator_bracket_lsb"])
+    assert result["ready"] == 0
 
 
 def test_settled_signal_adds_rb_shift():
