@@ -9,7 +9,7 @@ NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := $(BUILD)/layout/det_core.mag
 
-.PHONY: all netlists layout plots test typical clean
+.PHONY: all netlists layout plots test typical crossings clean
 
 all: netlists cosim layout
 
@@ -47,6 +47,23 @@ test: all
 	status=0; \
 	for config in signoff/det_core.toml signoff/bisquarewake.toml; do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# each block's shortest bench at the corner crossings, without mismatch and outside CI
+# One signoff sim per bench and corner, two at a time, so that each run's CPU time is its own.
+CROSSINGS := ss_cold ff_hot_low_supply ss_cold_rc_low ss_hot_rc_low ff_cold_rc_high ff_hot_rc_high
+CROSSING_BENCHES := trim tia noise bias comparator det_core tune
+
+crossings: all
+	rm -rf $(BUILD)/crossings
+	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do echo $$bench $$corner; done; done | \
+	xargs -n 2 -P 2 sh -c 'mkdir -p $(BUILD)/crossings/$$0 && \
+	/usr/bin/time -f "cpu_s = %U user, %S system, %e elapsed" -o $(BUILD)/crossings/$$0/$$1.time \
+	signoff sim benches/crossings.toml $$0 --corner $$1 --samples 0 -j 1 --out $(BUILD)/crossings/$$0/$$1 \
+	> $(BUILD)/crossings/$$0/$$1.log 2>&1'; \
+	status=$$?; \
+	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
+	cat $(BUILD)/crossings/$$bench/$$corner.log $(BUILD)/crossings/$$bench/$$corner.time; done; done; \
+	exit $$status
 
 clean:
 	rm -rf $(BUILD)
