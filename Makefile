@@ -50,19 +50,21 @@ test: all
 
 # each block's shortest bench at the corner crossings, without mismatch and outside CI
 # One signoff sim per bench and corner, two at a time, so that each run's CPU time is its own.
+# The noise bench's breakdown names det_core's schematic devices, which the drawn core renumbers,
+# so noise also runs on the schematic core.
 CROSSINGS := ss_cold ff_hot_low_supply ss_cold_rc_low ss_hot_rc_low ff_cold_rc_high ff_hot_rc_high
 CROSSING_BENCHES := trim tia noise bias comparator det_core tune
 
 crossings: all
 	rm -rf $(BUILD)/crossings
-	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do echo $$bench $$corner; done; done | \
-	xargs -n 2 -P 2 sh -c 'mkdir -p $(BUILD)/crossings/$$0 && \
+	{ for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do echo $$bench $$corner $$bench; done; done; \
+	for corner in $(CROSSINGS); do echo noise_schematic $$corner noise --schematic; done; } | \
+	xargs -L 1 -P 2 sh -c 'mkdir -p $(BUILD)/crossings/$$0 && \
 	/usr/bin/time -f "cpu_s = %U user, %S system, %e elapsed" -o $(BUILD)/crossings/$$0/$$1.time \
-	signoff sim benches/crossings.toml $$0 --corner $$1 --samples 0 -j 1 --out $(BUILD)/crossings/$$0/$$1 \
+	signoff sim benches/crossings.toml $$2 $$3 --corner $$1 --samples 0 -j 1 --out $(BUILD)/crossings/$$0/$$1 \
 	> $(BUILD)/crossings/$$0/$$1.log 2>&1'; \
 	status=$$?; \
-	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
-	cat $(BUILD)/crossings/$$bench/$$corner.log $(BUILD)/crossings/$$bench/$$corner.time; done; done; \
+	for run in $(BUILD)/crossings/*/*.log; do cat $$run $${run%.log}.time; done; \
 	exit $$status
 
 clean:
