@@ -86,5 +86,8 @@ xunit unitd xrx.xdac.gate 0 0 sky130_fd_pr__nfet_01v8 W=2.2 L=4 nf=1 ad=0.638 as
 .meas tran gate_shift_lsb param='(gate_after_run-gate_before)*gm_detector/lsb_current'
 .meas tran scal_ohm find par('(v(gscal)-v(vbs))/10u') at={tdata}
 
+* only what the measures read, since every saved vector is written at every carrier step
+.save v(ready) i(vdd) v(dout) v(rfin) v(xrx.vb) i(vcopy) i(vcopyup) i(vunit) v(gscal) v(vbs)
+
 .tran 2n 199u 0 20n
 .end

@@ -208,9 +208,10 @@ def deck(header, netlist, root, vdd, probe):
         f"meas tran imsb avg imsb from={quiet[0]:.9g} to={quiet[1]:.9g}",
         f"meas tran iscalquiet avg idet from={scal_quiet[0]:.9g} to={scal_quiet[1]:.9g}",
         f"meas tran iscalloud avg idet from={scal_loud[0]:.9g} to={scal_loud[1]:.9g}",
-        f"meas tran ready find v(ready) at={FORCE_START - 1e-6:.9g}",
+        "* a measure named ready would hide the node's own vector from the ones after it",
+        f"meas tran readyend find v(ready) at={FORCE_START - 1e-6:.9g}",
         "* a die out of the dac range never raises ready, and still prints its other figures",
-        f"if ready > {vdd / 2:.6g}",
+        f"if readyend > {vdd / 2:.6g}",
         "  meas tran tcalfall when v(cal_d)={:.6g} fall=1".format(vdd / 2),
         "  meas tran tready when v(ready)={:.6g} rise=1".format(vdd / 2),
         "  let tbefore = tcalfall - {:.9g}".format(GATE_WINDOW),
@@ -412,7 +413,7 @@ def figures(values, vdd, fingers=1):
         "scal_carrier_lsb": (values["iscalloud"] - values["iscalquiet"]) / lsb_current,
         "scal_injection_lsb": (values["gateready"] - values["gatecal"]) * gm / lsb_current
         if "gateready" in values and "gatecal" in values else math.nan,
-        "ready": float(values["ready"] > vdd / 2),
+        "ready": float(values["readyend"] > vdd / 2),
     }
 
 

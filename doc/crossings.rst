@@ -154,15 +154,13 @@ corners, about the 30.57 nH of the application circuit.
 Noise
 ~~~~~
 
-On the drawn core the noise bench stops at every crossing, and at the sign-off's corners as well (tt and
-ss_cold were run). Its breakdown sums the detector and replica devices by their schematic names, which the
-extracted core renumbers, and ngspice reports 76 errors such as::
-
-   Error: RHS "group + onoise_total.m.xrx.xcore.xmdet.msky130_fd_pr__nfet_01v8" invalid
-
-Any ngspice error voids the run, so noise_budget and trip_peaking are not measured on the drawn core. The
-figures below come from the same bench on the schematic core (``--schematic``), which ``make crossings`` runs
-as well. The total meets its row (at most 1.2 nA) at every crossing, with 0.01 nA to spare at ff_cold_rc_high. At
+At commit 024a1f0 the noise bench stopped on the drawn core at every crossing, and at the sign-off's corners
+as well, because its breakdown summed the detector and replica devices by their schematic names, which the
+extracted core renumbers (ngspice reported 76 errors such as ``Error: RHS "group +
+onoise_total.m.xrx.xcore.xmdet.msky130_fd_pr__nfet_01v8" invalid``). The bench now takes det_core's device
+names from the simulated netlist (``benches/noise.py``) and runs on the drawn core in the sign-off; the
+crossings were not rerun for it. The figures below come from the same bench on the schematic core
+(``--schematic``), which ``make crossings`` ran as well. The total meets its row (at most 1.2 nA) at every crossing, with 0.01 nA to spare at ff_cold_rc_high. At
 ff_cold_rc_high the bias share is 0.304 nA, just above its budget of 0.3 nA (bisquarewake architecture,
 Budgets). The peaking near the trip meets its row (at most 3 dB).
 

@@ -4,7 +4,7 @@ Design review
 The plan was read by reviewers who had no part in it. They worked cases through it by hand and by arithmetic from
 the kit's models; nothing was simulated at that stage. A second reading of the plan and the specification added
 DR13 to DR17. The first whole-receiver sign-off (schematic netlists, five corners, 2 x 30 trim samples) was then
-read in the same way, and its failing cases are DR18 to DR33. Each finding below names the failing case, its severity, the fix, and the bench or run that covers it.
+read in the same way, and its failing cases are DR18 to DR33. The corner crossings, run once outside CI, added DR34 to DR36. Each finding below names the failing case, its severity, the fix, and the bench or run that covers it.
 A finding whose bench is not built yet names the bench that will cover it, and stands in the pending list.
 
 .. list-table::
@@ -261,3 +261,26 @@ A finding whose bench is not built yet names the bench that will cover it, and s
      - Rb is judged only with the board's 22 pF and microseconds of carrier. The trim bench's estimate of the settled
        signal from a short run was checked against an 8 us carrier at tt (4% low).
      - ``benches/gate_bias.sp`` (5 us mark, by hand); ``trim`` and ``receive``.
+   * - DR34
+     - The DAC unit's gate lift is a current from VBP units through a res_high_po, so the LSB moves by 1.7 to 2 times
+       between the resistor corners while the signal and the no-input current do not. With the passives crossed
+       against the transistors the nominal code lies from 8.9 to 32.2, beyond the range at ss, -20 C with res low,
+       and the signal from 1.70 to 5.76 LSB.
+     - high
+     - Not fixed. A lift set by a ratio of two matched resistors (a reference current made as a voltage over a second
+       res_high_po) would remove the resistor's absolute value.
+     - ``make crossings`` (outside CI) and the Corner crossings page. Listed as pending.
+   * - DR35
+     - The noise bench summed the detector and replica devices by their schematic names, which the drawn core
+       renumbers, so noise_budget and trip_peaking were not measured once the core was extracted.
+     - high
+     - ``benches/noise.py`` rewrites the deck's device lists from the det_core subcircuit that is simulated. The
+       drawn core reads 1.11 nA at tt.
+     - ``noise`` at every corner, and its unit tests with an extracted core.
+   * - DR36
+     - A die outside the DAC range stopped the trim bench on the failed READY measures, so it printed no no-input
+       level.
+     - medium
+     - The measures that need READY run only when READY is high, so the bench prints every other figure and then
+       fails the run.
+     - ``trim`` at ss, -20 C with res low, and its unit tests with a die out of range.

@@ -37,7 +37,7 @@ def synthetic(no_input=13.3, lsb=2e-3, offset=0.4e-3, code=16, signal_lsb=2.6, c
     values["iscalloud"] = 1e-6 + 0.1 * lsb_amps
     values["gatecal"], values["gateready"] = 0.0, 0.02 * lsb_amps / values["gm"]
     values["imsb"] = trim.MSB_UNITS * lsb_amps
-    values["ready"] = VDD
+    values["readyend"] = VDD
     return values
 
 
@@ -97,7 +97,7 @@ def test_no_input_level_between_codes():
 def test_die_out_of_range_still_prints_its_level():
     # the comparator never flips in the sweeps and ready stays low, yet the servo finds the trip
     values = synthetic(no_input=-2.4)
-    values["ready"] = 0.0
+    values["readyend"] = 0.0
     del values["gatecal"], values["gateready"]
     result = trim.figures(values, VDD)
     assert result["no_input_trip_code"] == pytest.approx(-2.4, abs=1e-9)
