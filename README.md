@@ -83,7 +83,18 @@ CPU time of one run of each bench in the sign-off run at commit efa8bf0, on 8 co
 
 | Bench | Runs in a sign-off | Minutes per run |
 |---|---|---|
-| receive | 6 | 22.8 to 25.0 |
+| receive | 6 | 22.8 to 25.0 (18.2 with only the measured vectors saved, commit 01c052c, tt) |
+| trim | 65 | about 1.2 |
+| tia | 5 | 1.1 to 1.4 |
+| noise, bias, det_core, comparator, tune | 5 each | under 1.5 |
+| logic | 1 | 0.3 |
+| flow | 1 | 2.4 |
+
+The whole sign-off at commit efa8bf0 took 36 minutes and 240 CPU-minutes on 8 cores that other runs shared, above
+the 200 CPU-minutes allowed for `.ci/run`. The receive bench's time is set by the carrier steps, and ngspice holds
+the truncation tolerance at 1 whenever XSPICE devices are present (runs with trtol 2 and 4 gave the same steps and
+figures), so that lever is closed; a shorter carrier pattern or sweeps windowed about the SAR result are the
+remaining ones.
 
 ## Sign-off
 
