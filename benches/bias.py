@@ -6,25 +6,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+from spice_files import BenchError, joined, read_values, subcircuits
+
 LOOP_NODE = "LOOP_OPEN"
-
-
-class BenchError(Exception):
-    pass
-
-
-def joined(text):
-    return re.sub(r"\n\+\s*", " ", text)
-
-
-def subcircuits(text):
-    """{name: (ports, element lines as word lists)} of every .subckt in text."""
-    found = {}
-    for match in re.finditer(r"(?ims)^\.subckt\s+(\S+)([^\n]*)\n(.*?)^\.ends", joined(text)):
-        ports = [word.upper() for word in match[2].split() if "=" not in word]
-        lines = [line.split() for line in match[3].splitlines() if line.strip() and line.lstrip()[0] not in "*.+"]
-        found[match[1].lower()] = (ports, lines)
-    return found
 
 
 def follower(lines):
@@ -113,9 +97,18 @@ xboard ant rfin board
 xrx vdd 0 rfin ibias cal_d d4_d d3_d d2_d d1_d d0_d dout wake_rx
 cdout dout 0 20f
 
+* scal on-resistance at the real vb, on a copy of the bias with its own supply
+* the test current circulates from vb through the source and back through scal
+vdds vdds 0 {vdd}
+irefs vdds ibiass 1u
+xbiass ibiass vbs vbns vbps vdds 0 bias_gen
+xscal gscal vbs vbps calhi vdds 0 gate_bias
+itest vbs gscal 10u
+vcalhi calhi 0 {vdd}
+
 .control
 set num_threads=1
-save xrx.vb xrx.vbn xrx.vbp xrx.xbias.{gate} xrx.xbias.{LOOP_NODE.lower()}
+save xrx.vb xrx.vbn xrx.vbp xrx.xbias.{gate} xrx.xbias.{LOOP_NODE.lower()} gscal vbs
 op
 print v(xrx.vb) v(xrx.vbn) v(xrx.vbp) v(xrx.xbias.{gate})
 let vb_v = v(xrx.vb)
@@ -124,6 +117,8 @@ let vbp_v = v(xrx.vbp)
 echo vb_v = $&vb_v
 echo vbn_v = $&vbn_v
 echo vbp_v = $&vbp_v
+let scal_ohm = (v(gscal) - v(vbs))/10u
+echo scal_ohm = $&scal_ohm
 
 ac dec 40 10 100meg
 let loop = -v(xrx.xbias.{gate})/v(xrx.xbias.{LOOP_NODE.lower()})
@@ -145,24 +140,7 @@ meas ac follower_pole_hz when follower_db=$&follower_cut_db fall=1
 """
 
 
-VALUE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)\b", re.I)
-
-
-def read_values(text):
-    """{name: value} of the 'name = number' lines of an ngspice log. A failed measure raises."""
-    failed = re.findall(r"(?im)^\s*(?:error: measure\s+(\S+)|meas\w*\s+\w+\s+(\S+).*failed)", text)
-    if failed:
-        names = sorted({one or two for one, two in failed})
-        raise BenchError(f"measures failed: {', '.join(names)}")
-    values = {}
-    for line in text.splitlines():
-        match = VALUE.match(line)
-        if match:
-            values[match[1].lower()] = float(match[2])
-    return values
-
-
-FIGURES = ["phase_margin_deg", "ugf_hz", "loop_gain_10hz_db", "follower_pole_hz", "vb_v", "vbn_v", "vbp_v"]
+FIGURES = ["phase_margin_deg", "ugf_hz", "loop_gain_10hz_db", "follower_pole_hz", "vb_v", "vbn_v", "vbp_v", "scal_ohm"]
 
 
 def main():

@@ -10,22 +10,11 @@ import subprocess
 import sys
 from pathlib import Path
 
+from spice_files import BenchError, subcircuit
+
 DETECTOR_LIST = re.compile(r"(?m)^foreach dev xmdet\b.*$")
 INPUT_LIST = re.compile(r"(?m)^foreach dev xmins xminr\s*$")
 VALUE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)\s*$", re.I)
-
-
-class BenchError(Exception):
-    pass
-
-
-def subcircuit(text, name):
-    """Element lines of one .subckt as word lists, continuation lines joined."""
-    text = re.sub(r"\n\+", " ", text)
-    match = re.search(rf"(?ims)^\.subckt\s+{name}\b[^\n]*\n(.*?)^\.ends", text)
-    if not match:
-        raise BenchError(f"the netlist has no .subckt {name}")
-    return [line.split() for line in match[1].splitlines() if line.strip() and line[0] not in "*.+"]
 
 
 def core_devices(text):

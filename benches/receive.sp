@@ -14,9 +14,9 @@
 vdd vdd 0 pwl(0 0 2u {vdd})
 iref vdd ibias 1u
 
-* carrier envelope 101100, one bit every tbit from tdata
-venv env 0 pwl(0 0 {tdata} 0 {tdata+tedge} 1 {tdata+tbit} 1 {tdata+tbit+tedge} 0
-+ {tdata+2*tbit} 0 {tdata+2*tbit+tedge} 1 {tdata+4*tbit} 1 {tdata+4*tbit+tedge} 0)
+* carrier envelope 011000, one bit every tbit from tdata
+* the carrier steps set this bench's time, so two marks hold every transition and the longest run
+venv env 0 pwl(0 0 {tdata+tbit} 0 {tdata+tbit+tedge} 1 {tdata+3*tbit} 1 {tdata+3*tbit+tedge} 0)
 bemf ant 0 v={emf}*v(env)*sin(2*pi*2.45g*time)
 xboard ant rfin board
 
@@ -46,15 +46,6 @@ cdout dout 0 20f
 cready ready 0 10f
 cso so 0 10f
 
-* scal on-resistance at the real vb, on a copy of the bias with its own supply
-* the test current circulates from vb through the source and back through scal
-vdds vdds 0 {vdd}
-irefs vdds ibiass 1u
-xbiass ibiass vbs vbns vbps vdds 0 bias_gen
-xscal gscal vbs vbps calhi vdds 0 gate_bias
-itest vbs gscal 10u
-vcalhi calhi 0 {vdd}
-
 * detector copies at vb and 1 mv above it, for the detector's gm
 vcopy copyd 0 0.5
 xcopy copyd xrx.vb 0 0 sky130_fd_pr__nfet_01v8 W=15.5 L=0.775 nf=1 ad=4.495 as=4.495 pd=31.58 ps=31.58
@@ -76,18 +67,17 @@ xunit unitd xrx.xdac.gate 0 0 sky130_fd_pr__nfet_01v8 W=2.2 L=4 nf=1 ad=0.638 as
 .meas tran vbit3 find v(dout) at={tdata+3.5*tbit+tdelay}
 .meas tran vbit4 find v(dout) at={tdata+4.5*tbit+tdelay}
 .meas tran vbit5 find v(dout) at={tdata+5.5*tbit+tdelay}
-.meas tran bits_correct param='(vbit0>vdd/2)+(vbit1<vdd/2)+(vbit2>vdd/2)+(vbit3>vdd/2)+(vbit4<vdd/2)+(vbit5<vdd/2)'
+.meas tran bits_correct param='(vbit0<vdd/2)+(vbit1>vdd/2)+(vbit2>vdd/2)+(vbit3<vdd/2)+(vbit4<vdd/2)+(vbit5<vdd/2)'
 * detector gate against vb, before the pattern and in the space after its longest run of marks
 .meas tran gate_before avg par('v(rfin)-v(xrx.vb)') from={tdata-4u} to={tdata}
-.meas tran gate_after_run avg par('v(rfin)-v(xrx.vb)') from={tdata+4.5*tbit+tdelay-0.25u} to={tdata+4.5*tbit+tdelay+0.25u}
+.meas tran gate_after_run avg par('v(rfin)-v(xrx.vb)') from={tdata+3.5*tbit+tdelay-0.25u} to={tdata+3.5*tbit+tdelay+0.25u}
 .meas tran gate_shift_uv param='(gate_after_run-gate_before)*1e6'
 .meas tran gm_detector avg par('(i(vcopy)-i(vcopyup))/1m') from={tdata-4u} to={tdata}
 .meas tran lsb_current avg par('-i(vunit)') from={tdata-4u} to={tdata}
 .meas tran gate_shift_lsb param='(gate_after_run-gate_before)*gm_detector/lsb_current'
-.meas tran scal_ohm find par('(v(gscal)-v(vbs))/10u') at={tdata}
 
 * only what the measures read, since every saved vector is written at every carrier step
-.save v(ready) i(vdd) v(dout) v(rfin) v(xrx.vb) i(vcopy) i(vcopyup) i(vunit) v(gscal) v(vbs)
+.save v(ready) i(vdd) v(dout) v(rfin) v(xrx.vb) i(vcopy) i(vcopyup) i(vunit)
 
 .tran 2n 199u 0 20n
 .end

@@ -12,7 +12,11 @@ from pathlib import Path
 
 import numpy as np
 
+from spice_files import BenchError, read_values, subcircuit
+
 CODES = 32
+# the sweeps cover a window of codes around the trip that trim_cosim places, to keep the run short
+WINDOW = 10
 STEP = 4e-6
 # the cal-low sweep gives only levels, which settle within 2.5 us now that the dac is cascoded
 LOW_STEP = 2.5e-6
@@ -24,8 +28,9 @@ RESET_RELEASE = 4e-6
 REQUEST = 100e-6
 FORCE_START = 176e-6
 SWEEP_HIGH = FORCE_START
-SWEEP_LOW = SWEEP_HIGH + CODES * STEP
-FINE_START = SWEEP_LOW + CODES * LOW_STEP
+MIDDLE_START = SWEEP_HIGH + WINDOW * STEP
+SWEEP_LOW = MIDDLE_START + STEP
+FINE_START = SWEEP_LOW + WINDOW * LOW_STEP
 FINE_CODE = 16
 # servo slew in LSB per us: acquire, narrow, then track
 FINE_SLEW = ((16e-6, 1.5), (8e-6, 0.3), (40e-6, 0.03))
@@ -50,10 +55,6 @@ MSB_UNITS = 16
 FIXED_TOLERANCE_LSB = 0.05
 
 
-class BenchError(Exception):
-    pass
-
-
 def emf_peak(prf_dbm, resistance=25.0):
     """Peak EMF of a source that delivers prf_dbm into a matched load."""
     return math.sqrt(8 * resistance * 1e-3 * 10 ** (prf_dbm / 10))
@@ -73,22 +74,28 @@ def steps(segments, edge=5e-9):
 
 
 def forced_parts():
-    """(start, code, cal) of each forced part: the two sweeps, the fine part and the fixed code."""
-    parts = [(SWEEP_HIGH + code * STEP, code, 1) for code in range(CODES)]
-    parts += [(SWEEP_LOW + code * LOW_STEP, code, 0) for code in range(CODES)]
-    return parts + [(FINE_START, FINE_CODE, 0), (FIXED_START, FIXED_CODE, 1)]
+    """(start, code, cal, window) of each forced part.
+
+    The two sweeps give codes within the window; between them the fixed code is read once more, and the fine
+    part and the fixed-code part follow.
+    """
+    parts = [(SWEEP_HIGH + index * STEP, index, 1, 1) for index in range(WINDOW)]
+    parts += [(MIDDLE_START, FIXED_CODE, 1, 0)]
+    parts += [(SWEEP_LOW + index * LOW_STEP, index, 0, 1) for index in range(WINDOW)]
+    return parts + [(FINE_START, FINE_CODE, 0, 0), (FIXED_START, FIXED_CODE, 1, 0)]
 
 
 def force_sources(vdd):
-    """FORCE, FORCE_CAL and FORCE_CODE as PWL sources over the sweeps, the fine part and the fixed-code part."""
+    """FORCE, FORCE_WINDOW, FORCE_CAL and FORCE_CODE as PWL sources over the forced parts."""
     parts = forced_parts()
     lines = []
     force = [(0, 0), (FORCE_START - 5e-9, 0), (FORCE_START, vdd), (RELEASE, vdd), (RELEASE + 5e-9, 0)]
     lines.append(f"vforce force 0 {pwl(force)}")
-    cal_points = [(time, level * vdd) for time, level in steps([(start, cal) for start, _, cal in parts])]
-    lines.append(f"vforcecal forcecal 0 {pwl(cal_points)}")
+    for name, column in (("window", 3), ("cal", 2)):
+        points = [(time, level * vdd) for time, level in steps([(part[0], part[column]) for part in parts])]
+        lines.append(f"vforce{name} force{name} 0 {pwl(points)}")
     for bit in range(5):
-        levels = [(start, (code >> bit) & 1) for start, code, _ in parts]
+        levels = [(start, (code >> bit) & 1) for start, code, _, _ in parts]
         lines.append(f"vforce{bit} forcecode{bit} 0 {pwl([(time, level * vdd) for time, level in steps(levels)])}")
     return lines
 
@@ -117,15 +124,6 @@ def servo_sources(unit):
         f"xunit unitd xrx.xdac.{unit[2].lower()} 0 0 {model} {sizes}",
         "btest xrx.xr 0 i=-v(fine)*v(servo)*i(vunit)",
     ]
-
-
-def subcircuit(text, name):
-    """Element lines of one .subckt, continuation lines joined."""
-    text = re.sub(r"\n\+", " ", text)
-    match = re.search(rf"(?ims)^\.subckt\s+{name}\b[^\n]*\n(.*?)^\.ends", text)
-    if not match:
-        raise BenchError(f"the netlist has no .subckt {name}")
-    return [line.split() for line in match[1].splitlines() if line.strip() and line[0] not in "*."]
 
 
 def device(cell, words, model):
@@ -173,7 +171,8 @@ def probes(text):
 
 
 def deck(header, netlist, root, vdd, probe):
-    sample = lambda start, index: start + (index + 1) * (STEP if start == SWEEP_HIGH else LOW_STEP) - SETTLED
+    sample = {"hi": lambda index: SWEEP_HIGH + (index + 1) * STEP - SETTLED,
+              "lo": lambda index: SWEEP_LOW + (index + 1) * LOW_STEP - SETTLED}
     quiet = (CARRIER_START - AVERAGED, CARRIER_START)
     loud = (CARRIER_START + SIGNAL_SETTLE, CARRIER_START + SIGNAL_SETTLE + SIGNAL_AVERAGED)
     scal_quiet = (SCAL_START - AVERAGED, SCAL_START)
@@ -185,12 +184,15 @@ def deck(header, netlist, root, vdd, probe):
                       *probe["detector"], *probe["msb"], probe["gm"], probe["rb"]])
     control = [f"save {saved}", "tran 2n {:.9g} 0 20n".format(STOP), "let diff = v(xrx.yr) - v(xrx.ys)",
                "let gate = v(rfin) - v(xrx.vb)", f"let idet = {detector}", "let imsb = " + " + ".join(probe["msb"])]
-    for name, start in (("hi", SWEEP_HIGH), ("lo", SWEEP_LOW)):
-        for code in range(CODES):
-            time = sample(start, code)
-            control.append(f"meas tran d{name}{code:02d} find diff at={time:.9g}")
-            control.append(f"meas tran c{name}{code:02d} find v(dout) at={time:.9g}")
+    for name in ("hi", "lo"):
+        for index in range(WINDOW):
+            time = sample[name](index)
+            control.append(f"meas tran d{name}{index:02d} find diff at={time:.9g}")
+            control.append(f"meas tran c{name}{index:02d} find v(dout) at={time:.9g}")
+    control += [f"meas tran wfirst{bit} find v(d{bit}_d) at={sample['hi'](0):.9g}" for bit in range(5)]
+    control += [f"meas tran wlast{bit} find v(d{bit}_d) at={sample['lo'](WINDOW - 1):.9g}" for bit in range(5)]
     control += [
+        f"meas tran dmid find diff at={SWEEP_LOW - SETTLED:.9g}",
         "meas tran tmsb when v(d4_d)={:.6g} rise=1".format(vdd / 2),
         "let tfix = tmsb + {:.9g}".format(MSB_DECISION),
         "meas tran dcal find diff at=$&tfix",
@@ -276,32 +278,17 @@ def deck(header, netlist, root, vdd, probe):
     return "\n".join(lines) + "\n"
 
 
-COSIM_LINES = """ain [clk rst_n wake_cal test margin2 margin1 margin0 dout force forcecal forcecode4 forcecode3 forcecode2 forcecode1 forcecode0]
-+ [dclk drst dwake dtest dm2 dm1 dm0 dcomp dforce dfcal dfc4 dfc3 dfc2 dfc1 dfc0] tolog
-aseq [dclk drst dwake dtest dm2 dm1 dm0 dcomp dforce dfcal dfc4 dfc3 dfc2 dfc1 dfc0] [dcal dd4 dd3 dd2 dd1 dd0 dready dso] sequencer
+COSIM_LINES = """ain [clk rst_n wake_cal test margin2 margin1 margin0 dout force forcewindow forcecal
++ forcecode4 forcecode3 forcecode2 forcecode1 forcecode0]
++ [dclk drst dwake dtest dm2 dm1 dm0 dcomp dforce dfwin dfcal dfc4 dfc3 dfc2 dfc1 dfc0] tolog
+aseq [dclk drst dwake dtest dm2 dm1 dm0 dcomp dforce dfwin dfcal dfc4 dfc3 dfc2 dfc1 dfc0]
++ [dcal dd4 dd3 dd2 dd1 dd0 dready dso] sequencer
 aout [dcal dd4 dd3 dd2 dd1 dd0 dready dso] [cal_d d4_d d3_d d2_d d1_d d0_d ready so] toana"""
-
-
-VALUE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)\b", re.I)
-
-
-def read_values(text):
-    """{name: value} of the 'name = number' lines of an ngspice log. A failed measure raises."""
-    failed = re.findall(r"(?im)^\s*(?:error: measure\s+(\S+)|meas\w*\s+\w+\s+(\S+).*failed)", text)
-    if failed:
-        names = sorted({one or two for one, two in failed})
-        raise BenchError(f"measures failed: {', '.join(names)}")
-    values = {}
-    for line in text.splitlines():
-        match = VALUE.match(line)
-        if match:
-            values[match[1].lower()] = float(match[2])
-    return values
 
 
 def series(values, prefix):
     try:
-        return np.array([values[f"{prefix}{code:02d}"] for code in range(CODES)])
+        return np.array([values[f"{prefix}{index:02d}"] for index in range(WINDOW)])
     except KeyError as missing:
         raise BenchError(f"no value for {missing.args[0]}") from None
 
@@ -344,7 +331,7 @@ def lsb_volts(levels, around):
 
 
 def first_low(decisions):
-    """The smallest code whose decision is low, or the code past the end."""
+    """The index of the first low decision, or the index past the end."""
     for code, decision in enumerate(decisions):
         if not decision:
             return code
@@ -366,15 +353,29 @@ def settled_signal(direct, vb_move, board_current, gm, rb_conductance):
     return direct - gm * vb_move - gm * board_current / rb_conductance
 
 
+def window_of(values, vdd):
+    """Lowest code of the sweep window, as the DAC pins read at its first and last parts."""
+    try:
+        first = code_of([values[f"wfirst{bit}"] for bit in range(5)], vdd)
+        last = code_of([values[f"wlast{bit}"] for bit in range(5)], vdd)
+    except KeyError as missing:
+        raise BenchError(f"no value for {missing.args[0]}") from None
+    if last != first + WINDOW - 1:
+        raise BenchError(f"the sweep window runs from code {first} to {last}, not over {WINDOW} codes")
+    return first
+
+
 def figures(values, vdd, fingers=1):
+    lowest = window_of(values, vdd)
     high, low = series(values, "dhi"), series(values, "dlo")
     high_decisions = series(values, "chi") > vdd / 2
     low_decisions = series(values, "clo") > vdd / 2
 
     bracketed, bracket = comparator_threshold(list(zip(high, high_decisions)) + list(zip(low, low_decisions)))
     threshold = values["dfine"]
-    no_input = crossing(low, threshold)
-    lsb = lsb_volts(low, no_input)
+    # a level outside the window is extrapolated with the step at its edge
+    no_input = lowest + crossing(low, threshold)
+    lsb = lsb_volts(low, no_input - lowest)
     if not math.isnan(bracketed):
         outside = max(0.0, abs(threshold - bracketed) - abs(bracket) / 2) / lsb
     else:
@@ -382,9 +383,11 @@ def figures(values, vdd, fingers=1):
 
     code = code_of([values[f"bit{bit}"] for bit in range(5)], vdd)
     trip = code - MARGIN
-    sweep_trip = first_low(high_decisions)
+    first = first_low(high_decisions)
+    sweep_trip = lowest + first
+    inside = (0 < first < WINDOW) or (first == 0 and lowest == 0) or (first == WINDOW and lowest + WINDOW == CODES)
 
-    fixed = [values["dcal"], values["dfix"], high[FIXED_CODE]]
+    fixed = [values["dcal"], values["dmid"], values["dfix"]]
     spread = (max(fixed) - min(fixed)) / lsb
     lsb_current = values["imsb"] / MSB_UNITS
     direct = values["iloud"] - values["iquiet"]
@@ -398,6 +401,7 @@ def figures(values, vdd, fingers=1):
         "sar_error_lsb": trip - sweep_trip,
         "threshold_code": code,
         "sweep_trip_code": sweep_trip,
+        "window_code": lowest,
         "no_input_trip_code": no_input,
         "signal_lsb": signal,
         "lsb_mv": lsb * 1e3,
@@ -414,6 +418,7 @@ def figures(values, vdd, fingers=1):
         "scal_injection_lsb": (values["gateready"] - values["gatecal"]) * gm / lsb_current
         if "gateready" in values and "gatecal" in values else math.nan,
         "ready": float(values["readyend"] > vdd / 2),
+        "trip_in_window": float(inside),
     }
 
 
@@ -436,6 +441,8 @@ def main():
             print(f"{name} = {value:.6g}")
     if result["fixed_code_spread_lsb"] > FIXED_TOLERANCE_LSB:
         raise BenchError(f"the parts disagree by {result['fixed_code_spread_lsb']:.3g} LSB at code {FIXED_CODE}")
+    if not result["trip_in_window"]:
+        raise BenchError(f"the sweep's trip lies beyond its window of codes {result['window_code']:.0f} and up")
     if not result["ready"]:
         raise BenchError("the sequencer flagged the die out of the DAC range, so READY stayed low")
 

@@ -66,7 +66,7 @@ A finding whose bench is not built yet names the bench that will cover it, and s
        device of 0.68 kOhm at typical and 1.3 kOhm at ss, 1.62 V, with no dummy, because its injected charge
        decays with the gate's 1.1 us before READY. The 300 Ohm stand-in row is replaced by the rows of DR27.
      - The project rows scal_carrier and scal_injection (``trim`` at ss at both ends, 30 samples) hold what the
-       300 Ohm stood for, and ``receive`` still prints scal_ohm. A whole calibration under a -50 dBm pattern is not
+       300 Ohm stood for, and ``bias`` prints scal_ohm. A whole calibration under a -50 dBm pattern is not
        run, and stands in the pending list.
    * - DR7
      - Five SAR steps never test code 0. A die below range reads as in range, code 31 is flagged though valid, and
@@ -217,8 +217,8 @@ A finding whose bench is not built yet names the bench that will cover it, and s
      - medium
      - Scal is sized by the detector current under a -50 dBm carrier with Scal closed (at most 0.25 LSB) and by its
        charge once READY is high (at most 0.1 LSB).
-     - Project rows scal_carrier and scal_injection, from ``trim`` at ss at both ends with 30 samples; ``receive``
-       still prints scal_ohm.
+     - Project rows scal_carrier and scal_injection, from ``trim`` at ss at both ends with 30 samples; ``bias``
+       prints scal_ohm.
    * - DR28
      - The ss, 85 C offset sigma counted only the dies in range, and the range was centred at 16 where MARGIN 1 needs
        15.

@@ -14,17 +14,22 @@ VDD = 1.8
 def synthetic(no_input=13.3, lsb=2e-3, offset=0.4e-3, code=16, signal_lsb=2.6, cal_shift=0.25, lsb_amps=5e-9):
     """ngspice values of a die whose comparator trips at YR - YS = offset."""
     values = {}
-    codes = np.arange(trim.CODES)
-    low = (codes - no_input) * lsb + offset
+    level = lambda codes: (np.asarray(codes) - no_input) * lsb + offset
+    # the window as trim_cosim places it, six codes below the trip code r + 1
+    lowest = min(max(code - trim.MARGIN - 6, 0), trim.CODES - trim.WINDOW)
+    codes = lowest + np.arange(trim.WINDOW)
+    low = level(codes)
     high = low - cal_shift * lsb
-    for index in codes:
+    for index in range(trim.WINDOW):
         values[f"dlo{index:02d}"] = low[index]
         values[f"dhi{index:02d}"] = high[index]
         values[f"clo{index:02d}"] = VDD if low[index] < offset else 0.0
         values[f"chi{index:02d}"] = VDD if high[index] < offset else 0.0
     for bit in range(5):
         values[f"bit{bit}"] = VDD if (code >> bit) & 1 else 0.0
-    values["dcal"] = values["dfix"] = high[trim.FIXED_CODE]
+        values[f"wfirst{bit}"] = VDD if (codes[0] >> bit) & 1 else 0.0
+        values[f"wlast{bit}"] = VDD if (codes[-1] >> bit) & 1 else 0.0
+    values["dcal"] = values["dmid"] = values["dfix"] = level(trim.FIXED_CODE) - cal_shift * lsb
     values["dfine"] = offset
     values["fine_low"], values["fine_high"] = offset - 0.05 * lsb, offset + 0.05 * lsb
     # half the signal from the direct conversion, half from rb's settled shift
@@ -208,3 +213,25 @@ def test_deck_runs_the_servo_only_in_its_part():
     assert "btest xrx.xr 0 i=-v(fine)*v(servo)*i(vunit)" in text
     assert "xunit unitd xrx.xdac.gate 0 0 sky130_fd_pr__nfet_01v8 L=4 W=1" in text
     assert trim.FINE_START < trim.FIXED_START < trim.RELEASE < trim.CARRIER_START
+
+
+def test_window_is_read_from_the_dac_pins():
+    result = trim.figures(synthetic(code=16), VDD)
+    assert result["window_code"] == 16 - trim.MARGIN - 6
+    top = trim.figures(synthetic(no_input=29.6, code=31), VDD)
+    assert top["window_code"] == trim.CODES - trim.WINDOW
+    assert top["no_input_trip_code"] == pytest.approx(29.6, abs=1e-9)
+
+
+def test_window_of_the_wrong_length_fails():
+    values = synthetic()
+    values["wlast0"] = VDD - values["wlast0"]
+    with pytest.raises(trim.BenchError):
+        trim.figures(values, VDD)
+
+
+def test_trip_beyond_the_window_is_flagged():
+    # a sar result far above the die's trip leaves every decision of the window low
+    result = trim.figures(synthetic(no_input=5.0, code=25), VDD)
+    assert result["trip_in_window"] == 0
+    assert trim.figures(synthetic(), VDD)["trip_in_window"] == 1

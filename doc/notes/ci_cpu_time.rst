@@ -1,0 +1,44 @@
+Sign-off over its CPU budget
+----------------------------
+
+The clean-clone CI run at commit 01c052c took 204 CPU-minutes against the 200
+allowed for ``.ci/run``. The six receive runs took 107 of them and the 65 trim
+dies 77, about 71 s each.
+
+A receive run spends nearly all its time in the marks. Stopped at the start of
+the pattern (173 us) the tt, -50 dBm deck took 18 s. One 4 us mark added
+354 s, with 41 000 accepted steps a microsecond (16.7 a carrier cycle), a
+quarter as many rejected, and 2.9 Newton iterations a step. The step is held
+by the truncation error of the tank's RF charge against reltol. The following
+were each run on that one mark:
+
+- ``bypass=1`` cut the time by a quarter, but bit 0 read low and the gate's
+  quiet offset moved from -0.02 uV to -1.56 uV, so device bypass is not used.
+- Gear integration took 53% longer.
+- ``chgtol`` ten times larger, ``newtrunc`` and ``trtol=7`` gave the same steps
+  to the last one, since the charge tolerance is not the limit and XSPICE holds
+  trtol at 1.
+- KLU and Sparse 1.3 took the same time.
+- ``reltol=2e-3`` cut the steps by 22%. It was not taken, because the gate's
+  shift after a run of marks is a few microvolts.
+- Without the bias and Scal copy that printed scal_ohm the figures were the
+  same to every digit.
+
+The receive pattern is now 011000 instead of 101100. Two marks still hold every
+transition and the run of two marks after which the gate's shift is read, and
+they cut the carrier from 12 us to 8 us. The mark that followed a single space
+is no longer in the pattern. scal_ohm moved to the ``bias`` bench, whose
+operating point now holds the same copy.
+
+The trim bench swept all 32 codes twice (208 us of its 464 us). trim_cosim now
+places a window of 10 codes from six below the trip code r + 1 that the
+calibration found, clamped to the DAC range, and the bench reads the window's
+first and last codes from the DAC pins. The reading at code 16 between the
+sweeps stays, so the three readings of the drift check are kept. A sweep whose
+trip falls outside its window fails the die. At ss, 85 C the 30 dies gave the
+same threshold codes, trip codes and SAR errors as before, die by die. Floor
+margins moved by at most 0.035 LSB and signal margins by at most 0.044 LSB,
+with mean shifts below 0.005 LSB. The board current is an average over 100
+carrier cycles of an RF current over a thousand times larger, so it moves with
+where the steps fall, and the fine level moves with the servo's dither. The same die ran in 57 s
+against 75 s, both with other runs on the machine.
