@@ -32,13 +32,20 @@ iinj xrx.xs 0 dc 0 ac 0
 .control
 set sqrnoise
 
-* comparator trip, from a coarse and a fine sweep of the test current
-dc iinj -300n 300n 5n
+* comparator trip, from three sweeps of the test current, each narrower and finer
+* every point near the trip needs gmin stepping, so the fine steps cover only 2 na
+dc iinj -300n 300n 20n
 let half = v(vdd)[0]/2
 set half = "$&half"
 meas dc coarse_trip when v(dout)=$half
-let low = coarse_trip - 5n
-let high = coarse_trip + 5n
+let low = coarse_trip - 20n
+let high = coarse_trip + 20n
+set low = "$&low"
+set high = "$&high"
+dc iinj $low $high 1n
+meas dc middle_trip when v(dout)=$half
+let low = middle_trip - 1n
+let high = middle_trip + 1n
 set low = "$&low"
 set high = "$&high"
 dc iinj $low $high 50p

@@ -98,7 +98,8 @@ let pm_mr = 180 + phase_mr
 echo phase_margin_mid_code_deg = $&pm_mr
 
 * calibration at mid-scale, with the comparator held at its trip point
-dc itrim -100n 100n 0.5n
+* yr - ys is linear in the current, so coarse steps place the trip, and each step near it needs gmin stepping
+dc itrim -100n 100n 5n
 let difference = v(yr) - v(ys)
 meas dc trip_current when difference=0
 alter itrim dc = $&trip_current

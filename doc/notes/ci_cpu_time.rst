@@ -42,3 +42,13 @@ with mean shifts below 0.005 LSB. The board current is an average over 100
 carrier cycles of an RF current over a thousand times larger, so it moves with
 where the steps fall, and the fine level moves with the servo's dither. The same die ran in 57 s
 against 75 s, both with other runs on the machine.
+
+The clean-clone CI run at commit d94ea52 then took 195.5 CPU-minutes, with
+receive runs of 15.2 to 16.5 minutes and trim dies of about 70 s. Both took
+longer than when timed alone, since a run slows by up to a fifth when every
+core is busy. The TIA and noise benches were next. Both found the comparator's
+trip by a DC sweep of a test current with hundreds of points, and every point
+near the trip needed gmin stepping. The TIA bench now steps 5 nA, since YR - YS
+is linear in the current, and the noise bench narrows in three sweeps (20 nA,
+1 nA, then 50 pA over 2 nA). Their printed figures stayed the same to four
+digits at tt and ss, 85 C, and a TIA run took 10 s instead of 93 s.

@@ -21,10 +21,9 @@ until the comparator trips, then adds a static margin in LSBs.
 ## Results
 
 det_core is drawn (`layout/det_core.tcl`) and every bench simulates it extracted, capacitance only; the other
-blocks are their schematics. The model is not built, so no figure is from the model. Unless a row says otherwise,
-the figures come from the sign-off run `signoff run signoff/bisquarewake.toml` at commit efa8bf0, and the trim
-figures over 30 mismatch samples from `signoff sim signoff/bisquarewake.toml trim --corner C --samples 30` on the
-same design (see the note on Scal under a carrier for the one change between them).
+blocks are their schematics. The model is not built, so no figure is from the model. The figures come from the
+sign-off in a clean-clone run of `.ci/run` at commit d94ea52, whose trim rows hold 30 mismatch samples at each slow
+corner.
 
 | Row | Limit | Typical | Worst | Where | Status |
 |---|---|---|---|---|---|
@@ -32,10 +31,10 @@ same design (see the note on Scal under a carrier for the one change between the
 | 6-bit pattern at -50 dBm, every corner | 6 bits | 6 bits | 6 bits | all five | met |
 | Receive current, 1.8 V, 27 C | at most 15 uA | 8.31 uA | | tt | met |
 | Receive current, stretch | at most 8 uA | 8.31 uA | | tt | missed (stretch) |
-| TIA phase margin | at least 60 deg | 87.1 deg | 86.6 deg | ss_cold | met |
+| TIA phase margin | at least 60 deg | 86.9 deg | 86.6 deg | ss_cold | met |
 | Bias loop phase margin | at least 60 deg | 66.6 deg | 63.8 deg | ff_cold | met |
-| Trimmed threshold above the no-input level, 30 dies | at least 1 LSB | | 1.39 LSB | ss_cold | met |
-| Signal at -55 dBm above the threshold, 30 dies | at least 0 LSB | | 0.08 LSB | ss_cold | met |
+| Trimmed threshold above the no-input level, 30 dies | at least 1 LSB | | 1.38 LSB | ss_cold | met |
+| Signal at -55 dBm above the threshold, 30 dies | at least 0 LSB | | 0.04 LSB | ss_cold | met |
 | Sequencer code against a slow sweep | within 1 LSB | 0 LSB | 0 LSB | five corners and 60 dies | met |
 | Sensitivity at BER 1e-3 (model) | at most -55 dBm | | | | model not built, pending |
 | Model against transistors | within 1.5 dB | | | | model not built, pending |
@@ -51,22 +50,23 @@ same design (see the note on Scal under a carrier for the one change between the
 | Detector current under -50 dBm with Scal closed, 30 dies (DR27, DR31) | within 0.25 LSB | | 0.19 LSB | ss | met |
 | Gate shift from Scal's charge once READY is high, 30 dies (DR27) | within 0.1 LSB | | 0.003 LSB | ss | met |
 | No-input code of the nominal die (DR19, DR28) | 14 to 16 | 18.4 | 21.4 | ff_cold | unmet, pending |
-| Noise referred to the detector current, 10 Hz to 500 kHz (.noise, an estimate) | at most 1.2 nA | 1.11 nA | | tt | met at tt, drawn core |
-| Transimpedance peaking just above the trip | at most 3 dB | 0 dB | | tt | met at tt |
+| Noise referred to the detector current, 10 Hz to 500 kHz (.noise, an estimate) | at most 1.2 nA | 1.11 nA | 1.15 nA | ff_cold | met |
+| Transimpedance peaking just above the trip | at most 3 dB | 0 dB | 0.59 dB | ss_cold | met |
 
 Rb, the gate's bias resistor, is a short MOS of 17 to 35 kOhm (nominal over the corners), so its rectified shift of
 the gate settles in about a microsecond with the board's 22 pF and adds to the signal. The trim bench adds that
 settled part to the direct conversion of a short carrier run, from the current that Rb draws through the blocking
 capacitor (see the note on the trim signal from Rb's settled shift, which checks it against 4.6 us carrier runs).
-In the space after the pattern's longest run of marks the gate stands 0.04 LSB above its quiet level at -55 dBm,
-typical, and 0.06 to 0.24 LSB at -50 dBm over the corners.
+The receive bench sends the pattern 011000. In the space after its two marks the gate stands 0.04 LSB above its
+quiet level at -55 dBm, typical, and 0.06 to 0.24 LSB at -50 dBm over the corners.
 
-Over 30 dies at ss, 1.62 V the settled -55 dBm signal is 11.3 to 15.7 nA at 85 C and 18.3 to 25.9 nA at -20 C. The
-no-input level has a sigma of 4.73 codes (20.5 nA) at 85 C and 3.35 codes (25.9 nA) at -20 C, so the ratio of
-signal to offset sigma is about 0.64 and 0.85, and all 60 dies lie within the DAC range. The LSB is 4.3 nA and 7.7
+Over 30 dies at ss, 1.62 V the settled -55 dBm signal is 11.2 to 15.5 nA at 85 C and 18.1 to 25.7 nA at -20 C. The
+no-input level has a sigma of 4.74 codes (20.6 nA) at 85 C and 3.35 codes (26.0 nA) at -20 C, so the ratio of
+signal to offset sigma is about 0.64 and 0.83, and all 60 dies lie within the DAC range. The LSB is 4.3 nA and 7.7
 nA on the nominal die and differs between dies by 4.4% and 6.4% sigma, against a budget of 3%. The signal is 2.6 to
-3.7 LSB and 2.4 to 3.4 LSB. The SAR ends on the slow sweep's code on every die. The macro presents 61.8 fF to
-64.7 fF at RFIN over the corners, and the series inductor is 30.57 nH, centred between them.
+3.6 LSB and 2.3 to 3.4 LSB. The SAR ends on the slow sweep's code on every die. The macro presents 61.8 fF to
+64.7 fF at RFIN over the corners (the tune bench, run outside CI by `signoff sim`), and the series inductor is
+30.57 nH, centred between them.
 
 No block is self-biased. Every bias current comes from the 1 uA IBIAS reference through bias_gen's nfet mirrors.
 The VBP loop (a pfet unit, its drain node with CLOOP and an nfet follower) is a negative-feedback regulator whose
@@ -79,22 +79,23 @@ core and the input capacitance hold there, but the DAC's LSB follows the poly re
 code and the trim rows miss when the passives cross the transistors. `signoff/pending` lists every unmet row with
 its reason.
 
-CPU time of one run of each bench in the sign-off run at commit efa8bf0, on 8 cores:
+CPU time of one run of each bench in the clean-clone CI run at commit d94ea52, with all 8 cores busy:
 
 | Bench | Runs in a sign-off | Minutes per run |
 |---|---|---|
-| receive | 6 | 22.8 to 25.0 (18.2 with only the measured vectors saved, commit 01c052c, tt) |
+| receive | 6 | 15.2 to 16.5 |
 | trim | 65 | about 1.2 |
-| tia | 5 | 1.1 to 1.4 |
-| noise, bias, det_core, comparator, tune | 5 each | under 1.5 |
-| logic | 1 | 0.3 |
-| flow | 1 | 2.4 |
+| tia | 5, and 5 more for its planted fault | 0.6 to 1.5 |
+| noise | 5 | 0.4 to 1.7 |
+| bias, det_core | 5 each | under 0.1 |
+| logic | 1 | 0.4 |
+| flow | 1 | 2.9 |
 
-The whole sign-off at commit efa8bf0 took 36 minutes and 240 CPU-minutes on 8 cores that other runs shared, above
-the 200 CPU-minutes allowed for `.ci/run`. The receive bench's time is set by the carrier steps, and ngspice holds
-the truncation tolerance at 1 whenever XSPICE devices are present (runs with trtol 2 and 4 gave the same steps and
-figures), so that lever is closed; a shorter carrier pattern or sweeps windowed about the SAR result are the
-remaining ones.
+That run of `.ci/run` took 27.4 minutes and 195.5 CPU-minutes, against the 200 allowed. The receive and trim benches
+were cut for it (see the note on the sign-off's CPU budget). A bench's time on this machine varies by up to a fifth
+with the load, so the TIA and noise benches then found the comparator's trip with fewer DC points near it, where
+every point needs gmin stepping. Their figures did not change, and a run took 10 s instead of 93 s (TIA, tt) and
+56 s instead of 123 s (noise, tt).
 
 ## Sign-off
 
