@@ -83,13 +83,13 @@ sequencer's operation.
 Results
 -------
 
-The figures are from the schematic netlists. The whole-receiver figures come from
-``signoff sim signoff/bisquarewake.toml receive --corner C`` at commit 4ebff44, one run a corner. The README
-carries the whole table of rows. In brief, the receiver recovers the 6-bit pattern at -50 dBm at all five
-corners and at -55 dBm at typical, after its own calibration. The receive current is 8.30 uA at 1.8 V, 27 C, and
-the TIA phase margin is at least 86.9 degrees at every corner. The trim rows and the sensitivity are not met yet
-and stand in ``signoff/pending``.
+det_core is simulated extracted (capacitance only) and the other blocks from their schematics. The figures come
+from the sign-off in the clean-clone CI run at commit d94ea52, and the README carries the whole table of rows. In
+brief, the receiver recovers the 6-bit pattern at -50 dBm at all five corners and at -55 dBm at typical, after
+its own calibration. The receive current is 8.31 uA at 1.8 V, 27 C, and the TIA phase margin is at least 86.6
+degrees at every corner. The trim rows are met on 30 dies at each slow corner. The sensitivity, which needs the
+model, and the no-input code of the nominal die stand in ``signoff/pending``.
 
-Current at 1.8 V, 27 C, typical, with CLK running, from the receive bench (VDD and IBIAS together): 8.30 uA. The
+Current at 1.8 V, 27 C, typical, with CLK running, from the receive bench (VDD and IBIAS together): 8.31 uA. The
 sequencer is simulated in d_cosim and draws no current there, so its share (0.2 uA in the plan) is not in this
 figure.

@@ -65,8 +65,8 @@ no-input level has a sigma of 4.74 codes (20.6 nA) at 85 C and 3.35 codes (26.0 
 signal to offset sigma is about 0.64 and 0.83, and all 60 dies lie within the DAC range. The LSB is 4.3 nA and 7.7
 nA on the nominal die and differs between dies by 4.4% and 6.4% sigma, against a budget of 3%. The signal is 2.6 to
 3.6 LSB and 2.3 to 3.4 LSB. The SAR ends on the slow sweep's code on every die. The macro presents 61.8 fF to
-64.7 fF at RFIN over the corners (the tune bench, run outside CI by `signoff sim`), and the series inductor is
-30.57 nH, centred between them.
+64.7 fF at RFIN over the corners (the tune bench, which CI does not run, by `signoff sim` at each corner at commit
+04de13a), and the series inductor is 30.57 nH, centred between them.
 
 No block is self-biased. Every bias current comes from the 1 uA IBIAS reference through bias_gen's nfet mirrors.
 The VBP loop (a pfet unit, its drain node with CLOOP and an nfet follower) is a negative-feedback regulator whose
