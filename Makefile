@@ -9,7 +9,7 @@ NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := $(BUILD)/layout/det_core.mag
 
-.PHONY: all netlists layout plots test typical crossings clean
+.PHONY: all netlists layout plots test typical crossings yield clean
 
 all: netlists cosim layout
 
@@ -66,6 +66,15 @@ crossings: all
 	status=$$?; \
 	for run in $(BUILD)/crossings/*/*.log; do cat $$run $${run%.log}.time; done; \
 	exit $$status
+
+# the model over dies drawn from the trim rows' spread, outside CI
+# The trim dies come from the last sign-off run, so `make test` (or a signoff run) must come first.
+TRIM_RUNS ?= $(BUILD)/signoff/bisquarewake
+YIELD_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+
+yield: all
+	signoff sim signoff/bisquarewake.toml model --corner $(YIELD_CORNERS) -j 2 --out $(BUILD)/yield/model
+	python3 model/yield_sweep.py $(BUILD)/yield/model $(TRIM_RUNS)
 
 clean:
 	rm -rf $(BUILD)

@@ -11,6 +11,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "config.mk"
+IDLE_SCRIPT = ROOT / "flow" / "idle_power.tcl"
 PLATFORM = "sky130hd"
 DESIGN = "sar_sequencer"
 CORNERS = ("slow", "fast")
@@ -19,6 +20,11 @@ SLACK_LINE = re.compile(r"^(\S+) setup_ns (\S+) hold_ns (\S+)$")
 DRC_ENTRY = re.compile(r"^\s*violation type:", re.MULTILINE)
 DRC_METRIC = "detailedroute__route__drc_errors"
 ANTENNA_METRIC = "detailedroute__antenna__violating__nets"
+POWER_TOTAL = re.compile(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+%$", re.MULTILINE)
+
+# the idle current is judged at the typical library and its supply
+TYPICAL_LIB = "sky130_fd_sc_hd__tt_025C_1v80.lib"
+TYPICAL_VDD = 1.8
 
 # OpenSTA reports a corner with no constrained path as a slack near 1e30
 SLACK_LIMIT_NS = 1e6
@@ -90,6 +96,23 @@ def route_violations(metrics_text, drc_text):
     return drc + antenna
 
 
+def parse_power(text):
+    """Return the total power in W from an OpenROAD power report."""
+    totals = POWER_TOTAL.findall(text)
+    if len(totals) != 1:
+        raise FlowError(f"expected one total line in the power report, found {len(totals)}")
+    try:
+        internal, switching, leakage, total = (float(value) for value in totals[0])
+    except ValueError:
+        raise FlowError(f"the power report's total is not a number: {totals[0]}") from None
+    if not all(math.isfinite(value) and value >= 0 for value in (internal, switching, leakage, total)):
+        raise FlowError(f"the power report's total is not a power: {totals[0]}")
+    # each part is rounded, so the sum may miss the total slightly
+    if abs(internal + switching + leakage - total) > 0.01 * total:
+        raise FlowError(f"the power report's total is not the sum of its parts: {totals[0]}")
+    return total
+
+
 def read(path):
     if not path.is_file():
         raise FlowError(f"{path} is missing")
@@ -101,7 +124,8 @@ def measure(work):
     logs = work / "logs" / PLATFORM / DESIGN / "base"
     violations = route_violations(read(logs / "5_2_route.json"), read(reports / "5_route_drc.rpt"))
     setup, hold = parse_slack(read(reports / "corner_slack.rpt"))
-    return violations, setup, hold
+    idle_current = parse_power(read(reports / "idle_power.rpt")) / TYPICAL_VDD
+    return violations, setup, hold, idle_current
 
 
 def run_flow(work, cores):
@@ -129,6 +153,29 @@ def run_flow(work, cores):
     if result.returncode != 0:
         tail = "\n".join(log_path.read_text().splitlines()[-20:])
         raise FlowError(f"the flow exited with {result.returncode}, see {log_path}\n{tail}")
+
+
+def run_idle_power(work):
+    """Report the routed sequencer's power at rest, with its clock gate closed, at the typical library."""
+    if shutil.which("openroad") is None:
+        raise FlowError("openroad is not installed")
+    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib" / TYPICAL_LIB
+    if not library.is_file():
+        raise FlowError(f"{library} is missing")
+    reports = work / "reports" / PLATFORM / DESIGN / "base"
+    (reports / "idle_power.rpt").unlink(missing_ok=True)
+    environment = dict(os.environ, TYPICAL_LIB=str(library), RESULTS_DIR=str(work / "results" / PLATFORM / DESIGN / "base"),
+                       REPORTS_DIR=str(reports))
+    log_path = work / "idle_power.log"
+    with open(log_path, "w") as log:
+        try:
+            result = subprocess.run(["openroad", "-exit", "-no_init", str(IDLE_SCRIPT)], cwd=work, env=environment,
+                                    stdout=log, stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
+        except subprocess.TimeoutExpired:
+            raise FlowError(f"the idle power report ran past {TIMEOUT_S} s, see {log_path}") from None
+    if result.returncode != 0:
+        tail = "\n".join(log_path.read_text().splitlines()[-20:])
+        raise FlowError(f"the idle power report exited with {result.returncode}, see {log_path}\n{tail}")
 
 
 def main(argv=None):
@@ -160,7 +207,8 @@ def main(argv=None):
     try:
         if not args.reports_only:
             run_flow(work, cores)
-        violations, setup, hold = measure(work)
+            run_idle_power(work)
+        violations, setup, hold, idle_current = measure(work)
     except (FlowError, OSError) as error:
         print(f"flow could not run: {error}", file=sys.stderr)
         return 2
@@ -168,6 +216,7 @@ def main(argv=None):
     print(f"route_violations = {violations}")
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
+    print(f"idle_current_ua = {idle_current * 1e6:.4f}")
     return 1 if args.strict and (violations or setup < 0 or hold < 0) else 0
 
 

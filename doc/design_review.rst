@@ -115,22 +115,29 @@ A finding whose bench is not built yet names the bench that will cover it, and s
      - high
      - Decide each SAR step by a majority of spaced comparator samples, and carry the remaining decision noise
        into the model's threshold distribution.
-     - Not built yet. The sequencer decides each step on one sample. Listed as pending.
+     - ``logic``: a minority of flipped samples at every SAR step and final check leaves the result, and a flipped
+       majority turns it. ``model``: the final checks' residual spread, with the detectors' flicker below 20 kHz
+       that no majority removes, widens the highest threshold. With 3 samples a step and 15 a final check the
+       model puts 0.09% of calibrations below 1 LSB above the floor at ss, 85 C.
    * - DR14
      - The sensitivity row would average BER over a uniform threshold, so it passes while about a fifth of the dies
        (threshold above 8.75 nA at 85 C) exceed 1e-3.
      - high
-     - Compute sensitivity_dbm at the highest trimmed threshold (MARGIN plus the calibration offset plus one LSB)
-       and print the average over dies only as information.
-     - ``model`` (not built yet). Listed as pending.
+     - Compute sensitivity_dbm at the highest trimmed threshold (MARGIN plus the calibration offset plus one LSB,
+       widened by three sigmas of the calibration's decision spread) and print the average over dies only as
+       information.
+     - ``model`` prints sensitivity_dbm at the highest threshold and sensitivity_average_dbm beside it at every
+       corner.
    * - DR15
      - The comparator is too slow at small overdrive. At 85 C a -55 dBm signal leaves 0.75 mV over the highest
        threshold, and from a rail the OTA moves its output too little within a 4 us bit.
      - high
      - Budget the comparator delay at the smallest required overdrive and measure it on transistors at each
        corner. The model counts late bits as errors.
-     - ``benches/comparator.sp`` measures the delay at 0.75 mV and 2 mV at each corner (outside CI). ``receive``
-       runs -55 dBm at typical only. The model part is not built yet.
+     - ``benches/comparator.sp`` measures the delay at 0.75 mV and 2 mV at each corner (outside CI). ``model``
+       steps the test current at XS from the highest threshold to the signal at the sensitivity, times DOUT
+       against the crossing on the transistors at every corner (1.4 to 1.7 us), and takes the signal at the
+       sampling point less that delay, so a late bit counts as an error.
    * - DR16
      - The trim margins had no defined no-input level. Counted in codes, or with the sweep taken with CAL high, a die
        that misses the signal passes both trim rows.
@@ -209,9 +216,10 @@ A finding whose bench is not built yet names the bench that will cover it, and s
      - At a ratio of signal to offset near 0.4 the highest trimmed threshold lies at 0.9 of the -55 dBm signal at 85
        C, and sensitivity misses by 1 to 1.5 dB at ss, 85 C.
      - high
-     - With the settled signal the ratio roughly doubled. The model, which will judge the sensitivity at the highest
-       trimmed threshold, is not built yet.
-     - ``model`` (not built yet). Listed as pending.
+     - With the settled signal the ratio roughly doubled. The model judges the sensitivity at the highest trimmed
+       threshold at every corner, on the nominal die. The spread of the signal over dies is carried by the yield
+       sweep (``make yield``), outside CI.
+     - ``model``: sensitivity_dbm at every corner; ``make yield`` at the slow corners.
    * - DR27
      - Scal below 300 Ohm cost 9 fF and its figure did not test what DR6 feared.
      - medium
@@ -232,8 +240,9 @@ A finding whose bench is not built yet names the bench that will cover it, and s
      - high
      - Rb's time constant with the board's 22 pF is about 1 us, so the shift follows the envelope and 97.7% of it is
        in place 3.5 us into a mark at tt.
-     - ``receive`` prints the shift after the pattern's longest run; ``model`` (not built yet) will carry it into the
-       BER.
+     - ``receive`` prints the shift after the pattern's longest run. ``model`` takes the signal that a settled
+       run of marks leaves at the next space's decision as a raise of the space level in its BER
+       (memory_at_sensitivity_lsb).
    * - DR30
      - With VB filtered only to the replica gates, Scal tied G to raw VB during calibration, and at power-up the
        filtered gates lagged VB.
@@ -251,7 +260,7 @@ A finding whose bench is not built yet names the bench that will cover it, and s
        boundary.
      - medium
      - The sequencer's final decisions of r and r + 1 are each taken after a one-code step from below, as in the slow
-       sweep. Majority decisions (DR13) are not built yet.
+       sweep, and each is a majority of 15 samples spaced one clock cycle apart.
      - ``logic``: dies 0.02 LSB either side of a boundary with a comparator model that has memory; ``trim``:
        sar_error_lsb in every die.
    * - DR33

@@ -21,6 +21,11 @@ export FAST_LIB_FILES = $(SC_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.6
 
+# clock tree
+# The free-running part of the tree switches while the sequencer is idle, and
+# the kit's largest buffers there drew most of the idle current at 1 MHz.
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_1 sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4
+
 # timing repair after the tree, with the constraints read again
 # SDC_FILE is unset by the clock tree step, so the path goes under a name of its own.
 export SEQUENCER_SDC = $(SDC_FILE)

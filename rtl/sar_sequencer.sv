@@ -1,4 +1,7 @@
-module sar_sequencer (
+module sar_sequencer #(
+    parameter int SAR_SAMPLES = 3,
+    parameter int FINAL_SAMPLES = 15
+) (
     input  logic       CLK,
     input  logic       RST_N,
     input  logic       WAKE_CAL,
@@ -11,11 +14,41 @@ module sar_sequencer (
     output logic       SO
 );
 
+    if (SAR_SAMPLES < 1 || SAR_SAMPLES % 2 == 0 || FINAL_SAMPLES < 1 || FINAL_SAMPLES % 2 == 0) begin : odd_samples
+        $error("SAR_SAMPLES and FINAL_SAMPLES must be odd and at least 1");
+    end
+
+    function automatic int larger(input int a, input int b);
+        return a > b ? a : b;
+    endfunction
+
+    // step lengths
+    // count is 0 in the cycle after the edge that applies a step's code, and
+    // the step ends on the edge at which count reaches its last value.
+    localparam int WAIT_LAST = 15;
+    localparam int SAR_LAST = SAR_SAMPLES + 2;
+    localparam int CHECK_LAST = FINAL_SAMPLES + 2;
+    localparam int FINAL_LAST = FINAL_SAMPLES + 3;
+    localparam int COUNT_WIDTH = $clog2(larger(WAIT_LAST, larger(SAR_LAST, FINAL_LAST)) + 1);
+    localparam int VOTE_WIDTH = $clog2(larger(SAR_SAMPLES, FINAL_SAMPLES) + 1);
+
+    typedef logic [COUNT_WIDTH-1:0] count_t;
+    typedef logic [VOTE_WIDTH-1:0] votes_t;
+
+    localparam count_t WAIT_END = count_t'(WAIT_LAST);
+    localparam count_t SAR_END = count_t'(SAR_LAST);
+    localparam count_t CHECK_END = count_t'(CHECK_LAST);
+    localparam count_t FINAL_END = count_t'(FINAL_LAST);
+    localparam votes_t SAR_MAJORITY = votes_t'((SAR_SAMPLES + 1) / 2);
+    localparam votes_t FINAL_MAJORITY = votes_t'((FINAL_SAMPLES + 1) / 2);
+
     typedef enum logic [2:0] {
         IDLE,
         WAIT,
         STEP,
+        APPROACH,
         CHECK,
+        CHECK_NEXT,
         SETTLE
     } state_t;
 
@@ -24,7 +57,8 @@ module sar_sequencer (
     logic [1:0] wake_sync, test_sync;
     logic       wake_seen, test_seen;
     logic       pending, pending_test;
-    logic [3:0] count;
+    count_t     count;
+    votes_t     votes;
     logic [4:0] mask;
     logic [4:0] code;
     logic       test_mode;
@@ -76,26 +110,35 @@ module sar_sequencer (
     );
 
     // comparator samples
-    // COMP is taken on the falling edge half a cycle before the end of a SAR
-    // step and used on the next rising edge, which leaves 3.5 cycles of
-    // settling and half a cycle for a metastable sample to resolve.
+    // A SAR step takes COMP on the falling edges from 3.5 cycles after the
+    // code changed and counts each sample on the next rising edge, which
+    // leaves half a cycle for a metastable sample to resolve.
     always_ff @(negedge gated_clk or negedge RST_N)
         if (!RST_N)
             comp_sample <= 1'b0;
         else
             comp_sample <= COMP;
 
-    // The final check takes COMP on the rising edge that ends each of its
-    // steps, 4 cycles after the code changed, and uses it one cycle later.
+    // The final check takes COMP on the rising edges from 4 cycles after the
+    // code changed and counts each sample one cycle later.
     always_ff @(posedge gated_clk or negedge RST_N)
         if (!RST_N)
             comp_end <= 1'b0;
         else
             comp_end <= COMP;
 
+    // majority decisions
+    // votes counts the samples with YR below YS before the last one, which
+    // is added as the decision is taken.
+    votes_t sar_votes, final_votes;
+    assign sar_votes = votes + votes_t'(comp_sample);
+    assign final_votes = votes + votes_t'(comp_end);
+    wire sar_below = sar_votes >= SAR_MAJORITY;
+    wire final_below = final_votes >= FINAL_MAJORITY;
+
     // sar decision
-    wire [4:0] result = comp_sample ? DAC : DAC & ~mask;
-    wire       step_end = count == 4'd3;
+    wire [4:0] result = sar_below ? DAC : DAC & ~mask;
+    wire       step_end = count == SAR_END;
 
     // final check
     // The comparator can still hold the decision of a large opposite step, so
@@ -103,8 +146,8 @@ module sar_sequencer (
     // in the slow sweep. Code 0 or 31 is repeated at the ends of the range.
     wire [4:0] lower_code = sar_code == 5'd0 ? 5'd0 : sar_code - 5'd1;
     wire [4:0] upper_code = sar_code == 5'd31 ? 5'd31 : sar_code + 5'd1;
-    wire       upper_below = comp_end && sar_code != 5'd31;
-    wire       finish = state == CHECK && count == 4'd12;
+    wire       upper_below = final_below && sar_code != 5'd31;
+    wire       finish = state == CHECK_NEXT && count == FINAL_END;
 
     // threshold
     wire [4:0] raw = !below ? lower_code : upper_below ? upper_code : sar_code;
@@ -117,7 +160,8 @@ module sar_sequencer (
     always_ff @(posedge gated_clk or negedge RST_N)
         if (!RST_N) begin
             state <= IDLE;
-            count <= 4'd0;
+            count <= '0;
+            votes <= '0;
             mask <= 5'd0;
             DAC <= 5'd0;
             code <= 5'd0;
@@ -129,14 +173,15 @@ module sar_sequencer (
             test_mode <= 1'b0;
             frame <= 8'd0;
         end else begin
-            count <= count + 4'd1;
+            count <= count + 1'b1;
             frame <= frame << 1;
 
             case (state)
                 IDLE:
                     if (start) begin
                         state <= WAIT;
-                        count <= 4'd0;
+                        count <= '0;
+                        votes <= '0;
                         CAL <= 1'b1;
                         READY <= 1'b0;
                         DAC <= 5'b10000;
@@ -145,33 +190,55 @@ module sar_sequencer (
                     end
 
                 WAIT:
-                    if (count == 4'd15) begin
+                    if (count == WAIT_END) begin
                         state <= STEP;
-                        count <= 4'd0;
+                        count <= '0;
                     end
 
                 STEP:
-                    if (step_end && !mask[0]) begin
-                        count <= 4'd0;
-                        DAC <= result | (mask >> 1);
-                        mask <= mask >> 1;
-                    end else if (step_end) begin
-                        state <= CHECK;
-                        count <= 4'd0;
-                        sar_code <= result;
-                        DAC <= result == 5'd0 ? 5'd0 : result - 5'd1;
+                    if (step_end) begin
+                        count <= '0;
+                        votes <= '0;
+                        if (!mask[0]) begin
+                            DAC <= result | (mask >> 1);
+                            mask <= mask >> 1;
+                        end else begin
+                            state <= APPROACH;
+                            sar_code <= result;
+                            DAC <= result == 5'd0 ? 5'd0 : result - 5'd1;
+                        end
+                    end else if (count >= 3) begin
+                        votes <= sar_votes;
                     end
 
-                CHECK:
-                    if (count == 4'd3)
+                APPROACH:
+                    if (count == 3) begin
+                        state <= CHECK;
+                        count <= '0;
                         DAC <= sar_code;
-                    else if (count == 4'd7)
+                    end
+
+                CHECK: begin
+                    if (count >= 4)
+                        votes <= final_votes;
+                    if (count == CHECK_END) begin
+                        state <= CHECK_NEXT;
+                        count <= '0;
                         DAC <= upper_code;
-                    else if (count == 4'd8)
-                        below <= comp_end;
+                    end
+                end
+
+                // the last sample at r arrives as r + 1 is applied
+                CHECK_NEXT:
+                    if (count == 0) begin
+                        below <= final_below;
+                        votes <= '0;
+                    end else if (count >= 4) begin
+                        votes <= final_votes;
+                    end
 
                 SETTLE:
-                    if (count == 4'd7) begin
+                    if (count == 7) begin
                         state <= IDLE;
                         READY <= !flag;
                     end
@@ -183,7 +250,8 @@ module sar_sequencer (
             // result, with the previous code kept after a range flag
             if (finish) begin
                 state <= SETTLE;
-                count <= 4'd0;
+                count <= '0;
+                votes <= '0;
                 CAL <= 1'b0;
                 flag <= range_flag;
                 DAC <= range_flag ? code : threshold[4:0];

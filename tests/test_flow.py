@@ -64,6 +64,23 @@ def test_bad_route_reports(metrics, report):
         flow.route_violations(metrics, report)
 
 
+def test_idle_power_total():
+    assert flow.parse_power(case("flow_idle_power.rpt")) == pytest.approx(2.21963e-6)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    case("flow_idle_power.rpt").replace("Total  ", "Sum    "),
+    case("flow_idle_power.rpt") + case("flow_idle_power.rpt"),
+    case("flow_idle_power.rpt").replace("2.21963e-06", "2.21963e-04"),
+    case("flow_idle_power.rpt").replace("2.21963e-06", "nan"),
+    case("flow_idle_power.rpt").replace("1.93420e-09", "-1.93420e-09"),
+])
+def test_bad_power_reports(text):
+    with pytest.raises(flow.FlowError):
+        flow.parse_power(text)
+
+
 def reports_folder(work):
     reports = work / "reports" / flow.PLATFORM / flow.DESIGN / "base"
     logs = work / "logs" / flow.PLATFORM / flow.DESIGN / "base"
@@ -72,21 +89,23 @@ def reports_folder(work):
     shutil.copy(CASES / "flow_slack_swapped.rpt", reports / "corner_slack.rpt")
     shutil.copy(CASES / "flow_route_drc.rpt", reports / "5_route_drc.rpt")
     shutil.copy(CASES / "flow_route.json", logs / "5_2_route.json")
+    shutil.copy(CASES / "flow_idle_power.rpt", reports / "idle_power.rpt")
     return reports, logs
 
 
-def test_reports_give_three_figures(tmp_path, capsys):
+def test_reports_give_four_figures(tmp_path, capsys):
     reports_folder(tmp_path)
     assert flow.main(["--work", str(tmp_path), "--reports-only"]) == 0
     assert capsys.readouterr().out.splitlines() == [
         "route_violations = 3",
         "setup_slack_ns = -0.1250",
         "hold_slack_ns = -0.0420",
+        "idle_current_ua = 1.2331",
     ]
     assert flow.main(["--work", str(tmp_path), "--reports-only", "--strict"]) == 1
 
 
-@pytest.mark.parametrize("missing", ["corner_slack.rpt", "5_route_drc.rpt", "5_2_route.json"])
+@pytest.mark.parametrize("missing", ["corner_slack.rpt", "5_route_drc.rpt", "5_2_route.json", "idle_power.rpt"])
 def test_missing_report_prints_no_figure(tmp_path, capsys, missing):
     reports, logs = reports_folder(tmp_path)
     for folder in (reports, logs):

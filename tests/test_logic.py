@@ -1,5 +1,6 @@
 import importlib.util
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -16,6 +17,15 @@ spec.loader.exec_module(logic)
 
 def case(name):
     return (CASES / name).read_text()
+
+
+def test_testbench_follows_the_sequencer_defaults():
+    rtl = (ROOT / "rtl" / "sar_sequencer.sv").read_text()
+    bench = logic.BENCH.read_text()
+    for name in ("SAR_SAMPLES", "FINAL_SAMPLES"):
+        default = re.search(rf"parameter int {name} = (\d+)", rtl)
+        used = re.search(rf"localparam int {name} = (\d+);", bench)
+        assert default and used and default[1] == used[1]
 
 
 def test_bench_counts():

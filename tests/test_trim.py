@@ -215,6 +215,17 @@ def test_deck_runs_the_servo_only_in_its_part():
     assert trim.FINE_START < trim.FIXED_START < trim.RELEASE < trim.CARRIER_START
 
 
+def test_forcing_waits_for_ready():
+    # readyend is read 1 us before forcing, and the gate's shift is averaged over the microsecond after READY
+    assert trim.READY_BY + trim.GATE_WINDOW < trim.FORCE_START - 1e-6
+    assert trim.REQUEST < trim.READY_BY < trim.SWEEP_HIGH
+
+
+def test_calibration_reading_precedes_the_first_sample():
+    # code 16 stays from the rise of CAL until its first sample 19.5 cycles later, read as the sweeps are
+    assert trim.MSB_DECISION == pytest.approx(19.5e-6 - trim.SETTLED)
+
+
 def test_window_is_read_from_the_dac_pins():
     result = trim.figures(synthetic(code=16), VDD)
     assert result["window_code"] == 16 - trim.MARGIN - 6

@@ -34,10 +34,16 @@ or more. Hold is set by the fast corner, where the flow repairs to a margin of
 +==================+===========+
 | route_violations | 0         |
 +------------------+-----------+
-| setup_slack_ns   | 45.0455   |
+| setup_slack_ns   | 44.3262   |
 +------------------+-----------+
-| hold_slack_ns    | 0.0973    |
+| hold_slack_ns    | 0.1010    |
++------------------+-----------+
+| idle_current_ua  | 0.5231    |
 +------------------+-----------+
 
-The figures come from ``signoff sim signoff/bisquarewake.toml flow -j 1`` at
-commit 2b25220.
+The figures come from ``NUM_CORES=2 python3 benches/flow.py`` on the sequencer
+with majority decisions, whose parent is commit 89c9db2, and the run took 185
+CPU-seconds. The design has 363 cells after synthesis and 548 after routing,
+of which 140 are tap cells, 16 clock buffers and 39 timing repair buffers, and
+55 are flops. The idle current is described in the note on the sequencer's
+idle current.

@@ -12,3 +12,11 @@ names every Verilator model class Vlng, so the second library called the first
 library's model. The cosim target now builds each model with hidden symbols and
 exports Cosim_setup alone. `make cosim-smoke` runs both models in one deck and
 prints threshold code 18 with READY high from each.
+
+The smoke deck had not followed the FORCE_WINDOW input that the trim bench's
+code window added to trim_cosim. Its trim_cosim instance listed 15 inputs
+against the model's 16, so each forcing input reached the pin after its own,
+the window was switched on, FORCE_CAL read low and the forced code was 21
+instead of 5, and `make cosim-smoke` printed "cosim smoke failed" at commit
+89c9db2. The deck now holds FORCE_WINDOW low and reads its results at 108 us
+and 113 us, after the longer calibration with majority decisions.

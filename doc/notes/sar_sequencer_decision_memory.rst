@@ -54,3 +54,41 @@ for VDD/2. The sweep reads DOUT against VDD/2, while the sequencer sees it
 through the bench's adc_bridge, which changes COMP only below 0.3 VDD or above
 0.7 VDD and keeps the previous value in between. A decision on a slow DOUT
 edge therefore reaches the sequencer later than the sweep reads it.
+
+Majority decisions and the sweep
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each SAR decision is now a majority of 3 samples and each decision of the final
+check a majority of 15, one a cycle (see the note on the calibration
+sequencer's operation). The final check samples r and r + 1 from 4 to 18 us
+after each one-code step, so its decision follows the comparator's state near
+11 us, while the trim bench's sweep still reads each code once, 3.9 us after
+its step. A die whose comparator decides between those two times ends one code
+below the sweep (sar_error_lsb of -1), and its threshold code is the one that
+the settled comparator gives. In the logic bench's comparator model with memory
+this happens for trips 0.045 to 0.16 LSB below a code, which decide 3.9 to 11
+us after the step. The transistor comparator decides 0.1 LSB within 3.5 to 5.2
+us even after 16 LSB of the other sign, so its band is narrower, but it does
+not vanish. The logic bench judges six such dies against the settled comparator
+and the 68 others against the sweep.
+
+The trim bench at tt and at ss, 1.62 V, 85 C gives sar_error_lsb 0 on the
+nominal die, with the same threshold code, sweep trip code and floor margin as
+before (20, 19 and 1.6567 LSB at tt, 16, 15 and 1.8348 LSB at ss_hot). No
+mismatch run was made. Should sar_error_lsb have to stay 0 on every die, the
+sweep with CAL high must read each code near the middle sample of the check,
+about 11 us after its step, which adds about 71 us to each trim run.
+
+A calibration now takes 98 to 99 cycles from the request to READY instead of
+60 to 61. The trim bench forces its sweeps from 214 us instead of 176 us and
+the receive bench starts its pattern at 211 us instead of 173 us, both with the
+same time after READY as before. The reading of YR - YS during the calibration,
+19.4 us after the MSB rises, still falls before the first sample at code 16.
+
+The longer calibration adds 38 us to each trim and receive transient, while
+the sequencer and the analog blocks are quiet. Run side by side with the bench
+of commit 89c9db2 on the same machine, a trim die took 79.2 against 79.5
+CPU-seconds at tt and 63.4 against 60.5 at ss, 85 C. The receive bench at tt
+took 801 s of analysis at each of -55 and -50 dBm (1609 CPU-seconds in all)
+and gave bits_correct 6 at both, with READY at 198.0 us and rx_current_ua
+8.3086.

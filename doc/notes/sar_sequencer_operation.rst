@@ -2,8 +2,9 @@ Calibration sequencer operation
 -------------------------------
 
 The sequencer (module sar_sequencer) finds the DAC code at which the comparator
-trips and holds the threshold code a set margin above it. It runs from CLK
-(1 MHz nominal) and is reset by RST_N at any step.
+trips and holds the threshold code a set margin above it. Every decision is a
+majority of comparator samples taken one a cycle. It runs from CLK (1 MHz
+nominal) and is reset by RST_N at any step.
 
 +----------+-----------+--------------------------------------------------------+
 | Port     | Direction | Function                                               |
@@ -29,6 +30,16 @@ trips and holds the threshold code a set margin above it. It runs from CLK
 | SO       | out       | result frame in test mode, low otherwise               |
 +----------+-----------+--------------------------------------------------------+
 
++---------------+---------+----------------------------------------------------+
+| Parameter     | Default | Function                                           |
++===============+=========+====================================================+
+| SAR_SAMPLES   | 3       | comparator samples in each SAR decision, odd       |
++---------------+---------+----------------------------------------------------+
+| FINAL_SAMPLES | 15      | comparator samples in each final check, odd        |
++---------------+---------+----------------------------------------------------+
+
+Elaboration stops with an error when either parameter is even or below 1.
+
 Sequence
 ~~~~~~~~
 
@@ -41,71 +52,100 @@ high when RST_N is released must go low and rise again before it starts a
 calibration. When both pins rise together, the calibration runs in test mode.
 
 The table gives the sequence in rising clock edges, counted from the edge at
-which CAL rises. Every calibration has the same length.
+which CAL rises, for the default parameters. Every calibration has the same
+length.
 
-+---------------------------------------------+-----------+
-| Event                                       | Edge      |
-+=============================================+===========+
-| CAL rises, READY falls, DAC = 16            | 0         |
-+---------------------------------------------+-----------+
-| first SAR decision                          | 20        |
-+---------------------------------------------+-----------+
-| further decisions, one every 4 cycles       | 24 to 36  |
-+---------------------------------------------+-----------+
-| final check, DAC = r - 1                    | 36        |
-+---------------------------------------------+-----------+
-| final check, DAC = r                        | 40        |
-+---------------------------------------------+-----------+
-| COMP taken at r, DAC = r + 1                | 44        |
-+---------------------------------------------+-----------+
-| COMP taken at r + 1                         | 48        |
-+---------------------------------------------+-----------+
-| CAL falls, threshold code on DAC            | 49        |
-+---------------------------------------------+-----------+
-| READY rises unless the flag is set          | 57        |
-+---------------------------------------------+-----------+
++--------------------------------------------------+-----------+
+| Event                                            | Edge      |
++==================================================+===========+
+| CAL rises, READY falls, DAC = 16                 | 0         |
++--------------------------------------------------+-----------+
+| samples of the first SAR decision, falling edges | 19.5 to   |
+|                                                  | 21.5      |
++--------------------------------------------------+-----------+
+| first SAR decision                               | 22        |
++--------------------------------------------------+-----------+
+| further decisions, one every 6 cycles            | 28 to 46  |
++--------------------------------------------------+-----------+
+| final check, DAC = r - 1                         | 46        |
++--------------------------------------------------+-----------+
+| final check, DAC = r                             | 50        |
++--------------------------------------------------+-----------+
+| samples at r, rising edges                       | 54 to 68  |
++--------------------------------------------------+-----------+
+| DAC = r + 1                                      | 68        |
++--------------------------------------------------+-----------+
+| decision at r                                    | 69        |
++--------------------------------------------------+-----------+
+| samples at r + 1, rising edges                   | 72 to 86  |
++--------------------------------------------------+-----------+
+| decision at r + 1, CAL falls, threshold code on  | 87        |
+| DAC, first bit of the SO frame                   |           |
++--------------------------------------------------+-----------+
+| READY rises unless the flag is set               | 95        |
++--------------------------------------------------+-----------+
 
-A calibration takes 60 to 61 cycles from the rise of the request pin to READY,
-about 61 us at 1 MHz. The code under test is on DAC for the whole of each step,
+With S = SAR_SAMPLES and F = FINAL_SAMPLES, a SAR step lasts S + 3 cycles,
+the final check 2F + 11 cycles, and CAL falls on edge 42 + 5S + 2F. A
+calibration takes 98 to 99 cycles from the rise of the request pin to READY,
+about 99 us at 1 MHz. The code under test is on DAC for the whole of each step,
 and the 16-cycle wait already carries the first trial code 16.
 
-In the SAR steps COMP is sampled on the falling clock edge half a cycle before
-each decision edge, and the decision register takes that sample on the rising
-edge. This gives the TIAs 3.5 cycles (7 time constants) to settle after each
-code change, and gives a metastable sample half a cycle to resolve. A full
-two-flop synchroniser would have cost one cycle of settling in every step or
-one cycle more per step. The final check samples COMP on the rising edge that
-ends its step, 4 cycles after the code changed, and uses the sample one cycle
-later.
+Majority decisions
+~~~~~~~~~~~~~~~~~~
+
+Each decision counts the samples at which COMP is high (YR below YS) and takes
+YR below YS when at least (N + 1) / 2 of its N samples say so. The count is
+held in one register, votes (4 bits with the default parameters), which every
+decision clears. The samples
+are 1 us apart at 1 MHz, longer than the receiver's correlation time of about
+0.3 to 0.5 us, so the noise of one sample is nearly independent of the next.
+The detectors' flicker below about 20 kHz is common to all samples of a
+calibration, and no majority removes it.
+
+In a SAR step COMP is sampled on the falling clock edges from 3.5 cycles after
+the code changed, and each sample is counted on the next rising edge, which
+gives a metastable sample half a cycle to resolve. The decision is taken on the
+rising edge after the last sample, with that sample added. The first sample
+leaves the TIAs 3.5 cycles (7 time constants) to settle after each code change.
+A full two-flop synchroniser would have cost one cycle of settling in every
+step or one cycle more per step.
+
+The final check samples COMP on the rising edges from 4 cycles after the code
+changed, and counts each sample one cycle later. The last sample at r is taken
+on the edge that applies r + 1, so the decision at r comes on the next edge. The
+decision at r + 1 is taken on the edge after its last sample, the same edge on
+which CAL falls.
 
 Result
 ~~~~~~
 
-The raw result r is the largest code at which COMP is high. The five SAR steps
-give a first value of r, and a final check decides it again. The check holds
-r - 1, r and r + 1 for 4 cycles each and takes COMP at r and at r + 1, so each
-of these decisions follows a one-code step from below as in a slow DAC sweep.
-A decision taken after a large step can still carry the comparator's previous
-decision (see the note on SAR decisions that depend on the previous code).
+The raw result r is the largest code at which YR is below YS. The five SAR
+steps give a first value of r, and a final check decides it again. The check
+holds r - 1 for 4 cycles, r for F + 3 cycles and r + 1 until CAL falls, and
+decides at r and at r + 1, so each of these decisions follows a one-code step
+from below as in a slow DAC sweep. A decision taken after a large step can
+still carry the comparator's previous decision (see the note on SAR decisions
+that depend on the previous code).
 
-+------------+----------------+----------------+
-| COMP at r  | COMP at r + 1  | Raw result     |
-+============+================+================+
-| high       | low            | r              |
-+------------+----------------+----------------+
-| high       | high           | r + 1          |
-+------------+----------------+----------------+
-| low        | either         | r - 1          |
-+------------+----------------+----------------+
++-----------------+---------------------+----------------+
+| Decision at r   | Decision at r + 1   | Raw result     |
++=================+=====================+================+
+| high            | low                 | r              |
++-----------------+---------------------+----------------+
+| high            | high                | r + 1          |
++-----------------+---------------------+----------------+
+| low             | either              | r - 1          |
++-----------------+---------------------+----------------+
 
 At the ends of the range the check repeats a code. When the SAR gives 0, code 0
-is held for 8 cycles and COMP low there means that code 0 already trips. When
-the SAR gives 31, code 31 is held for 8 cycles and the decision at r + 1 is not
-used.
+is held from the end of the SAR to the decision at r, and a low decision there
+means that code 0 already trips. When the SAR gives 31, code 31 is held to the
+end of the check and the decision at r + 1 is not used.
 
 The threshold code is r + 1 + MARGIN, formed in 6 bits. The range flag is set
-when COMP is already low at code 0, when r is 31, or when the threshold code
-exceeds 31. Note that r = 31 always gives a sum above 31, so the second
+when the decision is already low at code 0, when r is 31, or when the threshold
+code exceeds 31. Note that r = 31 always gives a sum above 31, so the second
 condition never acts alone.
 
 The sequencer keeps the last threshold code that was in range in its own
@@ -117,8 +157,9 @@ CAL, READY and SO at once.
 A calibration started by TEST sends a frame on SO during the 8 cycles between
 the fall of CAL and the rise of READY. Each bit is driven from a rising edge
 for one cycle and is best sampled on the falling edge. The trip code is the
-smallest code at which COMP is low, that is r + 1, or 0 when code 0 already
-trips.
+smallest code at which the decision is low, that is r + 1, or 0 when code 0
+already trips. SO is low at every other time, and stays low through a
+calibration started by WAKE_CAL.
 
 +-----+---------------------+
 | Bit | Content             |
@@ -129,6 +170,16 @@ trips.
 +-----+---------------------+
 | 3-8 | trip code, MSB first|
 +-----+---------------------+
+
+RST_N low during the frame clears SO, CAL, DAC and READY at once and returns
+the sequencer to idle, and no calibration follows until a new request. A
+request pin that rises during the frame does not disturb it. The request is
+seen on the third rising edge after the pin rises and starts the next
+calibration on the following edge once the sequencer is idle. A request seen
+by the edge on which READY rises therefore raises CAL one cycle after READY,
+so READY is high for one cycle, and a later one raises CAL three to four
+cycles after the pin. The frame of the next calibration is sent only when that
+calibration was started by TEST.
 
 Clock gating
 ~~~~~~~~~~~~
@@ -152,15 +203,18 @@ top bit.
 +=========================+=================================================+
 | sar_cosim din[7:0]      | CLK RST_N WAKE_CAL TEST MARGIN[2:0] COMP        |
 +-------------------------+-------------------------------------------------+
-| trim_cosim din[14:0]    | CLK RST_N WAKE_CAL TEST MARGIN[2:0] COMP FORCE  |
-|                         | FORCE_CAL FORCE_CODE[4:0]                       |
+| trim_cosim din[15:0]    | CLK RST_N WAKE_CAL TEST MARGIN[2:0] COMP FORCE  |
+|                         | FORCE_WINDOW FORCE_CAL FORCE_CODE[4:0]          |
 +-------------------------+-------------------------------------------------+
 | dout[7:0] of both       | CAL DAC[4:0] READY SO                           |
 +-------------------------+-------------------------------------------------+
 
 trim_cosim belongs to the trim bench only. With FORCE high, CAL and DAC follow
-FORCE_CAL and FORCE_CODE while the sequencer keeps running. Each d_cosim
-instance in one deck needs its own irreversible value on its model line.
+FORCE_CAL and FORCE_CODE while the sequencer keeps running. With FORCE_WINDOW
+high as well, FORCE_CODE counts from the lowest code of a 10-code window that
+starts six codes below the trip code r + 1, clamped to the DAC range. Each
+d_cosim instance in one deck needs its own irreversible value on its model
+line.
 
 Verification
 ~~~~~~~~~~~~
@@ -168,26 +222,49 @@ Verification
 +---------------------------------+---------+--------------------------------+
 | Check                           | Result  | Run                            |
 +=================================+=========+================================+
-| self-checking bench, Icarus and | 0       | `make logic`                   |
-| Verilator (failures)            |         |                                |
+| self-checking bench, Icarus and | 0 of    | `make logic`                   |
+| Verilator (failures)            | 16409   |                                |
 +---------------------------------+---------+--------------------------------+
 | unknown outputs after reset,    | 0       | `make logic`                   |
 | Icarus                          |         |                                |
 +---------------------------------+---------+--------------------------------+
-| generic cells after synthesis   | 298     | `make rtl`                     |
+| generic cells after synthesis   | 378     | `make rtl`                     |
 +---------------------------------+---------+--------------------------------+
 | d_cosim smoke, threshold code   | 18      | `make cosim-smoke`             |
 | at a trip level of 16.3 LSB     |         |                                |
 +---------------------------------+---------+--------------------------------+
 
-The figures are from commit 8032fc7. The self-checking bench models the TIA as
-a first-order lag of 0.5 us and the comparator as a no-input level in LSB plus
-0.25 LSB while CAL is high. It covers a no-input level of 16.3 LSB with MARGIN
-1 (threshold code 18), levels at both ends of the range with MARGIN 0 and 7,
-every code with every margin, trip levels 0.05 LSB either side of each code,
-each request pin raised in every state, RST_N during the SAR and during the SO
-frame, held requests, a request while the clock is gated, and the SO frame of
-every test-mode calibration.
+The figures were taken on the sequencer with majority decisions, whose parent
+is commit 89c9db2. The self-checking bench models the TIA as a first-order lag
+of 0.5 us and the comparator as a no-input level in LSB plus 0.25 LSB while CAL
+is high. It covers a no-input level of 16.3 LSB with MARGIN 1 (threshold code
+18), levels at both ends of the range with MARGIN 0 and 7, every code with
+every margin, trip levels 0.05 LSB either side of each code, each request pin
+raised in every state, RST_N during the SAR, held requests, a request while the
+clock is gated, the length of every calibration, and the SO frame of every
+calibration (SO low with CAL high and through a WAKE_CAL calibration).
+
+The comparator model gives one sample a cycle. Cycle n of a calibration runs
+from a quarter cycle before the n-th rising edge after CAL rises to a quarter
+cycle before the next one, so it holds one falling edge, where a SAR step
+samples, and one rising edge, where the final check samples, and the bench can
+invert the comparator in any set of cycles. Eight patterns leave a majority of
+a decision's samples intact: the first, the middle or the last sample, the
+first or the last (N - 1) / 2 samples, every other sample, and (N - 1) / 2
+samples together with the cycle before the first sample or the cycle after the
+last. Each is applied to each SAR decision alone, to each final check alone,
+and to all seven decisions at once, at levels of -0.6, 0.3, 16.3, 21.3, 30.8
+and 31.3 LSB, and the result must be that of the undisturbed comparator. Two
+patterns turn a majority, the first and the last (N + 1) / 2 samples. They are
+applied to the MSB decision at 21.3 LSB, to the second SAR decision at 16.3
+LSB and to each final check at 16.3 LSB, which the final check cannot mend, and
+the result must follow the sequence with that one decision inverted.
+
+For the SO frame, a request pin is raised at each bit of a test-mode frame
+(both pins). The frame must arrive whole, CAL must rise as given under Result,
+and the next calibration must run in the mode of the pin. RST_N is pulled low
+at each bit of a frame, and SO, READY and DAC must be low at once and stay low,
+with no calibration until the next request.
 
 For 68 further dies the comparator model has memory. Its output is the sign of
 a state that moves at 2.5 per us and LSB of overdrive and stops at -1 and 1, so
@@ -196,8 +273,17 @@ high lies 0.02 LSB either side of every code boundary from 0 to 32, and 0.17
 LSB below codes 16 and 17. After each calibration (in test mode) the bench
 sweeps the model alone from code 0 with CAL high, 4 us a code, and reads COMP
 0.1 us before each code change, as the trim bench does. The threshold code,
-flag and SO frame must follow from the first low code of that sweep. Run in
-Icarus on other versions of the sequencer, the bench of commit 8032fc7 fails
-32 of these dies with the sequencer of commit 0fdddcf, 14 with a final check
-that has no step at r - 1, and the two dies whose trip lies 0.17 LSB below a
-code with a final check that takes COMP 3.5 cycles into its steps.
+flag and SO frame must follow from the first low code of that sweep. Six more
+dies trip 0.05, 0.08 and 0.12 LSB below codes 16 and 17, where the model
+decides 4.9 to 10 us after a one-code step, after the sweep's reading and
+before the middle sample of a final check. These are judged against the
+settled comparator, since the sweep reads them one code high (see the note on
+SAR decisions that depend on the previous code).
+
+Run in Icarus on altered copies of the sequencer, the bench fails 287 checks
+when each SAR decision takes its last sample alone, 166 when the check at r
+drops its first sample, and 70 when the check at r + 1 counts one sample taken
+before its settling. The bench of commit 8032fc7 failed 32 of the memory dies
+with the sequencer of commit 0fdddcf, 14 with a final check that has no step
+at r - 1, and the two dies whose trip lies 0.17 LSB below a code with a final
+check that takes COMP 3.5 cycles into its steps.

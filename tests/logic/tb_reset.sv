@@ -68,16 +68,16 @@ module tb_reset;
 
         // a calibration in each mode
         WAKE_CAL = 1'b1;
-        run(60);
+        run(110);
         WAKE_CAL = 1'b0;
         TEST = 1'b1;
-        run(60);
+        run(110);
         TEST = 1'b0;
         run(10);
 
-        // reset again, during a calibration
+        // reset again, during the sar
         WAKE_CAL = 1'b1;
-        run(20);
+        run(40);
         #100 RST_N = 1'b0;
         #1 sample();
         run(3);

@@ -3,14 +3,23 @@
 module tb_sar_sequencer;
 
     localparam int PERIOD = 1000;
-    localparam int CAL_CYCLES = 49;
+
+    // sequence in rising edges from the rise of CAL
+    localparam int SAR_SAMPLES = 3;
+    localparam int FINAL_SAMPLES = 15;
+    localparam int WAIT_CYCLES = 16;
+    localparam int SAR_STEP = SAR_SAMPLES + 3;
+    localparam int CHECK_START = WAIT_CYCLES + 5 * SAR_STEP + 4;
+    localparam int CHECK_STEP = FINAL_SAMPLES + 3;
+    localparam int CAL_CYCLES = CHECK_START + 2 * CHECK_STEP + 1;
+    localparam int FRAME_BITS = 8;
 
     logic       CLK = 1'b0;
     logic       RST_N = 1'b0;
     logic       WAKE_CAL;
     logic       TEST;
     logic [2:0] MARGIN = 3'd1;
-    logic       COMP = 1'b0;
+    logic       COMP;
     logic       CAL;
     logic [4:0] DAC;
     logic       READY;
@@ -48,6 +57,8 @@ module tb_sar_sequencer;
     bit  sweeping = 1'b0;
     int  sweep_code = 0;
 
+    logic decision = 1'b0;
+
     always #20 begin
         settled = settled + ((sweeping ? sweep_code : DAC) - settled) * 0.0392;
         overdrive = level + ((sweeping || CAL) ? 0.25 : 0.0) - settled;
@@ -56,8 +67,33 @@ module tb_sar_sequencer;
             swing = 1.0;
         if (swing < -1.0)
             swing = -1.0;
-        COMP = memory ? swing > 0.0 : overdrive > 0.0;
+        decision = memory ? swing > 0.0 : overdrive > 0.0;
     end
+
+    // one comparator sample a cycle
+    // Bit n of upsets inverts COMP from a quarter cycle before the n-th rising
+    // edge after CAL rises to a quarter cycle before the next one. That window
+    // holds one falling edge, where a SAR step samples, and one rising edge,
+    // where the final check samples.
+    logic [CAL_CYCLES:0] upsets = '0;
+    logic flip = 1'b0;
+    int   window = 0;
+
+    always @(negedge CLK) begin
+        #(PERIOD / 4);
+        window = CAL ? window + 1 : 0;
+        flip = CAL && window <= CAL_CYCLES && upsets[window];
+    end
+
+    assign COMP = decision ^ flip;
+
+    function automatic int sar_cycle(input int step, input int sample);
+        return WAIT_CYCLES + step * SAR_STEP + 3 + sample;
+    endfunction
+
+    function automatic int check_cycle(input int upper, input int sample);
+        return CHECK_START + upper * CHECK_STEP + 4 + sample;
+    endfunction
 
     // bookkeeping
     int checks = 0;
@@ -131,6 +167,7 @@ module tb_sar_sequencer;
     logic [4:0] seen_code;
     logic [7:0] seen_frame;
     int         seen_frame_bits;
+    int         so_during_cal;
     logic       seen_ready;
     logic [4:0] seen_final;
 
@@ -141,16 +178,19 @@ module tb_sar_sequencer;
         check(READY === 1'b0, $sformatf("%s: READY high with CAL", name));
 
         seen_length = 0;
-        while (CAL === 1'b1 && seen_length < 80) begin
+        so_during_cal = 0;
+        while (CAL === 1'b1 && seen_length < CAL_CYCLES + 20) begin
+            so_during_cal += SO;
             @(negedge CLK);
             seen_length++;
         end
         check(seen_length == CAL_CYCLES, $sformatf("%s: CAL high %0d cycles", name, seen_length));
+        check(so_during_cal == 0, $sformatf("%s: SO high in %0d cycles with CAL high", name, so_during_cal));
         seen_code = DAC;
 
         seen_frame = 8'd0;
         seen_frame_bits = 0;
-        for (int i = 0; i < 8; i++) begin
+        for (int i = 0; i < FRAME_BITS; i++) begin
             seen_frame = {seen_frame[6:0], SO};
             seen_frame_bits += SO;
             check(READY === 1'b0, $sformatf("%s: READY early", name));
@@ -236,6 +276,19 @@ module tb_sar_sequencer;
         cycles(20);
     endtask
 
+    // the same die judged against its settled comparator instead of the sweep
+    task automatic settled_recovery(input real trip, input int m, input string name);
+        level = trip - 0.25;
+        MARGIN = 3'(m);
+        memory = 1'b1;
+        cycles(20);
+        pulse(1'b1, 3);
+        watch(name);
+        judge(first_low_of(level), m, 1'b1, name);
+        memory = 1'b0;
+        cycles(20);
+    endtask
+
     task automatic reset_pulse();
         #(PERIOD / 4) RST_N = 1'b0;
         #1;
@@ -246,9 +299,102 @@ module tb_sar_sequencer;
         good_code = 0;
     endtask
 
+    // upset patterns of one decision's samples
+    // Sample -1 is the cycle before the first sample and sample N the cycle
+    // after the last one, which the decision must not count. The first eight
+    // patterns leave a majority of the samples intact, the last two do not.
+    localparam int MINORITY_PATTERNS = 8;
+    localparam int PATTERNS = 10;
+    string pattern_names[PATTERNS] = '{"first", "middle", "last", "first minority", "last minority", "alternate",
+                                       "minority and the cycle before", "minority and the cycle after",
+                                       "last majority", "first majority"};
+
+    function automatic bit picked(input int pattern, input int count, input int sample);
+        int minority;
+
+        minority = (count - 1) / 2;
+        case (pattern)
+            0: return sample == 0;
+            1: return sample == minority;
+            2: return sample == count - 1;
+            3: return sample >= 0 && sample < minority;
+            4: return sample >= count - minority && sample < count;
+            5: return sample >= 0 && sample % 2 == 1 && sample < count;
+            6: return sample < minority;
+            7: return sample >= count - minority;
+            8: return sample >= minority && sample < count;
+            default: return sample >= 0 && sample <= minority;
+        endcase
+    endfunction
+
+    task automatic upset_sar(input int step, input int pattern);
+        for (int sample = -1; sample <= SAR_SAMPLES; sample++)
+            if (picked(pattern, SAR_SAMPLES, sample))
+                upsets[sar_cycle(step, sample)] = 1'b1;
+    endtask
+
+    task automatic upset_check(input int upper, input int pattern);
+        for (int sample = -1; sample <= FINAL_SAMPLES; sample++)
+            if (picked(pattern, FINAL_SAMPLES, sample))
+                upsets[check_cycle(upper, sample)] = 1'b1;
+    endtask
+
+    // trip code of the memoryless comparator with whole decisions inverted
+    // (bit n of sar_inverted for SAR step n), following the sequence
+    function automatic int upset_trip(input real lvl, input logic [4:0] sar_inverted,
+                                      input bit r_inverted, input bit upper_inverted);
+        int r, trial;
+        bit at_r, at_upper;
+
+        r = 0;
+        for (int step = 0; step < 5; step++) begin
+            trial = r | (16 >> step);
+            if ((trial < lvl + 0.25) ^ sar_inverted[step])
+                r = trial;
+        end
+        at_r = (r < lvl + 0.25) ^ r_inverted;
+        at_upper = (r + 1 < lvl + 0.25) ^ upper_inverted;
+        if (!at_r)
+            return r;
+        if (at_upper && r != 31)
+            return r + 2;
+        return r + 1;
+    endfunction
+
+    // a calibration whose comparator samples are upset, judged against the
+    // trip code that the sequence gives with the inverted decisions
+    task automatic upset_calibrate(input real lvl, input int m, input bit test, input int trip, input string name);
+        level = lvl;
+        MARGIN = 3'(m);
+        pulse(test, 3);
+        watch(name);
+        judge(trip, m, test, name);
+        upsets = '0;
+    endtask
+
+    // a request pin raised at a set bit of the next SO frame
+    int frame_request = -1;
+    bit frame_pin = 1'b0;
+
+    always @(negedge CAL)
+        if (frame_request >= 0) begin
+            repeat (frame_request + 1) @(negedge CLK);
+            if (frame_pin)
+                test_left = 2;
+            else
+                wake_left = 2;
+            frame_request = -1;
+        end
+
     // levels at both ends of the range, in LSB
     real range_levels[14] = '{-0.6, -0.3, -0.2, 0.3, 0.8, 1.3, 22.6, 23.3, 23.8, 29.6, 30.3, 30.8, 31.3, 40.0};
+    real vote_levels[6] = '{-0.6, 0.3, 16.3, 21.3, 30.8, 31.3};
+    real late_offsets[3] = '{0.05, 0.08, 0.12};
+    logic [7:0] expected_frame;
     int edges;
+    int gap;
+    int start_edge;
+    int trip;
     string tag;
 
     initial begin
@@ -291,6 +437,58 @@ module tb_sar_sequencer;
         recovery(15.83, 1, "memory trip 15.83");
         recovery(16.83, 1, "memory trip 16.83");
 
+        // trips 0.05 to 0.12 LSB below a code, decided 4.9 to 10 us after a
+        // one-code step, so after the sweep's reading and before the middle
+        // sample of a final check
+        for (int c = 16; c < 18; c++)
+            foreach (late_offsets[i])
+                settled_recovery(c - late_offsets[i], 1, $sformatf("memory trip %.2f settled", c - late_offsets[i]));
+
+        // a minority of upset samples at one decision, then at every decision
+        foreach (vote_levels[i])
+            for (int pattern = 0; pattern < MINORITY_PATTERNS; pattern++) begin
+                trip = first_low_of(vote_levels[i]);
+                tag = $sformatf("vote level %.2f %s", vote_levels[i], pattern_names[pattern]);
+                for (int step = 0; step < 5; step++) begin
+                    upset_sar(step, pattern);
+                    upset_calibrate(vote_levels[i], 1, pattern[0], trip, $sformatf("%s sar step %0d", tag, step));
+                end
+                for (int upper = 0; upper < 2; upper++) begin
+                    upset_check(upper, pattern);
+                    upset_calibrate(vote_levels[i], 1, pattern[0], trip, {tag, upper ? " check r + 1" : " check r"});
+                end
+                for (int step = 0; step < 5; step++)
+                    upset_sar(step, pattern);
+                upset_check(0, pattern);
+                upset_check(1, pattern);
+                upset_calibrate(vote_levels[i], 1, pattern[0], trip, {tag, " every decision"});
+            end
+
+        // a majority of upset samples turns the decision
+        // Each case is chosen so that the final check cannot mend the turned
+        // decision, which the model of the sequence confirms first.
+        check(upset_trip(16.3, 5'b00000, 1'b0, 1'b0) == first_low_of(16.3), "vote model: trip at 16.3");
+        for (int pattern = MINORITY_PATTERNS; pattern < PATTERNS; pattern++) begin
+            tag = $sformatf("vote %s", pattern_names[pattern]);
+            trip = upset_trip(21.3, 5'b00001, 1'b0, 1'b0);
+            check(trip != first_low_of(21.3), {tag, ": turn at sar step 0 mended"});
+            upset_sar(0, pattern);
+            upset_calibrate(21.3, 1, 1'b1, trip, {tag, " sar step 0"});
+            trip = upset_trip(16.3, 5'b00010, 1'b0, 1'b0);
+            check(trip != first_low_of(16.3), {tag, ": turn at sar step 1 mended"});
+            upset_sar(1, pattern);
+            upset_calibrate(16.3, 1, 1'b1, trip, {tag, " sar step 1"});
+            trip = upset_trip(16.3, 5'b00000, 1'b1, 1'b0);
+            check(trip != first_low_of(16.3), {tag, ": turn at r mended"});
+            upset_check(0, pattern);
+            upset_calibrate(16.3, 1, 1'b1, trip, {tag, " check r"});
+            trip = upset_trip(16.3, 5'b00000, 1'b0, 1'b1);
+            check(trip != first_low_of(16.3), {tag, ": turn at r + 1 mended"});
+            upset_check(1, pattern);
+            upset_calibrate(16.3, 1, 1'b1, trip, {tag, " check r + 1"});
+        end
+        quiet(20, "vote");
+
         // request while gated
         calibrate(12.3, 1, 1'b0, "gated first");
         edges = gated_edges;
@@ -309,7 +507,8 @@ module tb_sar_sequencer;
                 real lvl;
 
                 lvl = when == 2 ? 0.3 : 16.3;
-                delay = when == 0 ? 5 : when == 1 ? 20 : when == 2 ? 42 : 52;
+                delay = when == 0 ? 5 : when == 1 ? WAIT_CYCLES + 2 * SAR_STEP - 3
+                      : when == 2 ? CHECK_START + 10 : CAL_CYCLES + 1;
                 tag = $sformatf("dr8 %s in %s", pin ? "TEST" : "WAKE_CAL",
                                 when == 0 ? "wait" : when == 1 ? "sar" : when == 2 ? "check" : "settle");
                 level = lvl;
@@ -349,22 +548,52 @@ module tb_sar_sequencer;
         wake_hold = 1'b1;
         @(posedge CAL);
         wake_hold = 1'b0;
-        cycles(22);
+        cycles(WAIT_CYCLES + 2 * SAR_STEP + 5);
         reset_pulse();
         quiet(80, "reset in sar");
         check(DAC == 5'd0 && !READY, "reset in sar: code not cleared");
         calibrate(5.3, 1, 1'b0, "after reset in sar");
 
-        // reset during the so frame
-        level = 25.3;
-        test_hold = 1'b1;
-        @(posedge CAL);
-        test_hold = 1'b0;
-        @(negedge CAL);
-        cycles(3);
-        reset_pulse();
-        quiet(80, "reset in frame");
-        calibrate(25.3, 1, 1'b1, "after reset in frame");
+        // request during the so frame, served after READY rises
+        // Counted in rising edges from the fall of CAL, a pin that rises in
+        // frame bit n is seen on edge n + 3 and starts the next calibration on
+        // edge n + 4, or on the edge after READY if that is later.
+        for (int pin = 0; pin < 2; pin++)
+            for (int bit_index = 0; bit_index < FRAME_BITS; bit_index++) begin
+                tag = $sformatf("%s at frame bit %0d", pin ? "TEST" : "WAKE_CAL", bit_index);
+                frame_request = bit_index;
+                frame_pin = pin[0];
+                calibrate(16.3, 1, 1'b1, {tag, " first"});
+                gap = 0;
+                while (!CAL && gap < 12) begin
+                    @(negedge CLK);
+                    gap++;
+                end
+                start_edge = bit_index + 4 > FRAME_BITS + 1 ? bit_index + 4 : FRAME_BITS + 1;
+                check(gap == start_edge - FRAME_BITS, $sformatf("%s: CAL rose %0d cycles after READY", tag, gap));
+                follow(16.3, 1, pin[0], {tag, " second"});
+                quiet(20, tag);
+            end
+
+        // reset at each bit of the so frame
+        expected_frame = {1'b1, 1'b0, 6'(first_low_of(25.3))};
+        for (int bit_index = 0; bit_index < FRAME_BITS; bit_index++) begin
+            tag = $sformatf("reset at frame bit %0d", bit_index);
+            calibrate(12.3, 1, 1'b0, {tag, " before"});
+            level = 25.3;
+            pulse(1'b1, 3);
+            @(posedge CAL);
+            @(negedge CAL);
+            cycles(bit_index + 1);
+            check(SO === expected_frame[FRAME_BITS - 1 - bit_index], $sformatf("%s: SO %b", tag, SO));
+            reset_pulse();
+            for (int i = 0; i < FRAME_BITS + 20; i++) begin
+                check(SO === 1'b0 && READY === 1'b0 && DAC === 5'd0, $sformatf("%s: outputs after reset", tag));
+                @(negedge CLK);
+            end
+            quiet(60, tag);
+            calibrate(25.3, 1, 1'b1, {tag, " after"});
+        end
 
         // pin held high through reset must be seen low first
         wake_hold = 1'b1;
