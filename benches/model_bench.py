@@ -2,8 +2,8 @@
 
 One ngspice session holds the code and the calibration pins, finds the comparator's trip, the LSB and the
 calibration offset by DC sweeps, the transimpedance by an AC run and the noise by .noise at the highest trimmed
-threshold, then takes two short carrier runs there: -55 dBm for the conversion, and a -50 dBm mark whose
-baseband step is compared with the model's.
+threshold, then takes two short carrier runs there: -55 dBm for the conversion, and a -50 dBm mark that gives
+the conversion early in it and, at its end, the baseband step that the model is compared with.
 """
 
 import math
@@ -27,13 +27,15 @@ STEP_DBM = -50.0
 STRETCH_DBM = -62.0
 CODE = 16
 MARGIN = 1
-ON = 25e-9
+# the carrier starts at a zero crossing, since any other phase leaves a decaying offset current in the tank
+# that the short window would read as Rb's rectified current
+ON = 60 * PERIOD
 # the tank rings up over about 11 cycles, so the early signal waits 60 and averages 100
 EARLY_SETTLE = 60 * PERIOD
 EARLY_AVERAGED = 100 * PERIOD
 MARK = 0.2e-6
-# a baseband step at the sensitivity times the comparator, long enough for a slow corner
-COMPARATOR_RUN = 2.5e-6
+# a baseband step at the sensitivity times the comparator, long enough for a slow corner or a faulty die
+COMPARATOR_RUN = 8e-6
 # the receive bench decides each bit 3.5 us after it starts
 DECISION = 3.5e-6
 LOW_FREQUENCY_HZ = 20e3
@@ -58,10 +60,31 @@ def blocking_capacitance(root):
     return float(match[1]) * 1e-12
 
 
-def receiver_deck(header, netlist, root, vdd, devices):
-    """The whole receiver with the code held: trip, LSB, offset, transimpedance, noise, the comparator and the step."""
+def receiver_deck(header, netlist, root, vdd, probe, devices):
+    """The whole receiver with the code held: trip, LSB, offset, transimpedance, noise, the comparator, the
+    conversion at -55 and -50 dBm and the step."""
     half = f"{vdd / 2:.6g}"
     quiet = ON - 1e-9
+    early = (ON + EARLY_SETTLE, ON + EARLY_SETTLE + EARLY_AVERAGED)
+    detector = " + ".join(probe["detector"])
+    saved = " ".join(["v(xrx.yr)", "v(xrx.ys)", "v(rfin)", "v(xrx.vb)", "i(v.xboard.vblock)",
+                      *probe["detector"], probe["gm"], probe["rb"]])
+
+    def carrier(tag, stop):
+        return [
+            f"tran 2n {stop:.9g} 0 20n",
+            "let diff = v(xrx.ys) - v(xrx.yr)",
+            f"let idet = {detector}",
+            f"meas tran iquiet{tag} find idet at={quiet:.9g}",
+            f"meas tran iloud{tag} avg idet from={early[0]:.9g} to={early[1]:.9g}",
+            f"meas tran board{tag} avg i(v.xboard.vblock) from={early[0]:.9g} to={early[1]:.9g}",
+            f"meas tran vbquiet{tag} find v(xrx.vb) at={quiet:.9g}",
+            f"meas tran vbloud{tag} avg v(xrx.vb) from={early[0]:.9g} to={early[1]:.9g}",
+            f"meas tran gm{tag} find {probe['gm']} at={quiet:.9g}",
+            f"meas tran grb{tag} find {probe['rb']} at={quiet:.9g}",
+            f"meas tran gatehigh{tag} max v(rfin) from={early[0]:.9g} to={early[1]:.9g}",
+            f"meas tran gatelow{tag} min v(rfin) from={early[0]:.9g} to={early[1]:.9g}",
+        ]
     envelope = [(0, 0), (ON, 0), (ON + 2e-9, 1), (ON + MARK, 1), (ON + MARK + 2e-9, 0)]
     noise_group = " ".join(devices)
 
@@ -169,16 +192,13 @@ def receiver_deck(header, netlist, root, vdd, devices):
         "alter vstep dc = 0",
         "alter vgain dc = 1",
         "",
-        "* operating point at the threshold, for the block run of the detectors",
-        "op",
-        *(line for name in ("xs", "xr", "ys", "yr")
-          for line in (f"let {name}_volts = v(xrx.{name})", f"echo {name}_volts = $&{name}_volts")),
+        "* -55 dbm, early in the carrier",
+        f"save {saved}",
+        *carrier("55", early[1] + 1e-9),
         "",
-        "* -50 dbm, a short mark through the whole chain",
+        "* -50 dbm, a short mark, early in it for the conversion and at its end for the step",
         f"alter vgain dc = {10 ** ((STEP_DBM - POWERS[0]) / 20):.9g}",
-        "save v(xrx.ys) v(xrx.yr)",
-        f"tran 2n {ON + MARK + 1e-9:.9g} 0 20n",
-        "let diff = v(xrx.ys) - v(xrx.yr)",
+        *carrier("50", ON + MARK + 1e-9),
         f"meas tran step_quiet find diff at={quiet:.9g}",
         f"meas tran step_end find diff at={ON + MARK:.9g}",
     ]
@@ -225,85 +245,21 @@ def receiver_deck(header, netlist, root, vdd, devices):
     return "\n".join(lines) + "\n"
 
 
-def conversion_deck(header, netlist, root, vdd, probe, volts):
-    """The detectors, their gate bias and the bias generator with the TIA nodes held, under -55 and -50 dBm."""
-    early = {power: (start + EARLY_SETTLE, start + EARLY_SETTLE + EARLY_AVERAGED)
-             for power, start in zip(POWERS, (ON, ON + EARLY_SETTLE + EARLY_AVERAGED))}
-    switch = early[POWERS[1]][0] - EARLY_SETTLE
-    quiet = ON - 1e-9
-    envelope = [(0, 0), (ON, 0), (ON + 2e-9, 1), (switch, 1),
-                (switch + 2e-9, 10 ** ((POWERS[1] - POWERS[0]) / 20))]
-    local = {name: probe[name].replace("@m.xrx.", "@m.") for name in ("gm", "rb")}
-    saved = " ".join(["i(vxs)", "i(vxr)", "v(rfin)", "i(v.xboard.vblock)", local["gm"], local["rb"]])
-    control = [f"save {saved}", f"tran 2n {early[POWERS[1]][1] + 1e-9:.9g} 0 20n",
-               "let pair = i(vxr) - i(vxs)"]
-    control += [f"meas tran pair_quiet find pair at={quiet:.9g}",
-                f"meas tran gm find {local['gm']} at={quiet:.9g}",
-                f"meas tran grb find {local['rb']} at={quiet:.9g}"]
-    for power, (first, last) in early.items():
-        tag = f"{-power:.0f}"
-        control += [
-            f"meas tran pair{tag} avg pair from={first:.9g} to={last:.9g}",
-            f"meas tran board{tag} avg i(v.xboard.vblock) from={first:.9g} to={last:.9g}",
-            f"meas tran gatehigh{tag} max v(rfin) from={first:.9g} to={last:.9g}",
-            f"meas tran gatelow{tag} min v(rfin) from={first:.9g} to={last:.9g}",
-        ]
-    lines = [
-        "* model bench, detector conversion",
-        f'.include "{header}"',
-        f'.include "{netlist}"',
-        f'.include "{root}/benches/board.spice"',
-        "",
-        "* the rectified current is a small part of the detector's, so the tolerance is tight",
-        ".options reltol=1e-4",
-        "",
-        "* supply, reference and bias",
-        f"vdd vdd 0 {vdd}",
-        "iref vdd ibias 1u",
-        "xbias ibias vb vbn vbp vdd 0 bias_gen",
-        "xgate rfin vb vbp cal vdd 0 gate_bias",
-        "vcal cal 0 0",
-        "",
-        "* -55 dbm, then -50 dbm, each long enough for the tank to ring up",
-        f"venv env 0 {pwl(envelope)}",
-        f"bemf ant 0 v={receiver.emf_peak(POWERS[0]):.6g}*v(env)*sin(2*pi*{FREQUENCY:.6g}*time)",
-        "xboard ant rfin board",
-        "",
-        "* detectors with the tia nodes held at the receiver's operating point",
-        "xcore rfin vb xs xr ys yr 0 det_core",
-        *(f"v{name} {name} 0 {volts[name]:.9g}" for name in ("xs", "xr", "ys", "yr")),
-        "",
-        ".control",
-        *control,
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
-def operating_point(values):
-    """The TIA nodes' voltages at the threshold, from the receiver deck, for the conversion deck."""
-    try:
-        return {name: values[f"{name}_volts"] for name in ("xs", "xr", "ys", "yr")}
-    except KeyError as missing:
-        raise BenchError(f"no value for {missing.args[0]}") from None
-
-
 def parameters(values, fingers, capacitance, samples):
     """The model's parameters at one corner from the bench's measures."""
     try:
         lsb = values["lsb_current"]
-        gm = values["gm"] * fingers
-        rb_conductance = values["grb"]
+        gm = values["gm55"] * fingers
+        rb_conductance = values["grb55"]
         rb_time = capacitance / rb_conductance
         early_time = EARLY_SETTLE + EARLY_AVERAGED / 2
         signals = {}
         for power in POWERS:
             tag = f"{-power:.0f}"
-            early = values[f"pair{tag}"] - values["pair_quiet"]
-            # the replica follows VB, so the pair's current already holds VB's move
-            settled = receiver.settled_signal(early, 0.0, values[f"board{tag}"], gm, rb_conductance)
-            conversion = receiver.initial_conversion(settled, early, early_time, rb_time)
+            direct = values[f"iloud{tag}"] - values[f"iquiet{tag}"]
+            vb_move = values[f"vbloud{tag}"] - values[f"vbquiet{tag}"]
+            settled = receiver.settled_signal(direct, vb_move, values[f"board{tag}"], gm, rb_conductance)
+            conversion = receiver.initial_conversion(settled, direct - gm * vb_move, early_time, rb_time)
             gate = (values[f"gatehigh{tag}"] - values[f"gatelow{tag}"]) / 2
             signals[power] = (settled, conversion, receiver.rf_gain(gate, power))
         return {
@@ -407,9 +363,7 @@ def main():
     paths, _ = core_devices(text)
     samples = final_samples(root)
     capacitance = blocking_capacitance(root)
-    values = simulate(folder, "model", receiver_deck(header, netlist, root, vdd, paths))
-    volts = operating_point(values)
-    values.update(simulate(folder, "conversion", conversion_deck(header, netlist, root, vdd, probe, volts)))
+    values = simulate(folder, "model", receiver_deck(header, netlist, root, vdd, probe, paths))
     result = figures(parameters(values, probe["fingers"], capacitance, samples))
     for name, value in result.items():
         print(f"{name} = {value:.6g}")

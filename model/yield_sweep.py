@@ -20,6 +20,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from model import receiver  # noqa: E402
 from spice_files import BenchError, read_values  # noqa: E402
+from trim import probes  # noqa: E402
 
 CORNERS = ("ss_cold", "ss_hot")
 LIMIT_DBM = -55.0
@@ -38,18 +39,19 @@ def load_bench():
 def model_corner(folder, corner, bench):
     """The model's parameters at one corner, read again from the bench's own log."""
     run = folder / "spec" / "model" / corner
-    log, cells = run / "model.log", run / "cells.spice"
-    if not log.is_file() or not cells.is_file():
+    logs, cells = [run / "model.log"], run / "cells.spice"
+    if not all(log.is_file() for log in logs) or not cells.is_file():
         raise BenchError(f"no model run at {corner} in {folder}")
-    from trim import probes
+    values = {}
+    for log in logs:
+        values.update(read_values(log.read_text()))
     fingers = probes(cells.read_text())["fingers"]
-    return bench.parameters(read_values(log.read_text()), fingers, bench.blocking_capacitance(ROOT),
-                            bench.final_samples(ROOT))
+    return bench.parameters(values, fingers, bench.blocking_capacitance(ROOT), bench.final_samples(ROOT))
 
 
 def trim_dies(folder, corner):
     """{figure: array over dies} of the trim bench's printouts at one corner."""
-    logs = sorted((folder / "spec" / "trim" / corner).rglob("command.log"))
+    logs = sorted((folder / "spec" / "trim").glob(f"{corner}_sample_*/command.log"))
     dies = []
     for log in logs:
         found = {}

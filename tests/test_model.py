@@ -179,12 +179,12 @@ def corner_values():
         "lsb_current": 4e-9, "calibration_offset_lsb": 0.25, "z_low": 440e3, "tia_bandwidth_hz": 440e3,
         "noise_current": 1.1e-9, "noise_low_current": 0.6e-9, "noise_detector_current": 0.9e-9,
         "dout_time": 0.9e-6, "cross_time": 0.5e-6, "step_end": 8e-3, "step_quiet": 0.0,
-        "pair_quiet": 1e-9, "gm": 1.2e-5, "grb": 4e-5,
         "baseband_quiet": -5e-3, "baseband_mark": -5e-3 + 0.4 * 440e3 * 12e-9, "baseband_step": 12e-9,
     }
     for tag, scale in (("55", 1.0), ("50", 10 ** 0.5)):
         values.update({
-            f"pair{tag}": 1e-9 + 8e-9 * scale, f"board{tag}": -20e-9 * scale,
+            f"iquiet{tag}": 1e-6, f"iloud{tag}": 1e-6 + 8e-9 * scale, f"board{tag}": -20e-9 * scale,
+            f"vbquiet{tag}": 0.52, f"vbloud{tag}": 0.52, f"gm{tag}": 1.2e-5, f"grb{tag}": 4e-5,
             f"gatehigh{tag}": 0.52 + 8e-3 * scale ** 0.5, f"gatelow{tag}": 0.52 - 8e-3 * scale ** 0.5,
         })
     return values
@@ -208,7 +208,7 @@ def test_bench_doubled_conversion_moves_the_sensitivity_by_3_db():
     base = bench.figures(bench.parameters(corner_values(), 1, 22e-12, 15))["sensitivity_dbm"]
     values = corner_values()
     for tag in ("55", "50"):
-        values[f"pair{tag}"] = values["pair_quiet"] + 2 * (values[f"pair{tag}"] - values["pair_quiet"])
+        values[f"iloud{tag}"] = values[f"iquiet{tag}"] + 2 * (values[f"iloud{tag}"] - values[f"iquiet{tag}"])
         values[f"board{tag}"] *= 2
     doubled = bench.figures(bench.parameters(values, 1, 22e-12, 15))["sensitivity_dbm"]
     assert doubled - base == pytest.approx(-3.01, abs=0.05)
@@ -233,13 +233,6 @@ def test_bench_late_comparator_fails():
 def test_failed_measure_in_the_log_fails():
     with pytest.raises(BenchError):
         read_values("lsb_current = 4e-9\n meas dc high_code16 find diff at=-4.1E-08 failed!\n")
-
-
-def test_operating_point_needs_every_node():
-    bench = load_bench()
-    assert bench.operating_point({"xs_volts": 0.5, "xr_volts": 0.5, "ys_volts": 0.6, "yr_volts": 0.6})["ys"] == 0.6
-    with pytest.raises(BenchError):
-        bench.operating_point({"xs_volts": 0.5, "xr_volts": 0.5, "ys_volts": 0.6})
 
 
 def test_garbled_log_gives_no_value():

@@ -11,9 +11,10 @@ The bench now times the TIA's step on the transistors. It already steps the
 test current at XS to time the comparator, and reads YS - YR at the mark's end
 of that run against the AC transimpedance. The one pole that reaches the same
 share at that time (0.40 us at tt against 0.35 us from the AC bandwidth) times
-the model's step. The errors fell to 0.08 dB, -0.06 dB and 0.37 dB at the same
-three corners. The sensitivity keeps the AC pole, since at the decision instant
-both poles have settled.
+the model's step. With the same conversion the errors fell to 0.08 dB, -0.06 dB
+and 0.37 dB at the same three corners. The sensitivity keeps the AC pole, since
+at the decision instant both poles have settled.
 
 These runs were made with `signoff sim signoff/bisquarewake.toml model` at each
-corner, outside CI, before the first commit of the model bench.
+corner, outside CI, while the conversion still came from a block run of the
+detectors (see the note on the carrier's phase in the model bench).

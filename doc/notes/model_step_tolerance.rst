@@ -9,7 +9,5 @@ the model stood 1.72 dB above it, beyond the 1.5 dB that the specification
 allows. The rectified current is a small part of the detector's, and the
 looser tolerance loses part of it.
 
-Every carrier run of the model bench keeps reltol 1e-4. The mark was shortened
-to 0.2 us to pay for it, and the conversion comes from a block run of the
-detectors, their gate bias and the bias generator, with the TIA nodes held at
-their operating point in the receiver.
+Every carrier run of the model bench keeps reltol 1e-4, and the mark was
+shortened to 0.2 us to pay for it.
