@@ -37,6 +37,8 @@ plots: doc/det_core_layout.png
 doc/det_core_layout.png: $(LAYOUT) layout/plot.py
 	python3 layout/plot.py $(BUILD)/layout/det_core.gds $@
 
+include doc/plots.mk
+
 # the whole receiver at typical, -55 dBm
 typical: all
 	signoff sim signoff/bisquarewake.toml receive --corner tt
@@ -72,8 +74,10 @@ crossings: all
 TRIM_RUNS ?= $(BUILD)/signoff/bisquarewake
 YIELD_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 
+# signoff sim exits 1 on a missed row as well as on a failed run, so its status is left to the sweep, which
+# fails on any corner whose run left no complete log
 yield: all
-	signoff sim signoff/bisquarewake.toml model --corner $(YIELD_CORNERS) -j 2 --out $(BUILD)/yield/model
+	-signoff sim signoff/bisquarewake.toml model --corner $(YIELD_CORNERS) -j 2 --out $(BUILD)/yield/model
 	python3 model/yield_sweep.py $(BUILD)/yield/model $(TRIM_RUNS)
 
 clean:

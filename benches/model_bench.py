@@ -285,25 +285,32 @@ def parameters(values, fingers, capacitance, samples):
         raise BenchError(f"no value for {missing.args[0]}") from None
 
 
+def decision(corner):
+    """Signal and memory at the decision instant against input power, and the highest trimmed threshold."""
+    time = DECISION - corner["comparator_delay"]
+    if time <= 0:
+        raise BenchError(f"the comparator decides {corner['comparator_delay'] * 1e6:.3g} us late, after the bit")
+
+    def chain(prf_dbm):
+        return (time, receiver.signal_at(corner["conversion_fit"], prf_dbm),
+                receiver.signal_at(corner["settled_fit"], prf_dbm), corner["tia_time"], corner["rb_time"])
+
+    spread = receiver.decision_spread(corner["noise"], corner["noise_low"], corner["samples"])
+    highest = receiver.highest_threshold(corner["lsb"], MARGIN, corner["calibration_offset"], spread)
+    return (lambda prf_dbm: receiver.chain_signal(*chain(prf_dbm)),
+            lambda prf_dbm: receiver.chain_memory(*chain(prf_dbm)), highest, spread)
+
+
+def error_rate(corner, prf_dbm):
+    """Raw bit error rate at the highest trimmed threshold, the curve on which the sensitivity is found."""
+    signal, memory, highest, _ = decision(corner)
+    return receiver.bit_error_rate(signal(prf_dbm), highest, corner["noise"], memory(prf_dbm))
+
+
 def figures(corner):
     """Sensitivity, the step against the transistors and the figures behind them."""
     lsb, noise = corner["lsb"], corner["noise"]
-    decision = DECISION - corner["comparator_delay"]
-    if decision <= 0:
-        raise BenchError(f"the comparator decides {corner['comparator_delay'] * 1e6:.3g} us late, after the bit")
-
-    def signal(prf_dbm):
-        return receiver.chain_signal(decision, receiver.signal_at(corner["conversion_fit"], prf_dbm),
-                                     receiver.signal_at(corner["settled_fit"], prf_dbm),
-                                     corner["tia_time"], corner["rb_time"])
-
-    def memory(prf_dbm):
-        return receiver.chain_memory(decision, receiver.signal_at(corner["conversion_fit"], prf_dbm),
-                                     receiver.signal_at(corner["settled_fit"], prf_dbm),
-                                     corner["tia_time"], corner["rb_time"])
-
-    spread = receiver.decision_spread(noise, corner["noise_low"], corner["samples"])
-    highest = receiver.highest_threshold(lsb, MARGIN, corner["calibration_offset"], spread)
+    signal, memory, highest, spread = decision(corner)
     average = receiver.average_threshold(lsb, MARGIN, corner["calibration_offset"])
     settled, conversion, gain = corner["signals"][STEP_DBM]
     step_model = corner["transimpedance"] * receiver.chain_signal(MARK, conversion, settled, corner["tia_step_time"],

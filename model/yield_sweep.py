@@ -68,19 +68,9 @@ def trim_dies(folder, corner):
 
 def die_sensitivity(corner, bench, signal_scale, threshold):
     """Sensitivity of one die whose signal is signal_scale times the nominal and whose threshold is given."""
-    decision = bench.DECISION - corner["comparator_delay"]
-
-    def signal(prf_dbm):
-        return signal_scale * receiver.chain_signal(
-            decision, receiver.signal_at(corner["conversion_fit"], prf_dbm),
-            receiver.signal_at(corner["settled_fit"], prf_dbm), corner["tia_time"], corner["rb_time"])
-
-    def memory(prf_dbm):
-        return signal_scale * receiver.chain_memory(
-            decision, receiver.signal_at(corner["conversion_fit"], prf_dbm),
-            receiver.signal_at(corner["settled_fit"], prf_dbm), corner["tia_time"], corner["rb_time"])
-
-    return receiver.sensitivity(signal, threshold, corner["noise"], memory)
+    signal, memory, _, _ = bench.decision(corner)
+    return receiver.sensitivity(lambda prf_dbm: signal_scale * signal(prf_dbm), threshold, corner["noise"],
+                                lambda prf_dbm: signal_scale * memory(prf_dbm))
 
 
 def sweep(corner, dies, bench, count, generator):
