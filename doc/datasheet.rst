@@ -468,6 +468,7 @@ Pending
 -------
 
 The rows that are not met stand in ``signoff/pending`` with their reasons. The sensitivity misses -55 dBm by up
-to 0.84 dB on the nominal die at ss, 85 C, and the no-input code of the nominal die sits at 18.3 at typical and
+to 0.84 dB on the nominal die at ss, 85 C, after three recorded attempts (design note on the sensitivity at the
+slow and hot corners), and the no-input code of the nominal die sits at 18.3 at typical and
 21.4 at ff, -20 C against 14 to 16. The DAC reference follows the poly resistor's corner, the LSB's spread
 between dies exceeds its 3% budget, and a whole calibration under a -50 dBm pattern has not been run.

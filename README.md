@@ -63,7 +63,8 @@ The model judges the nominal die at its highest trimmed threshold: one LSB, MARG
 79.7% at ss_hot at -55 dBm or better (datasheet, Yield). The sequencer now takes every decision by a
 majority of comparator samples spaced one clock cycle apart, 3 for each SAR step and 15 for each final check,
 which the model puts at 0.24 to 0.45 dB of sensitivity against a single sample. The detectors' flicker below
-20 kHz holds still through a calibration, so more samples gain little.
+20 kHz holds still through a calibration, so more samples gain little. The three attempts on the row are in
+the design note on the sensitivity at the slow and hot corners.
 
 Rb, the gate's bias resistor, is a short MOS of 17 to 35 kOhm (nominal over the corners), so its rectified shift of
 the gate settles in about a microsecond with the board's 22 pF and adds to the signal. The trim bench and the model
@@ -106,7 +107,10 @@ ngspice thread a run, so about its CPU time):
 | logic | 1 | 0.6 |
 | flow | 1 | 2.9 |
 
-That run of `.ci/run` took 29.5 minutes and 174.6 CPU-minutes, against the 200 allowed.
+That run of `.ci/run` took 29.5 minutes and 174.6 CPU-minutes, against the 200 allowed, with other jobs on the
+machine. The clean-clone run at commit b924876, which adds only this table, the datasheet and the plot generator,
+took 24.8 minutes and 157.2 CPU-minutes on an otherwise idle machine and gave the same rows, with all three
+planted faults caught.
 
 ## Sign-off
 
