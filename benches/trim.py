@@ -12,7 +12,10 @@ from pathlib import Path
 
 import numpy as np
 
-from spice_files import BenchError, read_values, subcircuit
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model.receiver import emf_peak, settled_signal  # noqa: E402
+from spice_files import BenchError, read_values, subcircuit  # noqa: E402
 
 CODES = 32
 # the sweeps cover a window of codes around the trip that trim_cosim places, to keep the run short
@@ -56,11 +59,6 @@ GATE_WINDOW = 1e-6
 MSB_DECISION = 19.4e-6
 MSB_UNITS = 16
 FIXED_TOLERANCE_LSB = 0.05
-
-
-def emf_peak(prf_dbm, resistance=25.0):
-    """Peak EMF of a source that delivers prf_dbm into a matched load."""
-    return math.sqrt(8 * resistance * 1e-3 * 10 ** (prf_dbm / 10))
 
 
 def pwl(points):
@@ -343,17 +341,6 @@ def first_low(decisions):
 
 def code_of(bits, vdd):
     return sum(1 << index for index, volts in enumerate(bits) if volts > vdd / 2)
-
-
-def settled_signal(direct, vb_move, board_current, gm, rb_conductance):
-    """Detector current less replica current under a continuous carrier, once Rb's rectified current has settled.
-
-    Early in the carrier Rb's rectified current is drawn from VB, which moves by vb_move and takes the replica
-    with it, and flows on through the board's blocking capacitor (board_current, into G). G settles against
-    VB once no current flows through that capacitor, a further -board_current / rb_conductance, and VB comes
-    back. The detector's gm turns both moves into current.
-    """
-    return direct - gm * vb_move - gm * board_current / rb_conductance
 
 
 def window_of(values, vdd):
