@@ -22,7 +22,7 @@ DRC_METRIC = "detailedroute__route__drc_errors"
 ANTENNA_METRIC = "detailedroute__antenna__violating__nets"
 POWER_TOTAL = re.compile(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+%$", re.MULTILINE)
 
-# the idle current is judged at the typical library and its supply
+# the idle current is reported at the typical library and its supply
 TYPICAL_LIB = "sky130_fd_sc_hd__tt_025C_1v80.lib"
 TYPICAL_VDD = 1.8
 

@@ -18,10 +18,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import receiver
 from noise import core_devices
 from spice_files import BenchError, read_values
-from trim import probes, pwl
+from trim import CARRIER_PERIOD, SIGNAL_AVERAGED, SIGNAL_SETTLE, probes, pwl
 
-FREQUENCY = 2.45e9
-PERIOD = 1 / FREQUENCY
+FREQUENCY = 1 / CARRIER_PERIOD
 POWERS = (-55.0, -50.0)
 STEP_DBM = -50.0
 STRETCH_DBM = -62.0
@@ -29,10 +28,7 @@ CODE = 16
 MARGIN = 1
 # the carrier starts at a zero crossing, since any other phase leaves a decaying offset current in the tank
 # that the short window would read as Rb's rectified current
-ON = 60 * PERIOD
-# the tank rings up over about 11 cycles, so the early signal waits 60 and averages 100
-EARLY_SETTLE = 60 * PERIOD
-EARLY_AVERAGED = 100 * PERIOD
+ON = 60 * CARRIER_PERIOD
 MARK = 0.2e-6
 # a baseband step at the sensitivity times the comparator, long enough for a slow corner or a faulty die
 COMPARATOR_RUN = 8e-6
@@ -65,7 +61,8 @@ def receiver_deck(header, netlist, root, vdd, probe, devices):
     conversion at -55 and -50 dBm and the step."""
     half = f"{vdd / 2:.6g}"
     quiet = ON - 1e-9
-    early = (ON + EARLY_SETTLE, ON + EARLY_SETTLE + EARLY_AVERAGED)
+    # the trim bench's windows, over which its estimate of the settled signal was checked
+    early = (ON + SIGNAL_SETTLE, ON + SIGNAL_SETTLE + SIGNAL_AVERAGED)
     detector = " + ".join(probe["detector"])
     saved = " ".join(["v(xrx.yr)", "v(xrx.ys)", "v(rfin)", "v(xrx.vb)", "i(v.xboard.vblock)",
                       *probe["detector"], probe["gm"], probe["rb"]])
@@ -252,7 +249,7 @@ def parameters(values, fingers, capacitance, samples):
         gm = values["gm55"] * fingers
         rb_conductance = values["grb55"]
         rb_time = capacitance / rb_conductance
-        early_time = EARLY_SETTLE + EARLY_AVERAGED / 2
+        early_time = SIGNAL_SETTLE + SIGNAL_AVERAGED / 2
         signals = {}
         for power in POWERS:
             tag = f"{-power:.0f}"
