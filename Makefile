@@ -9,7 +9,7 @@ NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := $(BUILD)/layout/det_core.mag
 
-.PHONY: all netlists layout plots test typical crossings yield clean
+.PHONY: all netlists layout plots test typical crossings range yield clean
 
 all: netlists cosim layout
 
@@ -68,6 +68,29 @@ crossings: all
 	status=$$?; \
 	for run in $(BUILD)/crossings/*/*.log; do cat $$run $${run%.log}.time; done; \
 	exit $$status
+
+# the trim bench on 30 dies at ff, -20 C, outside CI, counting the dies out of the DAC range
+# signoff sim exits 1 when any die misses a row, so the count reads the logs itself. A die whose READY
+# stayed low is out of range; a die that left no reading of READY fails the count.
+RANGE_CORNER ?= ff_cold
+RANGE_SAMPLES ?= 30
+
+range: all
+	-/usr/bin/time -f "cpu_s = %U user, %S system, %e elapsed" -o $(BUILD)/range.time \
+	signoff sim signoff/bisquarewake.toml trim --corner $(RANGE_CORNER) --samples $(RANGE_SAMPLES) -j 4 \
+	--out $(BUILD)/range > $(BUILD)/range.log 2>&1
+	@cat $(BUILD)/range.time
+	@cd $(BUILD)/range/spec/trim && \
+	for sample in $$(seq 1 $(RANGE_SAMPLES)); do \
+	log=$(RANGE_CORNER)_sample_$$sample/command.log; \
+	code=$$(sed -n 's/^no_input_trip_code = //p' $$log 2>/dev/null); \
+	ready=$$(sed -n 's/^ready = //p' $$log 2>/dev/null); \
+	echo "sample $$sample no_input_trip_code $${code:-none} ready $${ready:-none}"; \
+	done | tee ../../../range_dies.txt; \
+	total=$$(grep -c "ready [01]$$" ../../../range_dies.txt); \
+	dead=$$(grep -c "ready 0$$" ../../../range_dies.txt); \
+	echo "$(RANGE_CORNER): $$dead of $$total dies out of range, $(RANGE_SAMPLES) drawn"; \
+	test $$total -eq $(RANGE_SAMPLES)
 
 # the model over dies drawn from the trim rows' spread, outside CI
 # The trim dies come from the last sign-off run, so `make test` (or a signoff run) must come first.

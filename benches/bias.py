@@ -102,7 +102,7 @@ cdout dout 0 20f
 vdds vdds 0 {vdd}
 irefs vdds ibiass 1u
 xbiass ibiass vbs vbns vbps vdds 0 bias_gen
-xscal gscal vbs vbps calhi vdds 0 gate_bias
+xscal gscal vbs vbps calhi vdds 0 rbgs gate_bias
 itest vbs gscal 10u
 vcalhi calhi 0 {vdd}
 

@@ -13,7 +13,7 @@ vdd vdd 0 {vdd}
 vrefsup refsup 0 {vdd}
 bref refsup ibias i=1u*(1-exp(-max(v(refsup,ibias),0)/0.05))
 xbias ibias vb vbn vbp vdd 0 bias_gen
-xgate gsb vb vbp 0 vdd 0 gate_bias
+xgate gsb vb vbp 0 vdd 0 rbg gate_bias
 
 * three detectors on one vb, carrier off, 10.6 mV and 18.9 mV peak
 vrfa gsa vb 0

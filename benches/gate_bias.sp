@@ -24,23 +24,23 @@ xbias ibias vb vbn vbp vdd 0 bias_gen
 venv env 0 pwl(0 0 {mark_start} 0 {mark_start+20n} 1 {mark_end} 1 {mark_end+20n} 0)
 bemf ant 0 v={emf}*v(env)*sin(2*pi*2.45g*time)
 xboard ant g board
-xgate g vb vbp 0 vdd 0 gate_bias
+xgate g vb vbp 0 vdd 0 rbgm gate_bias
 xcore g vb xsm xr ys yr 0 det_core
 vms xsm xs 0
 xtias xs ys vbp vdd 0 tia
 xtiar xr yr vbp vdd 0 tia
-xdac xs xr d4 0 0 0 0 0 vbn vbp vdd 0 trim_dac
+xdac xs xr d4 0 0 0 0 0 vbn vbp vdd 0 dacg trim_dac
 vd4 d4 0 {vdd}
 cwg g 0 3f
 
 * rb and the admittance at g, on a copy
 vrb grb vb dc 0 ac 1
-xrb grb vb vbp 0 vdd 0 gate_bias
+xrb grb vb vbp 0 vdd 0 rbgr gate_bias
 
 * scal closed, on a copy
 vscal gscal vb dc 0
 vcalhigh calhigh 0 {vdd}
-xscal gscal vb vbp calhigh vdd 0 gate_bias
+xscal gscal vb vbp calhigh vdd 0 rbgs gate_bias
 
 .control
 set num_threads=1

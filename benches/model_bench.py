@@ -30,6 +30,10 @@ MARGIN = 1
 # that the short window would read as Rb's rectified current
 ON = 60 * CARRIER_PERIOD
 MARK = 0.2e-6
+# The whole chain's step at -50 dBm fell by 8% at ff, -20 C as the largest time step went from the
+# simulator's own choice to a hundredth of a carrier period (12% at a two-hundredth), and the detector
+# current by 3.5%, since the TIA's input capacitor integrates the carrier's current.
+CARRIER_STEP = CARRIER_PERIOD / 100
 # a baseband step at the sensitivity times the comparator, long enough for a slow corner or a faulty die
 COMPARATOR_RUN = 8e-6
 # the receive bench decides each bit 3.5 us after it starts
@@ -69,7 +73,7 @@ def receiver_deck(header, netlist, root, vdd, probe, devices):
 
     def carrier(tag, stop):
         return [
-            f"tran 2n {stop:.9g} 0 20n",
+            f"tran 2n {stop:.9g} 0 {CARRIER_STEP:.6g}",
             "let diff = v(xrx.ys) - v(xrx.yr)",
             f"let idet = {detector}",
             f"meas tran iquiet{tag} find idet at={quiet:.9g}",
@@ -363,7 +367,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     text = Path(netlist).read_text()
-    probe = probes(text)
+    probe = probes(text, (root / "spice" / "wake_rx.spice").read_text())
     paths, _ = core_devices(text)
     samples = final_samples(root)
     capacitance = blocking_capacitance(root)

@@ -218,14 +218,36 @@ echo noise_comparator_na = $&noise_comparator_na
 let listed = listed + group
 
 * pedestal, dac and calibration offset
-let group = onoise_total_r.xrx.xdac.xr1.rbody + onoise_total_r.xrx.xdac.xr1.rhead
-let i = 1
-while i <= 79
-  let pfet = (i <= 16) | (i = 55) | (i = 59) | (i = 63) | (i = 67) | (i = 71) | (i = 75)
-  if pfet
-    let group = group + onoise_total.m.xrx.xdac.xm{$&i}.msky130_fd_pr__pfet_01v8
-    let flicker = flicker + onoise_total.m.xrx.xdac.xm{$&i}.msky130_fd_pr__pfet_01v8.1overf
-  else
+* The kit models the body of res_xhigh_po as a voltage-dependent resistor, which ngspice makes a silent
+* behavioural source, so only the divider's heads appear here.
+let group = 0
+foreach res xrup xrlift xrdrop xrdown
+  let group = group + onoise_total_r.xrx.xdac.{$res}.rend1 + onoise_total_r.xrx.xdac.{$res}.rend2
+end
+foreach dev xmstack1 xmstack2 xmstack3 xmstack4 xmdiode1 xmdiode2 xmdiode3 xmdiode4 xm55 xm59 xm63 xm67 xm71 xm75
+  let group = group + onoise_total.m.xrx.xdac.{$dev}.msky130_fd_pr__pfet_01v8
+  let flicker = flicker + onoise_total.m.xrx.xdac.{$dev}.msky130_fd_pr__pfet_01v8.1overf
+end
+foreach dev xmstacka xmstackb xmpedc xmc0 xmc1 xmc2 xmc3 xmc4 xmccal
+  let group = group + onoise_total.m.xrx.xdac.{$dev}.msky130_fd_pr__nfet_01v8
+  let flicker = flicker + onoise_total.m.xrx.xdac.{$dev}.msky130_fd_pr__nfet_01v8.1overf
+end
+let i = 0
+while i < 73
+  let group = group + onoise_total.m.xrx.xdac.xmref{$&i}.msky130_fd_pr__nfet_01v8
+  let flicker = flicker + onoise_total.m.xrx.xdac.xmref{$&i}.msky130_fd_pr__nfet_01v8.1overf
+  let i = i + 1
+end
+let i = 0
+while i < 58
+  let group = group + onoise_total.m.xrx.xdac.xmped{$&i}.msky130_fd_pr__nfet_01v8
+  let flicker = flicker + onoise_total.m.xrx.xdac.xmped{$&i}.msky130_fd_pr__nfet_01v8.1overf
+  let i = i + 1
+end
+let i = 18
+while i <= 76
+  let pfet = (i = 55) | (i = 59) | (i = 63) | (i = 67) | (i = 71) | (i = 75)
+  if pfet = 0
     let group = group + onoise_total.m.xrx.xdac.xm{$&i}.msky130_fd_pr__nfet_01v8
     let flicker = flicker + onoise_total.m.xrx.xdac.xm{$&i}.msky130_fd_pr__nfet_01v8.1overf
   end

@@ -55,7 +55,7 @@ xcopyup copyupd copyupg 0 0 sky130_fd_pr__nfet_01v8 W=15.5 L=0.775 nf=1 ad=4.495
 
 * a dac unit copy on the dac's gate, for the lsb current
 vunit unitd 0 0.45
-xunit unitd xrx.xdac.gate 0 0 sky130_fd_pr__nfet_01v8 W=2.2 L=4 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xunit unitd xrx.dac_gate 0 0 sky130_fd_pr__nfet_01v8 W=2.2 L=4 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
 
 * figures
 .meas tran tready when v(ready)={vdd/2} rise=1

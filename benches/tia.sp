@@ -18,7 +18,7 @@ xcomp ys yr dout vbn vdd 0 comparator
 cdout dout 0 5f
 
 * trim dac, code 0 and calibration off while receiving
-xdac xst xrt d4 0 0 0 0 cal vbn vbp vdd 0 trim_dac
+xdac xst xrt d4 0 0 0 0 cal vbn vbp vdd 0 dacg trim_dac
 vselect select 0 0
 bd4 d4 0 v={vdd}*v(select)
 bcal cal 0 v={vdd}*v(select)
@@ -27,10 +27,10 @@ bcal cal 0 v={vdd}*v(select)
 itrim xrt 0 0
 
 * wire loads
-cwxs xsc 0 5f
-cwxr xrc 0 5f
-cwys ys 0 10f
-cwyr yr 0 10f
+cwxs xsc 0 12f
+cwxr xrc 0 12f
+cwys ys 0 12f
+cwyr yr 0 12f
 
 * break each loop at the input gate for ac only
 * the inductor closes the loop at dc and the capacitor drives the gate side.

@@ -15,7 +15,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model.receiver import emf_peak, settled_signal  # noqa: E402
-from spice_files import BenchError, read_values, subcircuit  # noqa: E402
+from spice_files import BenchError, read_values, subcircuit, subcircuits  # noqa: E402
 
 CODES = 32
 # the sweeps cover a window of codes around the trip that trim_cosim places, to keep the run short
@@ -101,11 +101,12 @@ def force_sources(vdd):
     return lines
 
 
-def servo_sources(unit):
+def servo_sources(unit, gate):
     """A test current into XR that integrates DOUT, so YR - YS dithers about the comparator's trip.
 
-    unit: the words of one DAC unit sink. A copy of it on the DAC's gate gives the test current its scale,
-    so the servo's state is in LSB and its slew is the same fraction of an LSB at every corner.
+    unit: the words of one DAC unit sink, and gate: the ngspice name of its gate net. A copy of the unit on
+    that gate gives the test current its scale, so the servo's state is in LSB and its slew is the same
+    fraction of an LSB at every corner.
     """
     points, time = [(0, 0), (FINE_START, 0)], FINE_START
     for length, slew in FINE_SLEW:
@@ -122,7 +123,7 @@ def servo_sources(unit):
         "cservo servo 0 1u",
         "rservo servo 0 1e15",
         "vunit unitd 0 0.45",
-        f"xunit unitd xrx.xdac.{unit[2].lower()} 0 0 {model} {sizes}",
+        f"xunit unitd {gate} 0 0 {model} {sizes}",
         "btest xrx.xr 0 i=-v(fine)*v(servo)*i(vunit)",
     ]
 
@@ -131,8 +132,20 @@ def device(cell, words, model):
     return f"@m.xrx.{cell}.{words[0].lower()}.{model}"
 
 
-def probes(text):
+def top_net(top, instance, ports, net):
+    """The ngspice name of a subcircuit's net in the receiver: the top level's net where it is a port."""
+    if net.upper() not in ports:
+        return f"xrx.{instance}.{net.lower()}"
+    lines = [line.split() for line in top.splitlines() if line.split()[:1] == [instance]]
+    if len(lines) != 1 or len(lines[0]) != len(ports) + 2:
+        raise BenchError(f"the top level has no single {instance} with {len(ports)} ports")
+    return f"xrx.{lines[0][1 + ports.index(net.upper())].lower()}"
+
+
+def probes(text, receiver=""):
     """ngspice names of the detector, of Rb and of the MSB's current, and the words of one DAC unit.
+
+    receiver: the top level, which names the DAC's gate net where it is a port of the DAC.
 
     The MSB's current is read from its cascode where there is one, otherwise from its unit sinks.
     """
@@ -148,6 +161,7 @@ def probes(text):
     if len(bias) != 1:
         raise BenchError(f"gate_bias has {len(bias)} devices from G to VB other than Scal, not one Rb")
     dac = subcircuit(text, "trim_dac")
+    dac_ports = subcircuits(text)["trim_dac"][0]
     switch = [words for words in dac if words[1] == "XR" and words[2] == "D4"]
     if len(switch) != 1:
         raise BenchError("trim_dac has no single MSB switch from XR gated by D4")
@@ -168,6 +182,7 @@ def probes(text):
         "fingers": len(core),
         "rb": device("xgate", bias[0], model) + "[gds]",
         "unit": units[0],
+        "unit_gate": top_net(receiver, "xdac", dac_ports, units[0][2]),
     }
 
 
@@ -258,7 +273,7 @@ def deck(header, netlist, root, vdd, probe):
         *force_sources(vdd),
         "",
         "* fine no-input level",
-        *servo_sources(probe["unit"]),
+        *servo_sources(probe["unit"], probe["unit_gate"]),
         "",
         "* sequencer with forcing, through d_cosim",
         "* the sequencer sees dout switch at half the supply, where the sweeps read it",
@@ -417,7 +432,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     netlist = os.environ["SIGNOFF_NETLIST"]
-    probe = probes(Path(netlist).read_text())
+    probe = probes(Path(netlist).read_text(), (root / "spice" / "wake_rx.spice").read_text())
     text = deck(os.environ["SIGNOFF_HEADER"], netlist, root, vdd, probe)
     (folder / "trim.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, capture_output=True, text=True)

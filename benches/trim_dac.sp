@@ -23,7 +23,7 @@ bd0 d0 0 v={vdd}*(floor(v(code)+1e-3) - 2*floor(v(code)/2+1e-3))
 vcalon calon 0 0
 bcal cal 0 v={vdd}*v(calon)
 
-xdac xs xr d4 d3 d2 d1 d0 cal vbn vbp vddd 0 trim_dac
+xdac xs xr d4 d3 d2 d1 d0 cal vbn vbp vddd 0 dacg trim_dac
 
 .control
 set num_threads=1

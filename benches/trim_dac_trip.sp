@@ -15,14 +15,14 @@ xcore vb vb xs xr ys yr 0 det_core
 xtias xs ys vbp vdd 0 tia
 xtiar xr yr vbp vdd 0 tia
 xcomp ys yr dout vbn vdd 0 comparator
-xdac xs xr d4 d3 d2 d1 d0 cal vbn vbp vdd 0 trim_dac
+xdac xs xr d4 d3 d2 d1 d0 cal vbn vbp vdd 0 dacg trim_dac
 cdout dout 0 5f
 
 * wire loads
-cwxs xs 0 5f
-cwxr xr 0 5f
-cwys ys 0 10f
-cwyr yr 0 10f
+cwxs xs 0 12f
+cwxr xr 0 12f
+cwys ys 0 12f
+cwyr yr 0 12f
 
 * code bits decoded from one swept code voltage
 vcode code 0 0

@@ -4,7 +4,7 @@ Design review
 The plan was read by reviewers who had no part in it. They worked cases through it by hand and by arithmetic from
 the kit's models; nothing was simulated at that stage. A second reading of the plan and the specification added
 DR13 to DR17. The first whole-receiver sign-off (schematic netlists, five corners, 2 x 30 trim samples) was then
-read in the same way, and its failing cases are DR18 to DR33. The corner crossings, run once outside CI, added DR34 to DR36. Each finding below names the failing case, its severity, the fix, and the bench or run that covers it.
+read in the same way, and its failing cases are DR18 to DR33. The corner crossings, run once outside CI, added DR34 to DR36, and a reading of the corners, the drawn core and the trim precision added DR37 to DR47, of which DR37, DR40, DR42 and DR45 are covered so far. Each finding below names the failing case, its severity, the fix, and the bench or run that covers it.
 A finding whose bench is not built yet names the bench that will cover it, and stands in the pending list.
 
 .. list-table::
@@ -163,17 +163,17 @@ A finding whose bench is not built yet names the bench that will cover it, and s
      - The pedestal was fixed while the replica's excess over the detector moves from 26 nA at -20 C to 86 nA at 85
        C, so the nominal die tripped at 11.9 at ss, 85 C and 16.4 at ss, -20 C.
      - high
-     - The LSB now falls with temperature as the settled signal does, so a fixed pedestal of about 145 nA puts the
-       nominal die at 14.2 and 15.8 at ss at the two ends. The excess itself is not copied, so tt (18.4) and ff at
-       -20 C (21.4) sit higher, and the row stays pending.
+     - The pedestal is now 58 DAC units on a tap of the reference's divider below the reference diode, so its
+       current rises with temperature as the excess does (about 120 nA at -20 C to 150 nA at 85 C), and the
+       transistor corner moves it with the DAC (see DR40).
      - The project row no_input_code (trim without mismatch at every corner).
    * - DR20
      - The LSB fell as 1/T squared while the signal fell 1.5 times, and differed between dies by 6.5 to 8.3% sigma.
      - high
-     - The lift and the reference diode set the LSB to about 3 LSB of settled signal at ss at both ends (3.05 and
-       2.76 on the nominal die), above the threshold's worst placement of about 2.3 to 2.5 LSB. The LSB still differs
-       between dies by 4.4% and 6.4% sigma, against a budget of 3%, because the lift multiplies reference errors by
-       about 3.4.
+     - The unit gates stand above a diode of 73 units by a ratio of matched resistors times a gate voltage (see
+       DR34), a lift of about 1 n U_T, so the reference's errors reach the LSB nearly one to one. The LSB differs
+       between dies by LSB_SIGMA_COLD sigma at ss, -20 C and LSB_SIGMA_HOT at ss, 85 C (budget 3%). An earlier
+       lift of about 2 n U_T through a res_high_po gave 6.4% and 4.4%.
      - ``trim`` prints signal_lsb and lsb_na in every sample; trim_below_signal.
    * - DR21
      - The SAR ended one code below the slow sweep on up to a third of the dies. After a 16-code step the DAC's
@@ -276,9 +276,12 @@ A finding whose bench is not built yet names the bench that will cover it, and s
        against the transistors the nominal code lies from 8.9 to 32.2, beyond the range at ss, -20 C with res low,
        and the signal from 1.70 to 5.76 LSB.
      - high
-     - Not fixed. A lift set by a ratio of two matched resistors (a reference current made as a voltage over a second
-       res_high_po) would remove the resistor's absolute value.
-     - ``make crossings`` (outside CI) and the Corner crossings page. Listed as pending.
+     - Two stacked diodes and the reference diode, each fed from four VBP units, with a string of res_xhigh_po
+       segments between them. The unit gates stand above the diode by 79/1479 of the voltage between the
+       stack and the diode, a ratio of matched resistors times gate voltages, and the currents into and out of
+       the diode through the string are near equal, so the poly corner cancels. The LSB now moves by at most
+       CROSS_LSB between the resistor corners.
+     - ``make crossings`` (outside CI) and the Corner crossings page.
    * - DR35
      - The noise bench summed the detector and replica devices by their schematic names, which the drawn core
        renumbers, so noise_budget and trip_peaking were not measured once the core was extracted.
@@ -293,3 +296,40 @@ A finding whose bench is not built yet names the bench that will cover it, and s
      - The measures that need READY run only when READY is high, so the bench prints every other figure and then
        fails the run.
      - ``trim`` at ss, -20 C with res low, and its unit tests with a die out of range.
+   * - DR37
+     - The top level's estimated wire loads were all removed when det_core was drawn, though YS and YR, the runs
+       from the core to the TIAs and the DAC, and the bias nets lie outside the drawn core.
+     - medium
+     - ``spice/wake_rx.spice`` carries a load on every net outside the drawn core (12 to 30 fF, from a sketch of
+       the macro, run length times 0.1 fF/um of metal2, the basis in one comment there). The DAC's gate and Rb's
+       gate are ports of their blocks for it. The TIA bench carries the same loads on X and Y.
+     - Every row, in CI. Before the DAC's reference was rebuilt, the loads moved the model's sensitivity by
+       -0.1 to +0.2 dB and the step agreement at ff, -20 C from -1.27 dB to -1.50 dB.
+   * - DR40
+     - The nominal die's no-input code is 21.4 at ff, -20 C, and a die above 29.6 codes (about 0.6% of dies) never
+       raises READY. The trim rows run only at ss, so no row of the sign-off sees it.
+     - high
+     - The LSB no longer follows the poly corner (DR34), which was most of the spread between ss and ff, and the
+       pedestal follows the excess over temperature (DR19). The nominal die now lies from NOM_LOW to NOM_HIGH at
+       the five corners and from CROSS_CODE_LOW to CROSS_CODE_HIGH at the crossings.
+     - no_input_code at every corner; ``make range`` runs 30 dies at ff, -20 C outside CI and counts the dies out
+       of range (Corner crossings page).
+   * - DR42
+     - The LSB falls 1.79 times from -20 C to 85 C while the offset sigma falls 1.26 times, so at -20 C the LSB is
+       larger than the range needs, and every LSB of threshold spread costs signal there.
+     - high
+     - The lift is about 1 n U_T, so the LSB falls 1.43 times, from 6.59 nA at ss, -20 C (15% below the earlier
+       7.75 nA) to 4.61 nA at ss, 85 C. The model's sensitivity of the nominal die at ss, -20 C moved from
+       -54.36 to SENS_COLD dBm.
+     - ``trim`` at both slow corners; ``model`` at every corner.
+   * - DR45
+     - A ratio near 1.5 does not span equal offset sigmas; equal spans need 1.26 and would raise the memory and
+       Scal figures at -20 C in LSB.
+     - medium
+     - The cold LSB sits at the smallest value that keeps the gate's shift after the receive bench's longest run
+       within 0.25 LSB at ss, -20 C (RECV_SHIFT LSB; 6.42 nA read 0.252 LSB), which is 15% below the earlier LSB.
+       The 15 codes either side span SPAN_COLD offset sigmas at -20 C but only SPAN_HOT at 85 C. A span of 3.5
+       at 85 C needs an LSB near 5 nA there, at which the lowest die's -55 dBm signal (11.2 nA) would be about
+       2.2 LSB, below the threshold's worst placement of 2.3 LSB above the floor, so trim_below_signal would
+       fail. The hot LSB was raised from 4.34 to 4.61 nA instead, and the shortfall is listed as pending.
+     - ``trim`` at both slow corners; ``receive`` at ss, -20 C.

@@ -158,12 +158,12 @@ NETLIST = """.subckt det_core GS GR XS XR YS YR VSS
 XMDET XS GS VSS VSS sky130_fd_pr__nfet_01v8 l=0.775 w=15.5
 XMREP XR GR VSS VSS sky130_fd_pr__nfet_01v8 l=0.775 w=15.5
 .ends
-.subckt gate_bias G VB VBP CAL VDD VSS
+.subckt gate_bias G VB VBP CAL VDD VSS RB_GATE
 XMSCAL G CAL VB VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.5
 XMRB G RB_GATE VB VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4
 .ends
-.subckt trim_dac XS XR D4 D3 D2 D1 D0 CAL VBN VBP VDD VSS
-""" + "".join(f"XM{index} unit4 gate VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=1\n" for index in range(16)) + """XM40 unit3 gate VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=1
+.subckt trim_dac XS XR D4 D3 D2 D1 D0 CAL VBN VBP VDD VSS GATE
+""" + "".join(f"XM{index} unit4 GATE VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=1\n" for index in range(16)) + """XM40 unit3 GATE VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=1
 XMC4 top4 cascode unit4 VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1
 XMC3 top3 cascode unit3 VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1
 XM53 XR D4 top4 VSS sky130_fd_pr__nfet_01v8 L=0.5
@@ -172,19 +172,34 @@ XM54 VDD d4_n top4 VSS sky130_fd_pr__nfet_01v8 L=0.5
 .ends
 """
 
-UNCASCODED = NETLIST.replace("XMC4 top4 cascode unit4", "XMC9 top9 cascode unit9").replace(" unit4 gate", " top4 gate")
+TOP = "xdac XS XR D4 D3 D2 D1 D0 CAL VBN VBP VDD VSS DAC_GATE trim_dac\n"
+
+UNCASCODED = NETLIST.replace("XMC4 top4 cascode unit4", "XMC9 top9 cascode unit9").replace(" unit4 GATE", " top4 GATE")
 
 
 def test_probes_read_the_msb_through_its_cascode():
-    probe = trim.probes(NETLIST)
+    probe = trim.probes(NETLIST, TOP)
     assert probe["detector"] == ["@m.xrx.xcore.xmdet.msky130_fd_pr__nfet_01v8[id]"]
     assert probe["msb"] == ["@m.xrx.xdac.xmc4.msky130_fd_pr__nfet_01v8[id]"]
     assert probe["rb"] == "@m.xrx.xgate.xmrb.msky130_fd_pr__nfet_01v8[gds]"
-    assert probe["unit"][1:3] == ["unit4", "gate"]
+    assert probe["unit"][1:3] == ["unit4", "GATE"]
+
+
+def test_unit_gate_is_named_by_the_top_level_where_it_is_a_port():
+    assert trim.probes(NETLIST, TOP)["unit_gate"] == "xrx.dac_gate"
+    internal = NETLIST.replace("VDD VSS GATE\n", "VDD VSS\n")
+    assert trim.probes(internal, TOP)["unit_gate"] == "xrx.xdac.gate"
+
+
+def test_unit_gate_port_without_its_instance_fails():
+    with pytest.raises(trim.BenchError):
+        trim.probes(NETLIST, "xgate RFIN VB VBP CAL VDD VSS RB_GATE gate_bias\n")
+    with pytest.raises(trim.BenchError):
+        trim.probes(NETLIST, TOP.replace(" DAC_GATE", ""))
 
 
 def test_probes_read_uncascoded_units():
-    probe = trim.probes(UNCASCODED)
+    probe = trim.probes(UNCASCODED, TOP)
     assert len(probe["msb"]) == 16
     assert "@m.xrx.xdac.xm0.msky130_fd_pr__nfet_01v8[id]" in probe["msb"]
     assert not any("xm40" in sink or "xm53" in sink for sink in probe["msb"])
@@ -192,12 +207,12 @@ def test_probes_read_uncascoded_units():
 
 def test_probes_refuse_a_dac_without_sixteen_units():
     with pytest.raises(trim.BenchError):
-        trim.probes(NETLIST.replace("XM3 unit4", "XM3 unit3"))
+        trim.probes(NETLIST.replace("XM3 unit4", "XM3 unit3"), TOP)
 
 
 def test_probes_refuse_a_gate_bias_without_rb():
     with pytest.raises(trim.BenchError):
-        trim.probes(NETLIST.replace("XMRB G RB_GATE VB", "XMRB G RB_GATE VX"))
+        trim.probes(NETLIST.replace("XMRB G RB_GATE VB", "XMRB G RB_GATE VX"), TOP)
 
 
 def test_signal_in_lsb_uses_the_unit_current():
@@ -209,9 +224,9 @@ def test_signal_in_lsb_uses_the_unit_current():
 
 
 def test_deck_runs_the_servo_only_in_its_part():
-    text = trim.deck("h.spice", "n.spice", Path("/root"), VDD, trim.probes(NETLIST))
+    text = trim.deck("h.spice", "n.spice", Path("/root"), VDD, trim.probes(NETLIST, TOP))
     assert "btest xrx.xr 0 i=-v(fine)*v(servo)*i(vunit)" in text
-    assert "xunit unitd xrx.xdac.gate 0 0 sky130_fd_pr__nfet_01v8 L=4 W=1" in text
+    assert "xunit unitd xrx.dac_gate 0 0 sky130_fd_pr__nfet_01v8 L=4 W=1" in text
     assert trim.FINE_START < trim.FIXED_START < trim.RELEASE < trim.CARRIER_START
 
 

@@ -11,6 +11,7 @@ C {ipin.sym} -200 -340 0 0 {name=p3 lab=VBP}
 C {ipin.sym} -200 -310 0 0 {name=p4 lab=CAL}
 C {iopin.sym} -200 -280 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -200 -250 0 0 {name=p6 lab=VSS}
+C {iopin.sym} -200 -220 0 0 {name=p7 lab=RB_GATE}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MSCAL
 W=1.8
 L=0.15

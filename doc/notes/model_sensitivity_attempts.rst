@@ -26,6 +26,33 @@ spread, and it would add 52 us to every calibration and trim run. A smaller
 calibration offset gains 0.13 dB but puts 0.55% of calibrations below one LSB
 above the floor, so the offset stays at four units of L 4.
 
-The row stays pending with its best figure, -54.16 dBm at ss, 85 C. The levers
-that remain are the DAC reference's slope and centre, which set the LSB against
-the offset spread, and Rb's spread over dies. None of them is built yet.
+The DAC reference was then rebuilt (see the note on the DAC reference set by a
+ratio of resistors), after the top level's wire loads were put back. Each step
+was measured with ``signoff sim signoff/bisquarewake.toml model`` at the five
+corners and the trim bench on 30 dies at each slow corner. The first three rows
+keep the simulator's own time step in the model's carrier runs, and the last
+limits it to a hundredth of a carrier period (see the note on the time step of
+the carrier runs).
+
+=========================  =======  =======  =======  =======  =======  =============  =============
+Change                     tt       ss       ss       ff       ff       Lowest floor   Lowest signal
+                                    -20 C    85 C     -20 C    85 C     margin (LSB)   margin (LSB)
+                                                                        cold / hot     cold / hot
+=========================  =======  =======  =======  =======  =======  =============  =============
+wire loads                 -55.21   -54.36   -54.07   -55.33   -54.59   1.38 / 1.26    0.04 / 0.49
+ratio reference, 6.42 nA   -55.02   -55.03   -53.90   -54.93   -53.80   1.38 / 1.29    0.91 / 0.69
+ratio reference, 6.54 nA   -55.00   -54.88   -53.98   -54.84   -53.79   1.28 / -       0.69 / -
+ratio reference, 6.59 nA   -54.87   -55.05   -53.86   -54.84   -53.63   1.28 / 1.32    0.99 / 0.46
+same, 4.1 ps carrier step  -54.58   -55.29   -53.95   -54.36   -53.56
+=========================  =======  =======  =======  =======  =======  =============  =============
+
+Sensitivities are in dBm on the nominal die, and the LSB named is that at ss,
+-20 C. At 6.54 nA one die at ss, 85 C lay out of the DAC range, so that corner's
+margins were not judged. The smaller cold LSB moved ss, -20 C by 0.7 dB, and it
+is the one corner that now meets -55 dBm. The ff corners lost 0.4 to 0.8 dB,
+because the LSB no longer shrinks with the low poly corner there, and ss, 85 C
+lost 0.1 to 0.2 dB to a hot LSB 6% larger, which the range at 85 C needs.
+
+The row stays pending with its figure at the worst corner, -53.56 dBm at ff,
+85 C. The levers that remain are the threshold's guard, final checks of many
+samples and Rb's spread over dies, none of which is built yet.
