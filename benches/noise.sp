@@ -228,21 +228,9 @@ foreach dev xmstack1 xmstack2 xmstack3 xmstack4 xmdiode1 xmdiode2 xmdiode3 xmdio
   let group = group + onoise_total.m.xrx.xdac.{$dev}.msky130_fd_pr__pfet_01v8
   let flicker = flicker + onoise_total.m.xrx.xdac.{$dev}.msky130_fd_pr__pfet_01v8.1overf
 end
-foreach dev xmstacka xmstackb xmpedc xmc0 xmc1 xmc2 xmc3 xmc4 xmccal
+foreach dev xmstacka xmstackb xmref xmped xmpedc xmc0 xmc1 xmc2 xmc3 xmc4 xmccal
   let group = group + onoise_total.m.xrx.xdac.{$dev}.msky130_fd_pr__nfet_01v8
   let flicker = flicker + onoise_total.m.xrx.xdac.{$dev}.msky130_fd_pr__nfet_01v8.1overf
-end
-let i = 0
-while i < 73
-  let group = group + onoise_total.m.xrx.xdac.xmref{$&i}.msky130_fd_pr__nfet_01v8
-  let flicker = flicker + onoise_total.m.xrx.xdac.xmref{$&i}.msky130_fd_pr__nfet_01v8.1overf
-  let i = i + 1
-end
-let i = 0
-while i < 58
-  let group = group + onoise_total.m.xrx.xdac.xmped{$&i}.msky130_fd_pr__nfet_01v8
-  let flicker = flicker + onoise_total.m.xrx.xdac.xmped{$&i}.msky130_fd_pr__nfet_01v8.1overf
-  let i = i + 1
 end
 let i = 18
 while i <= 76

@@ -7,7 +7,10 @@ nfet_01v8 detector in weak inversion, whose square-law current is compared with 
 replica. Each detector drives a shunt-feedback TIA. A 5-transistor OTA comparator with a current-starved output
 inverter gives DOUT. A 5-bit current-steering DAC in the replica path, above a pedestal, sets the threshold. It
 is trimmed on each die by a successive-approximation sequencer, which places the threshold MARGIN LSBs above
-the comparator's trip point.
+the comparator's trip point. The DAC's units stand above a diode of the same units by a ratio of matched
+resistors times gate voltages, so the LSB holds at the poly corners and falls about 1.43 times from -20 C to
+85 C. The pedestal is made of the same units on a lower tap of that divider, so it rises with temperature as
+the replica's excess over the detector does, and the nominal die trips near code 15 at every corner.
 
 ::
 
@@ -133,7 +136,8 @@ extracted and the other blocks as schematics, the code and the calibration pins 
    * - noise in the band, and its part below 20 kHz
      - .noise from 10 Hz to 500 kHz and to 20 kHz at the highest threshold (an estimate)
    * - detector conversion, RF gain and Rb
-     - the first 160 carrier cycles at -55 dBm and at -50 dBm, as in the trim bench
+     - the first 160 carrier cycles at -55 dBm and at -50 dBm, as in the trim bench, with the largest time step a
+       hundredth of a carrier period
 
 The signal under a carrier is the detector's own conversion, which steps at once, plus Rb's rectified shift of
 the gate, which settles with Rb and the board capacitor. Both parts are fitted as a power law through the two
