@@ -280,7 +280,7 @@ A finding whose bench is not built yet names the bench that will cover it, and s
        segments between them. The unit gates stand above the diode by 79/1479 of the voltage between the
        stack and the diode, a ratio of matched resistors times gate voltages, and the currents into and out of
        the diode through the string are near equal, so the poly corner cancels. The LSB now moves by at most
-       CROSS_LSB between the resistor corners.
+       2.8% between the resistor corners, and the nominal code by at most 0.27 code.
      - ``make crossings`` (outside CI) and the Corner crossings page.
    * - DR35
      - The noise bench summed the detector and replica devices by their schematic names, which the drawn core
@@ -310,8 +310,8 @@ A finding whose bench is not built yet names the bench that will cover it, and s
        raises READY. The trim rows run only at ss, so no row of the sign-off sees it.
      - high
      - The LSB no longer follows the poly corner (DR34), which was most of the spread between ss and ff, and the
-       pedestal follows the excess over temperature (DR19). The nominal die now lies from NOM_LOW to NOM_HIGH at
-       the five corners and from CROSS_CODE_LOW to CROSS_CODE_HIGH at the crossings.
+       pedestal follows the excess over temperature (DR19). The nominal die now lies from 14.50 to 15.48 at the
+       five corners and from 14.50 to 14.84 at the crossings.
      - no_input_code at every corner; ``make range`` runs 30 dies at ff, -20 C outside CI and counts the dies out
        of range (Corner crossings page).
    * - DR42
@@ -320,14 +320,16 @@ A finding whose bench is not built yet names the bench that will cover it, and s
      - high
      - The lift is about 1 n U_T, so the LSB falls 1.43 times, from 6.59 nA at ss, -20 C (15% below the earlier
        7.75 nA) to 4.61 nA at ss, 85 C. The model's sensitivity of the nominal die at ss, -20 C moved from
-       -54.36 to SENS_COLD dBm.
+       -54.36 to -55.05 dBm with the same carrier step (-55.29 dBm with the step at a hundredth of a carrier
+       period), while ss, 85 C lost 0.2 dB and the ff corners 0.5 to 1.0 dB, where the LSB no longer shrinks
+       with the low poly corner.
      - ``trim`` at both slow corners; ``model`` at every corner.
    * - DR45
      - A ratio near 1.5 does not span equal offset sigmas; equal spans need 1.26 and would raise the memory and
        Scal figures at -20 C in LSB.
      - medium
      - The cold LSB sits at the smallest value that keeps the gate's shift after the receive bench's longest run
-       within 0.25 LSB at ss, -20 C (RECV_SHIFT LSB; 6.42 nA read 0.252 LSB), which is 15% below the earlier LSB.
+       within 0.25 LSB at ss, -20 C (0.247 LSB; 6.42 nA read 0.252 LSB), which is 15% below the earlier LSB.
        The 15 codes either side span SPAN_COLD offset sigmas at -20 C but only SPAN_HOT at 85 C. A span of 3.5
        at 85 C needs an LSB near 5 nA there, at which the lowest die's -55 dBm signal (11.2 nA) would be about
        2.2 LSB, below the threshold's worst placement of 2.3 LSB above the floor, so trim_below_signal would

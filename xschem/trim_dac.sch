@@ -421,13 +421,6 @@ C {lab_pin.sym} 7600 630 0 0 {name=lrdownb sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 7580 600 0 0 {name=lrdownw sig_type=std_logic lab=VSS}
 T {matched xhigh_po segments lift the unit gates by 79/1479 of stack - diode, so the lsb holds at the poly corners and falls 1.43 times from -20 c to 85 c} 7640 -80 0 0 0.2 0.2 {}
 T {the currents above and below diode are near equal, so the poly corner barely moves the diode current} 7640 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 7900 200 0 0 {name=CGATE model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 7900 170 0 0 {name=lcgatet sig_type=std_logic lab=GATE}
-C {lab_pin.sym} 7900 230 0 0 {name=lcgateb sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 7900 600 0 0 {name=CPED model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 7900 570 0 0 {name=lcpedt sig_type=std_logic lab=pedestal}
-C {lab_pin.sym} 7900 630 0 0 {name=lcpedb sig_type=std_logic lab=VSS}
-T {about 2 pf on each tap filters the divider's noise} 7940 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 8400 1000 0 0 {name=MREF W=2.2 L=4 nf=1 mult=73 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0.1318 nrs=0.1318 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 8420 970 0 0 {name=lmreft sig_type=std_logic lab=diode}
 C {lab_pin.sym} 8420 1030 0 0 {name=lmrefb sig_type=std_logic lab=VSS}

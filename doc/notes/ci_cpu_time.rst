@@ -52,3 +52,28 @@ near the trip needed gmin stepping. The TIA bench now steps 5 nA, since YR - YS
 is linear in the current, and the noise bench narrows in three sweeps (20 nA,
 1 nA, then 50 pA over 2 nA). Their printed figures stayed the same to four
 digits at tt and ss, 85 C, and a TIA run took 10 s instead of 93 s.
+
+The clean-clone CI run at commit c687de8, with the DAC's reference diode and
+pedestal drawn as 73 and 58 separate unit devices, took 286.6 CPU-minutes and
+46 minutes. The separate units raised the receiver's transistor count by about
+half, so a receive run took 20 to 21 minutes and a trim die 1.6 to 2.2 minutes,
+against about 15 minutes and 1.3 minutes before. The model bench's carrier runs
+at a hundredth of a carrier period also took its run from 1.5 to 3.5 minutes.
+The diode and the pedestal are now each one unit device with a multiplier
+(mult=73 and mult=58), which ngspice simulates as the separate units: at ss,
+-20 C one device with mult=73 and 73 separate units carried the same current
+to eight digits, and the DAC's trip codes and LSB at the five corners were the
+same to four. The planted bias fault now runs the DC detector bench instead of
+the model bench.
+
+The clean-clone CI run at commit 09b16ba then took 208.8 CPU-minutes and 29
+minutes, with receive runs of 15.7 to 16.3 minutes and trim dies of 1.2 to 1.7
+minutes, against 11.7 to 12.2 and 0.9 to 1.1 at commit 90dc0fb. A trim die at tt
+alone, four runs at a time, took 66.8 s with the earlier reference and no wire
+loads, 68.7 s with the wire loads, and 75.7 to 78.8 s with the new reference.
+Without the two MIM capacitors on the reference's taps it took 71.7 s, with the
+taps' res_xhigh_po segments drawn as res_high_po 70.6 s, and with the stacked
+diodes as one finger 76.4 s. The capacitors were taken out. The res_xhigh_po
+segments stay, since res_high_po of the same value would be about eight times
+as long.
+
