@@ -59,11 +59,11 @@ library, SPICE settings and benches, and the sign-off's rows on these benches. T
 drop their corner lists and sample counts, so that each is judged on the nominal die at every crossing. The
 configuration stays outside ``signoff/`` because CI runs every configuration there.
 
-Every figure below comes from ``make crossings`` at commit COMMIT, with the top level's wire loads and the DAC
+Every figure below comes from ``make crossings`` at commit c94bb36, with the top level's wire loads and the DAC
 reference set by a ratio of resistors. det_core is the drawn core, extracted (capacitance only), and the other
-blocks are their schematics. In that run the crossings' noise bench was still the bare deck, which names
-det_core's schematic devices and stopped on the drawn core. The configuration now runs the sign-off's command
-bench (``benches/noise.py``), and its twelve noise runs were repeated alone with the same commands. The receive
+blocks are their schematics. The noise bench is the sign-off's command bench (``benches/noise.py``), which takes
+det_core's device names from the simulated netlist. The bare deck that this configuration ran before stopped on
+the drawn core. The receive
 bench is not run (about 16 CPU-minutes a run), so the whole-receiver rows and the receive current are not
 covered at the crossings.
 
@@ -92,7 +92,7 @@ The TIA columns give the lower of the two paths. Every phase margin meets its ro
      - 68.7
    * - ff_hot_low_supply
      - 87.5
-     - 87.3
+     - 87.4
      - 87.4
      - 64.9
    * - ss_cold_rc_low
@@ -181,8 +181,8 @@ a ratio of resistors).
    * - ff_hot_low_supply
      - 1.095
      - 1.095
-     - 0.156
-     - 0.212
+     - 0.155
+     - 0.214
      - 0.00
    * - ss_cold_rc_low
      - 1.136
@@ -193,20 +193,20 @@ a ratio of resistors).
    * - ss_hot_rc_low
      - 1.100
      - 1.110
-     - 0.189
-     - 0.211
-     - 0.02
+     - 0.188
+     - 0.213
+     - 0.01
    * - ff_cold_rc_high
      - 1.130
      - 1.131
-     - 0.151
+     - 0.150
      - 0.210
      - 0.00
    * - ff_hot_rc_high
      - 1.078
-     - 1.078
-     - 0.147
-     - 0.204
+     - 1.079
+     - 0.145
+     - 0.206
      - 0.00
 
 Comparator
@@ -291,81 +291,128 @@ The trim bench meets every row at every crossing. The no-input code of the nomin
      - scal_carrier_lsb (within 0.25)
    * - ss_cold
      - 1.50
-     - 1.75
+     - 1.74
      - 0
      - 14.50
-     - 3.25
+     - 3.24
      - 6.56
-     - 21.3
-     - 0.181
+     - 21.2
+     - 0.178
    * - ff_hot_low_supply
      - 1.42
-     - 1.21
+     - 1.19
      - -1
      - 14.58
-     - 2.63
+     - 2.61
      - 4.41
-     - 11.6
-     - 0.074
+     - 11.5
+     - 0.071
    * - ss_cold_rc_low
      - 1.49
-     - 1.90
+     - 1.89
      - 0
      - 14.51
      - 3.39
      - 6.38
      - 21.6
-     - 0.185
+     - 0.184
    * - ss_hot_rc_low
      - 1.49
-     - 1.43
+     - 1.42
      - -1
      - 14.51
-     - 2.92
+     - 2.91
      - 4.50
      - 13.1
-     - 0.156
+     - 0.157
    * - ff_cold_rc_high
      - 2.23
-     - 0.75
+     - 0.77
      - 0
      - 14.77
-     - 2.98
+     - 3.00
      - 6.42
-     - 19.1
+     - 19.3
      - 0.026
    * - ff_hot_rc_high
      - 2.16
-     - 0.43
+     - 0.45
      - 0
      - 14.84
-     - 2.59
+     - 2.60
      - 4.54
      - 11.8
-     - 0.038
+     - 0.037
 
 The LSB no longer follows the poly resistor corner. The unit gates stand above the reference diode by a ratio
 of matched res_xhigh_po segments times gate voltages, and the currents into and out of the diode through the
-string are near equal. The sign-off's corners in the clean-clone CI run at commit COMMIT show the same
+string are near equal. The sign-off's corners in the clean-clone CI run at commit c94bb36 show the same
 transistors with the other passives.
 
-PASSIVE_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Transistors
+     - res and cap
+     - LSB (nA)
+     - Signal (nA)
+     - No-input code
+   * - ss, 1.62 V, -20 C
+     - high (ss_cold)
+     - 6.56
+     - 21.2
+     - 14.50
+   * - ss, 1.62 V, -20 C
+     - low (ss_cold_rc_low)
+     - 6.38
+     - 21.6
+     - 14.51
+   * - ss, 1.62 V, 85 C
+     - high (ss_hot)
+     - 4.60
+     - 13.2
+     - 14.77
+   * - ss, 1.62 V, 85 C
+     - low (ss_hot_rc_low)
+     - 4.50
+     - 13.1
+     - 14.51
+   * - ff, 1.98 V, -20 C
+     - low (ff_cold)
+     - 6.26
+     - 19.2
+     - 14.76
+   * - ff, 1.98 V, -20 C
+     - high (ff_cold_rc_high)
+     - 6.42
+     - 19.3
+     - 14.77
+   * - ff, 1.98 V, 85 C
+     - low (ff_hot)
+     - 4.45
+     - 11.7
+     - 14.57
+   * - ff, 1.98 V, 85 C
+     - high (ff_hot_rc_high)
+     - 4.54
+     - 11.8
+     - 14.84
 
 Dies out of range at ff, -20 C
 ------------------------------
 
 The trim rows run only at ss, so ``make range`` runs the trim bench on 30 dies at ff, -20 C outside CI
 (``signoff sim signoff/bisquarewake.toml trim --corner ff_cold --samples 30 -j 4``) and counts the dies whose
-READY stayed low. At commit COMMIT none of the 30 dies is out of range. Their no-input codes lie from 7.32 to
-25.46, with a mean of 13.85 and a sigma of 4.35 codes. The run took 15 minutes with four runs at a time on a
-shared machine, and its CPU time was not recorded (the target now records it).
+READY stayed low. At commit c94bb36 none of the 30 dies is out of range. Their no-input codes lie from 8.52 to
+24.30, with a mean of 14.88 and a sigma of 4.30 codes. The run took 34.9 CPU-minutes and 9.6 minutes with four
+runs at a time, on a machine shared with the crossings and the plots.
 
 CPU time
 --------
 
 The time of each run includes about 2 s of the sign-off tool's own work (the extraction of the drawn core).
-The runs shared the machine with other simulations, so no wall time is given. The whole of ``make crossings``,
-with the repeated noise runs in place of the first ones, took 20.4 CPU-minutes.
+The runs shared the machine with other simulations, so no wall time is given. The whole of ``make crossings``
+took 15.4 CPU-minutes.
 
 .. list-table::
    :header-rows: 1
@@ -375,22 +422,22 @@ with the repeated noise runs in place of the first ones, took 20.4 CPU-minutes.
      - CPU seconds per run
    * - trim
      - 6
-     - 99 to 105
+     - 67 to 76
    * - tia
      - 6
-     - 10 to 14
+     - 7 to 12
    * - noise
      - 6
-     - 28 to 47
+     - 20 to 33
    * - noise_schematic
      - 6
-     - 24 to 37
+     - 20 to 31
    * - comparator
      - 6
-     - 9 to 17
+     - 9 to 16
    * - bias
      - 6
-     - 4 to 4
+     - 3 to 3
    * - tune
      - 6
      - 3 to 3

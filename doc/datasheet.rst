@@ -110,10 +110,10 @@ costs sensitivity.
 Current
 -------
 
-At 1.8 V, 27 C, typical, the receive bench draws 8.31 uA from VDD and IBIAS together with CLK running. The
-sequencer is simulated in d_cosim there and draws nothing, so its share is taken from the routed netlist. With
-its clock gated after READY it draws 0.52 uA at 1 MHz (``flow/idle_power.tcl`` on the typical library, run by
-the flow bench), for 8.83 uA in all.
+At 1.8 V, 27 C, typical, the receive bench draws 8.75 uA from VDD and IBIAS together with CLK running, of which
+the DAC's reference takes about 0.5 uA. The sequencer is simulated in d_cosim there and draws nothing, so its
+share is taken from the routed netlist. With its clock gated after READY it draws 0.52 uA at 1 MHz
+(``flow/idle_power.tcl`` on the typical library, run by the flow bench), for 9.27 uA in all.
 
 Model
 -----
@@ -163,17 +163,19 @@ which follows Rb's mismatch, is carried by the yield sweep below.
 The model's baseband step after a 0.2 us mark at -50 dBm is compared with the same step of the whole chain on
 transistors (model_agreement).
 
-At ss, 85 C the model's error rate rises again above about -47 dBm, to 5e-4 at -45 dBm. After a long run of
-strong marks Rb's shift and the TIA's tail still stand near the threshold at the next space's decision instant,
-which the model takes 1.6 us before the sampling point, as for a mark. The receive bench's two marks at -50 dBm
-are decided correctly at every corner, and no longer run of strong marks is simulated on transistors.
+At ss, 85 C the model's error rate rises again above about -47 dBm, to 2.4e-5 at -47 dBm, 1.4e-2 at -46 dBm and
+0.36 at -45 dBm, and at ss, -20 C to 1.1e-4 at -45 dBm. After a long run of strong marks Rb's shift and the TIA's
+tail still stand near the threshold at the next space's decision instant, which the model takes 1.6 to 1.8 us
+before the sampling point, as for a mark. The receive bench's two marks at -50 dBm are decided correctly at every
+corner, and no longer run of strong marks is simulated on transistors. The upper end of the input range is
+therefore about -47 dBm at ss, 85 C in the model, and is not a row of the specification.
 
 Results
 -------
 
-det_core is simulated extracted (capacitance only) and the other blocks from their schematics. Every figure
-comes from the sign-off in the clean-clone CI run at commit 4df076e unless its row says otherwise, and the worst
-corner is named. The trim rows hold 30 mismatch samples at each slow corner.
+det_core is simulated extracted (capacitance only) and the other blocks from their schematics, with the top
+level's estimated wire loads. Every figure comes from the sign-off in the clean-clone CI run at commit c94bb36 unless
+its row says otherwise, and the worst corner is named. The trim rows hold 30 mismatch samples at each slow corner.
 
 .. list-table::
    :header-rows: 1
@@ -187,23 +189,23 @@ corner is named. The trim rows hold 30 mismatch samples at each slow corner.
      - Status
    * - Sensitivity at BER 1e-3, highest trimmed threshold
      - at most -55 dBm
-     - -55.24 dBm
-     - -54.16 dBm
-     - ss, 85 C
+     - -54.58 dBm
+     - -53.56 dBm
+     - ff, 85 C
      - model
-     - unmet at ss and at ff, 85 C, pending
+     - met only at ss, -20 C, pending
    * - Sensitivity, stretch
      - at most -62 dBm
-     - -55.24 dBm
-     - -54.16 dBm
-     - ss, 85 C
+     - -54.58 dBm
+     - -53.56 dBm
+     - ff, 85 C
      - model
      - missed (stretch)
    * - Model against transistors, step at -50 dBm
      - within 1.5 dB
-     - -0.58 dB
-     - -1.27 dB
-     - ff, -20 C
+     - -0.94 dB
+     - -0.94 dB
+     - tt
      - model and transistors
      - met
    * - 6-bit pattern at -55 dBm, typical
@@ -222,14 +224,14 @@ corner is named. The trim rows hold 30 mismatch samples at each slow corner.
      - met
    * - Receive current, 1.8 V, 27 C
      - at most 15 uA
-     - 8.31 uA
+     - 8.75 uA
      -
      - tt
      - transistors
      - met
    * - Receive current, stretch
      - at most 8 uA
-     - 8.31 uA
+     - 8.75 uA
      -
      - tt
      - transistors
@@ -237,35 +239,35 @@ corner is named. The trim rows hold 30 mismatch samples at each slow corner.
    * - Trimmed threshold above the no-input level, 30 dies
      - at least 1 LSB
      -
-     - 1.31 LSB
-     - ss, 85 C
+     - 1.28 LSB
+     - ss, -20 C, die 23
      - transistors
      - met
    * - Signal at -55 dBm above the threshold, 30 dies
      - at least 0 LSB
      -
-     - 0.05 LSB
-     - ss, -20 C
+     - 0.40 LSB
+     - ss, 85 C, die 7
      - transistors
      - met
    * - Sequencer code against a slow sweep
      - within 1 LSB
      - 0 LSB
-     - 0 LSB
-     - five corners
+     - -1 LSB
+     - ff, 85 C
      - transistors
      - met
    * - TIA phase margin
      - at least 60 deg
-     - 87.1 deg
-     - 86.6 deg
+     - 86.9 deg
+     - 86.4 deg
      - ss, -20 C
      - transistors
      - met
    * - Bias loop phase margin
      - at least 60 deg
-     - 66.6 deg
-     - 63.8 deg
+     - 65.4 deg
+     - 62.3 deg
      - ff, -20 C
      - transistors
      - met
@@ -317,37 +319,37 @@ corner is named. The trim rows hold 30 mismatch samples at each slow corner.
    * - Detector minus replica current at V_X, drawn core alone
      - -110 to -15 nA
      - -53.1 nA
-     - -86.2 nA
-     - ff, 85 C
+     - -25.4 nA
+     - ss, -20 C
      - met
    * - Detector current under -50 dBm with Scal closed, 30 dies
      - within 0.25 LSB
      -
-     - 0.19 LSB
-     - ss, -20 C
+     - 0.21 LSB
+     - ss, -20 C, die 10
      - met
    * - Gate shift from Scal's charge once READY is high, 30 dies
      - within 0.1 LSB
      -
-     - 0.003 LSB
-     - ss, 85 C
+     - -0.002 LSB
+     - ss, 85 C, die 10
      - met
    * - No-input code of the nominal die
      - 14 to 16
-     - 18.3
-     - 21.4
-     - ff, -20 C
-     - unmet, pending
+     - 15.48 
+     - 14.50 
+     - ss, -20 C
+     - met
    * - Noise referred to the detector current, 10 Hz to 500 kHz (.noise, an estimate)
      - at most 1.2 nA
      - 1.11 nA
-     - 1.15 nA
+     - 1.14 nA
      - ff, -20 C
      - met
    * - Transimpedance peaking just above the trip
      - at most 3 dB
-     - 0 dB
-     - 0.59 dB
+     - 0.00 dB
+     - 0.05 dB
      - ss, -20 C
      - met
 
@@ -365,52 +367,54 @@ The model's figures at each corner, from the same run:
      - Comparator delay
      - Step error
    * - tt
-     - -55.24 dBm
-     - -56.76 dBm
-     - 17.7 nA
-     - 4.91 nA
+     - -54.58 dBm
+     - -55.93 dBm
+     - 16.5 nA
+     - 5.36 nA
      - 1.09 nA
-     - 1.44 us
-     - -0.58 dB
+     - 1.77 us
+     - -0.94 dB
    * - ss, -20 C
-     - -54.43 dBm
-     - -55.75 dBm
-     - 21.9 nA
-     - 7.75 nA
-     - 1.12 nA
-     - 1.68 us
-     - -0.23 dB
-   * - ss, 85 C
-     - -54.16 dBm
-     - -55.55 dBm
-     - 13.2 nA
-     - 4.34 nA
-     - 1.05 nA
-     - 1.60 us
-     - -0.29 dB
-   * - ff, -20 C
      - -55.29 dBm
-     - -56.75 dBm
-     - 18.7 nA
-     - 5.28 nA
-     - 1.13 nA
-     - 1.54 us
-     - -1.27 dB
+     - -56.65 dBm
+     - 23.2 nA
+     - 6.58 nA
+     - 1.10 nA
+     - 1.58 us
+     - -0.41 dB
+   * - ss, 85 C
+     - -53.95 dBm
+     - -55.32 dBm
+     - 13.5 nA
+     - 4.61 nA
+     - 1.05 nA
+     - 1.82 us
+     - -0.63 dB
+   * - ff, -20 C
+     - -54.36 dBm
+     - -55.70 dBm
+     - 17.2 nA
+     - 6.28 nA
+     - 1.12 nA
+     - 1.73 us
+     - -0.73 dB
    * - ff, 85 C
-     - -54.40 dBm
-     - -55.87 dBm
-     - 11.0 nA
-     - 3.24 nA
-     - 1.07 nA
-     - 1.45 us
-     - -0.31 dB
+     - -53.56 dBm
+     - -54.95 dBm
+     - 11.4 nA
+     - 4.45 nA
+     - 1.08 nA
+     - 1.79 us
+     - -0.75 dB
 
-Over the 30 dies at ss, 1.62 V the settled -55 dBm signal is 18.1 to 25.7 nA at -20 C and 11.2 to 15.6 nA at
-85 C. The no-input level has a sigma of 3.35 codes (24.5 nA) at -20 C and 4.73 codes (20.1 nA) at 85 C. The LSB
-differs between dies by 6.4% and 4.4% sigma. Rb spreads from 25.8 kOhm to 56.1 kOhm and from 23.2 kOhm to
-42.3 kOhm. The sequencer's code matches the slow sweep on every die at -20 C and on 24 of 30 at 85 C. On the
-other 6 it ends one code below the sweep, because its final checks decide later after each code step than the
-sweep reads.
+Over the 30 dies at ss, 1.62 V the settled -55 dBm signal is 18.2 to 25.3 nA at -20 C and 11.2 to 15.5 nA at 85 C.
+The no-input level has a sigma of 3.67 codes (24.3 nA) at -20 C and 4.31 codes (19.9 nA) at 85 C, so the 15 codes
+either side of the centre span 4.06 and 3.47 sigmas. The LSB is 6.41 to 6.84 nA and 4.49 to 4.76 nA, and differs
+between dies by 1.5% and 1.2% sigma. Rb spreads from 25.8 kOhm to 56.1 kOhm and from 23.2 kOhm to 42.3 kOhm. The
+threshold stands 1.28 to 2.27 LSB and 1.33 to 2.24 LSB above the no-input level, and the signal 0.84 to 2.44 LSB
+and 0.40 to 1.88 LSB above the threshold. The sequencer's code matches the slow sweep on 25 of 30 dies at -20 C and
+on 19 of 30 at 85 C. On the others it ends one code below the sweep, because its final checks decide later after
+each code step than the sweep reads.
 
 Yield
 -----
@@ -418,9 +422,9 @@ Yield
 ``make yield`` runs the model bench at the five corners and then draws 2000 dies at each slow corner, each with
 its own no-input level, signal in LSB (both with the mean and sigma of the trim rows' 30 dies) and decision
 error (from the model's spread). A die is dead when its threshold code leaves the DAC range. The figures below
-come from ``make yield TRIM_RUNS=...`` at commit cf60d3e, with the trim dies of the clean-clone CI run at commit
-4df076e and seed 1. The worst drawn die reaches -53.59 dBm at -20 C and -53.54 dBm at 85 C, and every drawn die
-that is alive reaches -53 dBm.
+come from ``make yield TRIM_RUNS=...`` with the trim dies of the clean-clone CI run at commit c94bb36 and seed 1
+(the sweep's reading of the DAC's unit gate was mended after that commit, which moves no figure). The worst drawn
+die reaches -54.49 dBm at -20 C and -53.20 dBm at 85 C.
 
 .. list-table::
    :header-rows: 1
@@ -432,20 +436,20 @@ that is alive reaches -53 dBm.
      - 99th percentile
    * - ss, -20 C
      - 0
-     - 82.4%
-     - -55.70 dBm
-     - -54.13 dBm
+     - 98.95%
+     - -56.39 dBm
+     - -54.99 dBm
    * - ss, 85 C
-     - 3 (0.15%)
-     - 79.7%
-     - -55.60 dBm
-     - -54.13 dBm
+     - 2 (0.1%)
+     - 62.45%
+     - -55.22 dBm
+     - -53.98 dBm
 
 Plots
 -----
 
 Each plot is made by ``make plots`` (``doc/plots.py``) from the sign-off in the clean-clone CI run at commit
-4df076e, and names its run in a footer. The receive and loop-gain plots rerun that run's decks with their
+c94bb36, and names its run in a footer. The receive and loop-gain plots rerun that run's decks with their
 waveforms written.
 
 .. figure:: ber.png
@@ -471,8 +475,11 @@ waveforms written.
 Pending
 -------
 
-The rows that are not met stand in ``signoff/pending`` with their reasons. The sensitivity misses -55 dBm by up
-to 0.84 dB on the nominal die at ss, 85 C, after three recorded attempts (design note on the sensitivity at the
-slow and hot corners), and the no-input code of the nominal die sits at 18.3 at typical and
-21.4 at ff, -20 C against 14 to 16. The DAC reference follows the poly resistor's corner, the LSB's spread
-between dies exceeds its 3% budget, and a whole calibration under a -50 dBm pattern has not been run.
+The rows that are not met stand in ``signoff/pending`` with their reasons. The sensitivity meets -55 dBm on the
+nominal die only at ss, -20 C and misses by up to 1.44 dB at ff, 85 C, after seven recorded attempts (design notes
+on the sensitivity at the slow and hot corners and on the DAC reference set by a ratio of resistors). The
+threshold's guard, final checks of many samples and Rb's spread over dies are not built yet. At 85 C the DAC range
+spans fewer offset sigmas than the 3.5 asked of it, because a larger LSB there would leave the weakest die's signal
+below its threshold. The model's error rate rises again above about -47 dBm at ss, 85 C (see Model), which no row covers. The trim and
+receive benches' carrier runs were not checked for their time step, and a whole calibration under a -50 dBm
+pattern has not been run.

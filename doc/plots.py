@@ -157,7 +157,7 @@ def model_corner(run, corner):
     folder = Path(run) / "spec" / "model" / corner
     values = model_values(folder)
     try:
-        fingers = probes(read_text(folder / "cells.spice"))["fingers"]
+        fingers = probes(read_text(folder / "cells.spice"), read_text(ROOT / "spice" / "wake_rx.spice"))["fingers"]
         return model_bench.parameters(values, fingers, model_bench.blocking_capacitance(ROOT),
                                       model_bench.final_samples(ROOT))
     except BenchError as error:

@@ -45,7 +45,7 @@ def model_corner(folder, corner, bench):
     values = {}
     for log in logs:
         values.update(read_values(log.read_text()))
-    fingers = probes(cells.read_text())["fingers"]
+    fingers = probes(cells.read_text(), (ROOT / "spice" / "wake_rx.spice").read_text())["fingers"]
     return bench.parameters(values, fingers, bench.blocking_capacitance(ROOT), bench.final_samples(ROOT))
 
 

@@ -21,25 +21,26 @@ until the comparator trips, then adds a static margin in LSBs.
 ## Results
 
 det_core is drawn (`layout/det_core.tcl`) and every bench simulates it extracted, capacitance only; the other
-blocks are their schematics. The sensitivity and the model's agreement come from the error and noise model
-(`model/`), whose parameters the `model` bench takes from runs of the receiver at each corner. The figures come from
-the sign-off in a clean-clone run of `.ci/run` at commit 4df076e, whose trim rows hold 30 mismatch samples at each
-slow corner. The datasheet (`doc/datasheet.rst`) gives the model's figures at every corner.
+blocks are their schematics, with an estimated wire load on every net outside the drawn core. The sensitivity and
+the model's agreement come from the error and noise model (`model/`), whose parameters the `model` bench takes
+from runs of the receiver at each corner. The figures come from the sign-off in a clean-clone run of `.ci/run` at
+commit c94bb36, whose trim rows hold 30 mismatch samples at each slow corner. The datasheet (`doc/datasheet.rst`)
+gives the model's figures at every corner.
 
 | Row | Limit | Typical | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| Sensitivity at BER 1e-3, highest trimmed threshold | at most -55 dBm | -55.24 dBm | -54.16 dBm | ss_hot | model | unmet at ss_cold, ss_hot and ff_hot, pending |
-| Sensitivity, stretch | at most -62 dBm | -55.24 dBm | -54.16 dBm | ss_hot | model | missed (stretch) |
-| Model against transistors, step at -50 dBm | within 1.5 dB | -0.58 dB | -1.27 dB | ff_cold | model | met |
+| Sensitivity at BER 1e-3, highest trimmed threshold | at most -55 dBm | -54.58 dBm | -53.56 dBm | ff_hot | model | met only at ss_cold, pending |
+| Sensitivity, stretch | at most -62 dBm | -54.58 dBm | -53.56 dBm | ff_hot | model | missed (stretch) |
+| Model against transistors, step at -50 dBm | within 1.5 dB | -0.94 dB | -0.94 dB | tt | model | met |
 | 6-bit pattern at -55 dBm, typical | 6 bits | 6 bits | | tt | transistors | met |
 | 6-bit pattern at -50 dBm, every corner | 6 bits | 6 bits | 6 bits | all five | transistors | met |
-| Receive current, 1.8 V, 27 C | at most 15 uA | 8.31 uA | | tt | transistors | met |
-| Receive current, stretch | at most 8 uA | 8.31 uA | | tt | transistors | missed (stretch) |
-| TIA phase margin | at least 60 deg | 87.1 deg | 86.6 deg | ss_cold | transistors | met |
-| Bias loop phase margin | at least 60 deg | 66.6 deg | 63.8 deg | ff_cold | transistors | met |
-| Trimmed threshold above the no-input level, 30 dies | at least 1 LSB | | 1.31 LSB | ss_hot | transistors | met |
-| Signal at -55 dBm above the threshold, 30 dies | at least 0 LSB | | 0.05 LSB | ss_cold | transistors | met |
-| Sequencer code against a slow sweep | within 1 LSB | 0 LSB | 0 LSB | five corners | transistors | met |
+| Receive current, 1.8 V, 27 C | at most 15 uA | 8.75 uA | | tt | transistors | met |
+| Receive current, stretch | at most 8 uA | 8.75 uA | | tt | transistors | missed (stretch) |
+| TIA phase margin | at least 60 deg | 86.9 deg | 86.4 deg | ss_cold | transistors | met |
+| Bias loop phase margin | at least 60 deg | 65.4 deg | 62.3 deg | ff_cold | transistors | met |
+| Trimmed threshold above the no-input level, 30 dies | at least 1 LSB | | 1.28 LSB | ss_cold | transistors | met |
+| Signal at -55 dBm above the threshold, 30 dies | at least 0 LSB | | 0.40 LSB | ss_hot | transistors | met |
+| Sequencer code against a slow sweep | within 1 LSB | 0 LSB | -1 LSB | ff_hot | transistors | met |
 | Logic bench failures | 0 | 0 | | | logic | met |
 | Unknown outputs after reset | 0 | 0 | | | logic | met |
 | Route violations, OpenROAD | 0 | 0 | | | flow | met |
@@ -48,69 +49,74 @@ slow corner. The datasheet (`doc/datasheet.rst`) gives the model's figures at ev
 
 | Project row | Limit | Typical | Worst | Where | Status |
 |---|---|---|---|---|---|
-| Detector minus replica current at V_X, drawn core (DR2) | -110 to -15 nA | -53.1 nA | -86.2 nA | ff_hot | met |
-| Detector current under -50 dBm with Scal closed, 30 dies (DR27, DR31) | within 0.25 LSB | | 0.19 LSB | ss_cold | met |
-| Gate shift from Scal's charge once READY is high, 30 dies (DR27) | within 0.1 LSB | | 0.003 LSB | ss_hot | met |
-| No-input code of the nominal die (DR19, DR28) | 14 to 16 | 18.3 | 21.4 | ff_cold | unmet, pending |
-| Noise referred to the detector current, 10 Hz to 500 kHz (.noise, an estimate) | at most 1.2 nA | 1.11 nA | 1.15 nA | ff_cold | met |
-| Transimpedance peaking just above the trip | at most 3 dB | 0 dB | 0.59 dB | ss_cold | met |
+| Detector minus replica current at V_X, drawn core (DR2) | -110 to -15 nA | -53.1 nA | -25.4 nA | ss_cold | met |
+| Detector current under -50 dBm with Scal closed, 30 dies (DR27, DR31) | within 0.25 LSB | | 0.21 LSB | ss_cold | met |
+| Gate shift from Scal's charge once READY is high, 30 dies (DR27) | within 0.1 LSB | | -0.002 LSB | ss_hot | met |
+| No-input code of the nominal die (DR19, DR28, DR40) | 14 to 16 | 15.48 | 14.50 | ss_cold | met |
+| Noise referred to the detector current, 10 Hz to 500 kHz (.noise, an estimate) | at most 1.2 nA | 1.11 nA | 1.14 nA | ff_cold | met |
+| Transimpedance peaking just above the trip | at most 3 dB | 0 dB | 0.05 dB | ss_cold | met |
 
 The model judges the nominal die at its highest trimmed threshold: one LSB, MARGIN 1, the calibration offset
-(0.29 LSB) and three sigmas of the calibration's decision spread, with the comparator's delay at that overdrive
-(1.4 to 1.7 us, measured on the transistors) taken from the 3.5 us sampling point. It meets -55 dBm at tt
-(-55.24 dBm) and ff_cold (-55.29 dBm) and misses at ss_cold (-54.43 dBm), ss_hot (-54.16 dBm) and ff_hot
-(-54.40 dBm). Over dies drawn from the trim rows' spread, `make yield` puts 82.4% of dies at ss_cold and
-79.7% at ss_hot at -55 dBm or better (datasheet, Yield). The sequencer now takes every decision by a
-majority of comparator samples spaced one clock cycle apart, 3 for each SAR step and 15 for each final check,
-which the model puts at 0.24 to 0.45 dB of sensitivity against a single sample. The detectors' flicker below
-20 kHz holds still through a calibration, so more samples gain little. The three attempts on the row are in
-the design note on the sensitivity at the slow and hot corners.
+(0.29 to 0.30 LSB) and three sigmas of the calibration's decision spread, with the comparator's delay at that
+overdrive (1.6 to 1.8 us, measured on the transistors) taken from the 3.5 us sampling point. It meets -55 dBm at
+ss_cold (-55.29 dBm) and misses at tt (-54.58 dBm), ff_cold (-54.36 dBm), ss_hot (-53.95 dBm) and ff_hot
+(-53.56 dBm). The model bench runs its carriers with the largest time step a hundredth of a carrier period, since
+the simulator's own steps left the whole chain's step at ff_cold 1.3 dB above its figure at 1 ps (see the note on the time step of
+the carrier runs). The seven recorded attempts on the row are in the design notes on the sensitivity at the slow
+and hot corners and on the DAC reference. At ss_hot the model's error rate rises again above about -47 dBm (0.36 at
+-45 dBm), because a run of strong marks leaves Rb's shift and the TIA's tail near the threshold at the next space;
+no row covers the upper end of the input range, and `signoff/pending` lists it.
+
+The DAC's units stand above a diode of 73 units by a ratio of matched res_xhigh_po segments times gate voltages,
+and the pedestal is 58 units on a lower tap of that divider (see the note on the DAC reference set by a ratio of
+resistors). The LSB is 6.56 nA at ss_cold and 4.60 nA at ss_hot, 15% smaller at -20 C than the earlier
+reference's, and moves by at most 2.8% between the poly resistor corners. The nominal die trips at 14.50 to 15.48
+over the five corners and at 14.50 to 14.84 at the corner crossings.
 
 Rb, the gate's bias resistor, is a short MOS of 17 to 35 kOhm (nominal over the corners), so its rectified shift of
 the gate settles in about a microsecond with the board's 22 pF and adds to the signal. The trim bench and the model
 bench add that settled part to the direct conversion of a short carrier run, from the current that Rb draws
 through the blocking capacitor (see the note on the trim signal from Rb's settled shift, which checks it against
-4.6 us carrier runs). The receive bench sends the pattern 011000.
+4.6 us carrier runs). The receive bench sends the pattern 011000, and the gate's shift after its two marks at
+-50 dBm is at most 0.247 LSB (ss_cold).
 
-Over 30 dies at ss, 1.62 V the settled -55 dBm signal is 11.2 to 15.6 nA at 85 C and 18.1 to 25.7 nA at -20 C. The
-no-input level has a sigma of 4.73 codes (20.1 nA) at 85 C and 3.35 codes (24.5 nA) at -20 C, and all 60 dies lie
-within the DAC range. The LSB differs between dies by 4.4% and 6.4% sigma, against a budget of 3%. The SAR ends on
-the slow sweep's code on every die at -20 C and on 24 of 30 at 85 C. On the other 6 it ends one code below, because
-its final checks decide 4 to 18 us after each code step and the sweep reads each code at 3.9 us. The macro
-presents 61.8 fF to 64.7 fF at RFIN over the corners (the tune bench, which CI does not run, by `signoff sim` at
-each corner at commit 04de13a), and the series inductor is 30.57 nH, centred between them. The sequencer draws
-0.52 uA with its clock gated (the flow bench's figure on the routed netlist), which the receive bench does not
-include.
+Over 30 dies at ss, 1.62 V the settled -55 dBm signal is 11.2 to 15.5 nA at 85 C and 18.2 to 25.3 nA at -20 C. The
+no-input level has a sigma of 4.31 codes (19.9 nA) at 85 C and 3.67 codes (24.3 nA) at -20 C, so the 15 codes either side of
+the centre span 3.47 and 4.06 sigmas, and all 60 dies lie within the DAC range. The LSB differs between dies by 1.2% and
+1.5% sigma, against a budget of 3%. Rb spreads from 25.8 to 56.1 kOhm at -20 C. The SAR ends one code below the slow sweep on
+11 of 30 dies at 85 C and 5 of 30 at -20 C, because its final checks decide 4 to 18 us after each code step and the sweep reads
+each code at 3.9 us. The macro presents 61.8 fF to 64.7 fF at RFIN over the corners (the tune bench, which CI does not run,
+by `signoff sim` at each corner at commit 04de13a), and the series inductor is 30.57 nH, centred between them. The sequencer draws 0.52 uA with its clock gated (the flow bench's figure on the routed
+netlist), which the receive bench does not include.
 
 No block is self-biased. Every bias current comes from the 1 uA IBIAS reference through bias_gen's nfet mirrors.
 The VBP loop (a pfet unit, its drain node with CLOOP and an nfet follower) is a negative-feedback regulator whose
 leg and pull-down currents are mirrored from IBIAS, so it has no zero-current state. The `bias` bench opens it
-inside the whole receiver, with all 56 VBP gates at their operating points.
+inside the whole receiver, with all 48 VBP gates at their operating points.
 
 The corner crossings (slow and fast transistors against the opposite poly resistors and MIM capacitors, and fast
-devices at the low supply) were run once outside CI with `make crossings` at commit 024a1f0 (see Corner
-crossings), and not again since. The loops, the core and the input capacitance hold there, but the DAC's LSB
-follows the poly resistor corner, so the no-input code and the trim rows miss when the passives cross the
-transistors. `signoff/pending` lists every unmet row with its reason.
+devices at the low supply) were run outside CI with `make crossings` (see Corner crossings), and every row is met
+there. `make range` ran 30 dies at ff_cold, and none is out of the DAC range. `signoff/pending` lists every unmet
+row with its reason.
 
-Wall time of each run of each bench in the clean-clone CI run at commit 4df076e, with all 8 cores busy (one
+Wall time of each run of each bench in the clean-clone CI run at commit c94bb36, with all 8 cores busy (one
 ngspice thread a run, so about its CPU time):
 
 | Bench | Runs in a sign-off | Minutes per run |
 |---|---|---|
-| receive | 6 | 14.9 to 15.6 |
-| trim | 65 | 1.1 to 1.5 |
-| model | 5, and 5 more for its planted fault | 1.2 to 1.7 |
-| tia | 5, and 5 more for its planted fault | 0.1 to 0.24 |
-| noise | 5 | 0.2 to 0.7 |
-| bias, det_core | 5 each | under 0.1 |
+| receive | 6 | 14.9 to 16.1 |
+| trim | 65 | 1.1 to 1.6 |
+| model | 5 | 2.3 to 2.6 |
+| tia | 5, and 5 more for its planted fault | 0.1 to 0.2 |
+| noise | 5 | 0.4 to 0.5 |
+| bias, det_core | 5 each, and det_core 5 more for its planted fault | under 0.1 |
 | logic | 1 | 0.6 |
 | flow | 1 | 2.9 |
 
-That run of `.ci/run` took 29.5 minutes and 174.6 CPU-minutes, against the 200 allowed, with other jobs on the
-machine. The clean-clone run at commit b924876, which adds only this table, the datasheet and the plot generator,
-took 24.8 minutes and 157.2 CPU-minutes on an otherwise idle machine and gave the same rows, with all three
-planted faults caught.
+That run of `.ci/run` took 27.3 minutes and 195.7 CPU-minutes, against the 200 allowed, on an otherwise idle
+machine. The model bench's carrier runs at a hundredth of a carrier period cost about 1 CPU-minute a run more than
+before, and the DAC's reference and the wire loads about 10% more on every whole-receiver run (see the note on the
+sign-off over its CPU budget), so the margin is small.
 
 ## Sign-off
 
@@ -126,7 +132,8 @@ core alone: DRC, LVS and the detector minus replica current at V_X at the five c
 |---|---|
 | `make typical` | builds everything, then runs the whole receiver at typical (-50 and -55 dBm) and prints its figures |
 | `make test` | builds everything, runs the unit tests, then `signoff run` on `signoff/det_core.toml` and on `signoff/bisquarewake.toml`, and prints `signoff/pending` |
-| `make crossings` | runs each block's shortest bench without mismatch at the corner crossings of `benches/crossings.toml`, outside CI (about 30 CPU-minutes) |
+| `make crossings` | runs each block's shortest bench without mismatch at the corner crossings of `benches/crossings.toml`, outside CI (about 20 CPU-minutes) |
+| `make range` | runs the trim bench on 30 dies at ff_cold, outside CI, and counts the dies out of the DAC range |
 | `make plots` | renders the drawn core to `doc/det_core_layout.png` and the datasheet's plots from the last sign-off run (`SIGNOFF_RUN`, by default `build/signoff/bisquarewake`); the receive and loop-gain plots rerun their sign-off decks with waveforms written, about 15 CPU-minutes |
 | `make yield` | runs the model bench at the five corners and the yield sweep over dies drawn from the trim rows of the last sign-off run (`TRIM_RUNS`), outside CI |
 
