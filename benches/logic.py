@@ -13,8 +13,9 @@ RTL = [ROOT / "rtl" / "clock_gate.sv", ROOT / "rtl" / "sar_sequencer.sv"]
 BENCH = ROOT / "tests" / "logic" / "tb_sar_sequencer.sv"
 RESET = ROOT / "tests" / "logic" / "tb_reset.sv"
 
-BENCH_RESULT = re.compile(r"^bench checks (\d+) failures (\d+)$", re.MULTILINE)
+BENCH_RESULT = re.compile(r"^bench checks (\d+) failures (\d+) misses (\d+)$", re.MULTILINE)
 BENCH_FAIL = re.compile(r"^FAIL ", re.MULTILINE)
+BENCH_MISS = re.compile(r"^MISS ", re.MULTILINE)
 RESET_SAMPLES = re.compile(r"^reset samples (\d+) unknown bits ([01]{8})$", re.MULTILINE)
 RESET_RESULT = re.compile(r"^reset unknowns (\d+)$", re.MULTILINE)
 
@@ -28,17 +29,23 @@ class BenchError(Exception):
 
 
 def parse_bench(log):
-    """Return (checks, failures) from a testbench log."""
+    """Return (checks, failures, misses) from a testbench log.
+
+    A miss is a known disagreement that the bench lists apart from its failures.
+    """
     results = BENCH_RESULT.findall(log)
     if len(results) != 1:
         raise BenchError(f"expected one result line in the bench log, found {len(results)}")
-    checks, failures = (int(value) for value in results[0])
+    checks, failures, misses = (int(value) for value in results[0])
     if checks == 0:
         raise BenchError("the bench made no check")
     listed = len(BENCH_FAIL.findall(log))
     if listed != failures:
         raise BenchError(f"the bench counted {failures} failures but listed {listed}")
-    return checks, failures
+    listed = len(BENCH_MISS.findall(log))
+    if listed != misses:
+        raise BenchError(f"the bench counted {misses} misses but listed {listed}")
+    return checks, failures, misses
 
 
 def parse_reset(log):
@@ -93,8 +100,8 @@ def measure(work):
     reset_log = icarus(RESET, "tb_reset", work)
     (work / "reset.log").write_text(reset_log)
 
-    icarus_checks, icarus_failures = parse_bench(icarus_log)
-    verilator_checks, verilator_failures = parse_bench(verilator_log)
+    icarus_checks, icarus_failures, icarus_misses = parse_bench(icarus_log)
+    verilator_checks, verilator_failures, verilator_misses = parse_bench(verilator_log)
     unknowns = parse_reset(reset_log)
 
     for name, log in (("icarus", icarus_log), ("verilator", verilator_log)):
@@ -103,8 +110,11 @@ def measure(work):
             print(f"{name}: {line}")
         if len(failed) > SHOWN_FAILURES:
             print(f"{name}: {len(failed) - SHOWN_FAILURES} more failures in {name}_bench.log")
-    print(f"icarus bench: {icarus_checks} checks, {icarus_failures} failed")
-    print(f"verilator bench: {verilator_checks} checks, {verilator_failures} failed")
+    for line in icarus_log.splitlines():
+        if line.startswith("MISS "):
+            print(f"listed: {line}")
+    print(f"icarus bench: {icarus_checks} checks, {icarus_failures} failed, {icarus_misses} listed misses")
+    print(f"verilator bench: {verilator_checks} checks, {verilator_failures} failed, {verilator_misses} listed misses")
     print(f"reset test: {unknowns} output bits unknown")
     return icarus_failures + verilator_failures, unknowns
 

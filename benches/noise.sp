@@ -233,7 +233,7 @@ foreach dev xmstacka xmstackb xmref xmped xmpedc xmc0 xmc1 xmc2 xmc3 xmc4 xmccal
   let flicker = flicker + onoise_total.m.xrx.xdac.{$dev}.msky130_fd_pr__nfet_01v8.1overf
 end
 let i = 18
-while i <= 76
+while i <= 80
   let pfet = (i = 55) | (i = 59) | (i = 63) | (i = 67) | (i = 71) | (i = 75)
   if pfet = 0
     let group = group + onoise_total.m.xrx.xdac.xm{$&i}.msky130_fd_pr__nfet_01v8

@@ -6,7 +6,7 @@
 .param vdd=1.8
 .param emf={sqrt(8*25*1e-3*pwr(10,prf_dbm/10))}
 .param tbit=4u
-.param tdata=211u
+.param tdata=307u
 .param tdelay=1.5u
 .param tedge=20n
 
@@ -79,5 +79,5 @@ xunit unitd xrx.dac_gate 0 0 sky130_fd_pr__nfet_01v8 W=2.2 L=4 nf=1 ad=0.638 as=
 * only what the measures read, since every saved vector is written at every carrier step
 .save v(ready) i(vdd) v(dout) v(rfin) v(xrx.vb) i(vcopy) i(vcopyup) i(vunit)
 
-.tran 2n 237u 0 20n
+.tran 2n 333u 0 20n
 .end

@@ -28,9 +28,26 @@ PRF_DBM = -55.0
 SCAL_PRF_DBM = -50.0
 CLOCK_START = 3e-6
 RESET_RELEASE = 4e-6
-REQUEST = 100e-6
-# the sequencer raises READY 98 to 99 cycles after the request
-READY_BY = REQUEST + 99e-6
+# The run starts from the operating point with the supply up, where the bias has already settled, so the
+# request need not wait the 100 us after a supply ramp that the receive bench shows.
+REQUEST = 10e-6
+CLOCK_PERIOD = 1e-6
+
+
+def sequencer_parameter(name, root=Path(__file__).resolve().parent.parent):
+    found = re.findall(rf"\bparameter int {name}\s*=\s*(\d+)", (root / "rtl" / "sar_sequencer.sv").read_text())
+    if len(found) != 1:
+        raise BenchError(f"rtl/sar_sequencer.sv sets {name} {len(found)} times, not once")
+    return int(found[0])
+
+
+def calibration_cycles(sar_samples, final_samples):
+    """Cycles from a request to READY: 4 to the rise of CAL, 42 + 5S + 2F to its fall, and 8 more."""
+    return 4 + 42 + 5 * sar_samples + 2 * final_samples + 8
+
+
+READY_BY = REQUEST + calibration_cycles(sequencer_parameter("SAR_SAMPLES"),
+                                        sequencer_parameter("FINAL_SAMPLES")) * CLOCK_PERIOD
 FORCE_START = READY_BY + 15e-6
 SWEEP_HIGH = FORCE_START
 MIDDLE_START = SWEEP_HIGH + WINDOW * STEP
@@ -253,8 +270,8 @@ def deck(header, netlist, root, vdd, probe):
         "* the default reltol leaves YR - YS uncertain by about a quarter of an LSB",
         ".options reltol=1e-4",
         "",
-        "* supply ramp and reference",
-        f"vdd vdd 0 pwl(0 0 2u {vdd})",
+        "* supply and reference",
+        f"vdd vdd 0 {vdd}",
         "iref vdd ibias 1u",
         "",
         "* -50 dbm with scal closed, then the sensitivity limit after release",

@@ -90,11 +90,11 @@ Operation
 After VDD reaches its level the bias needs about 50 us to settle, and a calibration request must come at least
 100 us after VDD is up. A rising edge of WAKE_CAL or TEST, seen through two flops, starts a calibration. CAL
 closes the calibration switch, which holds the detector gate at its bias, and sinks a calibration offset of
-about 0.29 LSB from the detector path. The sequencer then runs a 5-step SAR from the MSB. Each step is decided by
+0.15 LSB from the detector path. The sequencer then runs a 5-step SAR from the MSB. Each step is decided by
 a majority of 3 comparator samples taken one clock cycle apart, 6 cycles a step. The result r and the code
-above it are then decided once more, after one-code steps from below, each by a majority of 15 samples. The
-threshold code r + 1 + MARGIN is applied, CAL opens, and READY rises 95 cycles after CAL rose (about 99 us from
-the request pin at 1 MHz), unless the range flag is set. The range flag is raised when code 0 already trips,
+above it are then decided once more, after one-code steps from below, each by a majority of 63 samples. The
+threshold code r + 1 + MARGIN is applied, CAL opens, and READY rises 191 cycles after CAL rose (about 195 us
+from the request pin at 1 MHz), unless the range flag is set. The range flag is raised when code 0 already trips,
 when r is 31 or when the threshold code exceeds 31, and the previous code then stays in force.
 
 In test mode the sequencer sends a start bit, the range flag and the trip code r + 1 (MSB first) on SO after
@@ -146,8 +146,8 @@ the comparator's measured delay, so a bit that the comparator decides late count
 what a settled run of marks leaves at that instant.
 
 The threshold is taken at its highest over dies: one LSB of quantisation, MARGIN and the calibration offset,
-plus three sigmas of the calibration's decision spread. A majority of 15 samples narrows the white part of the
-noise by the square root of pi / 30, while the part below 20 kHz holds still through a calibration and is not
+plus three sigmas of the calibration's decision spread. A majority of 63 samples narrows the white part of the
+noise by the square root of pi / 126, while the part below 20 kHz holds still through a calibration and is not
 narrowed. With equal marks and spaces the raw error rate is
 
 .. math::

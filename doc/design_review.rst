@@ -4,7 +4,7 @@ Design review
 The plan was read by reviewers who had no part in it. They worked cases through it by hand and by arithmetic from
 the kit's models; nothing was simulated at that stage. A second reading of the plan and the specification added
 DR13 to DR17. The first whole-receiver sign-off (schematic netlists, five corners, 2 x 30 trim samples) was then
-read in the same way, and its failing cases are DR18 to DR33. The corner crossings, run once outside CI, added DR34 to DR36, and a reading of the corners, the drawn core and the trim precision added DR37 to DR47, of which DR37, DR40, DR42 and DR45 are covered so far. Each finding below names the failing case, its severity, the fix, and the bench or run that covers it.
+read in the same way, and its failing cases are DR18 to DR33. The corner crossings, run once outside CI, added DR34 to DR36, and a reading of the corners, the drawn core and the trim precision added DR37 to DR47. Each finding below names the failing case, its severity, the fix, and the bench or run that covers it.
 A finding whose bench is not built yet names the bench that will cover it, and stands in the pending list.
 
 .. list-table::
@@ -249,7 +249,8 @@ A finding whose bench is not built yet names the bench that will cover it, and s
      - high
      - G, through Rb and Scal, and the replica gates take VB from one node, held by 3.3 pF of MIM, which settles by
        50 us, before the calibration at 100 us.
-     - ``receive`` and ``trim`` both power up and calibrate at 100 us at every corner.
+     - ``receive`` powers up and calibrates at 100 us at every corner. ``trim`` starts from the operating point
+       with the supply up and calibrates at 10 us, and its fixed-code check catches an unsettled calibration.
    * - DR31
      - Scal is weakest at ss, 85 C and 1.62 V.
      - medium
@@ -260,7 +261,7 @@ A finding whose bench is not built yet names the bench that will cover it, and s
        boundary.
      - medium
      - The sequencer's final decisions of r and r + 1 are each taken after a one-code step from below, as in the slow
-       sweep, and each is a majority of 15 samples spaced one clock cycle apart.
+       sweep, and each is a majority of 63 samples spaced one clock cycle apart (DR44).
      - ``logic``: dies 0.02 LSB either side of a boundary with a comparator model that has memory; ``trim``:
        sar_error_lsb in every die.
    * - DR33
@@ -305,6 +306,28 @@ A finding whose bench is not built yet names the bench that will cover it, and s
        gate are ports of their blocks for it. The TIA bench carries the same loads on X and Y.
      - Every row, in CI. Before the DAC's reference was rebuilt, the loads moved the model's sensitivity by
        -0.1 to +0.2 dB and the step agreement at ff, -20 C from -1.27 dB to -1.50 dB.
+   * - DR38
+     - The trimmed threshold stood 1.38 to 2.39 LSB above the no-input level at ss, -20 C and 1.54 to 2.43 LSB at
+       85 C, more than quantisation and the quarter-LSB calibration offset explain, and each 0.1 LSB costs about
+       0.17 dB at the worst die.
+     - high
+     - On one die with the DAC held, CAL high moves YR - YS by 0.289 LSB at -20 C and 0.295 LSB at 85 C (30 dies,
+       sigma below 0.01 LSB), which equals the DC offset current, so no other CAL-high shift exists. The four
+       series units carried 1.15/4 of a unit in weak inversion. The offset is now eight units, 0.147 to
+       0.154 LSB over the corners (see the note on the calibration offset and the threshold's guard).
+     - ``trim``: floor_margin_lsb over 30 dies at both slow corners (1.231 and 1.122 LSB lowest); ``model``:
+       sensitivity_dbm at the highest trimmed threshold.
+   * - DR39
+     - Rb spread from 25.8 to 56.1 kOhm over 30 dies at ss, -20 C, and the settled signal follows it, so the
+       weakest die's signal stood 16% below the median.
+     - high
+     - Rb is 3 um by 0.28 um, the largest area that keeps the macro input within 65 fF (64.88 fF at ff, -20 C),
+       with a 1.25 um by 5.6 um reference that holds 35 kOhm at ss, -20 C. Its range over 30 dies is 0.60 and
+       0.54 of the earlier one at -20 C and 85 C, not half, because a longer or wider Rb costs either the
+       capacitance budget or rectification (see the note on Rb's spread over dies). The gate's shift after the
+       receive bench's two marks is 0.2476 LSB at ss, -20 C against 0.2474 LSB before.
+     - ``trim``: rb_ohm and signal_na over 30 dies at both slow corners; ``receive`` at ss, -20 C; ``tune``
+       at every corner (by hand).
    * - DR40
      - The nominal die's no-input code is 21.4 at ff, -20 C, and a die above 29.6 codes (about 0.6% of dies) never
        raises READY. The trim rows run only at ss, so no row of the sign-off sees it.
@@ -314,6 +337,13 @@ A finding whose bench is not built yet names the bench that will cover it, and s
        five corners and from 14.50 to 14.84 at the crossings.
      - no_input_code at every corner; ``make range`` runs 30 dies at ff, -20 C outside CI and counts the dies out
        of range (Corner crossings page).
+   * - DR41
+     - The clean-clone CI took 189 of its 200 CPU-minutes before the model bench and its fault existed.
+     - medium
+     - The trim bench starts from the operating point and requests calibration at 10 us, which pays for the
+       longer final checks. The model's carrier runs are short marks. Each bench's CPU time in the clean-clone
+       run is given in the README.
+     - CPU_DR41
    * - DR42
      - The LSB falls 1.79 times from -20 C to 85 C while the offset sigma falls 1.26 times, so at -20 C the LSB is
        larger than the range needs, and every LSB of threshold spread costs signal there.
@@ -324,6 +354,25 @@ A finding whose bench is not built yet names the bench that will cover it, and s
        period), while ss, 85 C lost 0.2 dB and the ff corners 0.5 to 1.0 dB, where the LSB no longer shrinks
        with the low poly corner.
      - ``trim`` at both slow corners; ``model`` at every corner.
+   * - DR43
+     - A guard of 0.1 LSB against a decision error of either sign leaves no floor slack, and the band's top rises
+       to 2.2 to 2.3 LSB.
+     - high
+     - The guard is 0.15 LSB, the white part of the decision noise at three sigma (0.1 LSB with 63 samples) and
+       the 0.05 LSB that the trim bench's parts may disagree by. The band is 1.12 to 2.13 LSB over the 60 dies,
+       and the model takes the highest threshold as 1 LSB, MARGIN, the offset and three sigmas of the decision
+       spread with flicker, 2.43 to 2.54 LSB over the corners.
+     - ``trim``: floor_margin_lsb on every die; ``model`` at the highest threshold.
+   * - DR44
+     - A majority of four samples a decision leaves 0.11 to 0.15 LSB of decision noise, and the detectors'
+       flicker below 20 kHz stays fixed through a calibration.
+     - high
+     - The final checks of r and r + 1 are each a majority of 63 samples 1 us apart, sized from the model
+       bench's .noise runs so that the white part is 0.1 LSB or less at three sigma at every corner (ff, 85 C
+       needs 61). A calibration takes about 195 us. The model adds the decision spread, the flicker below
+       20 kHz included, to the highest threshold (0.094 to 0.127 LSB sigma).
+     - ``logic``: minority and majority upsets of a final check's 63 samples; ``model``: decision_spread_lsb and
+       sensitivity_dbm.
    * - DR45
      - A ratio near 1.5 does not span equal offset sigmas; equal spans need 1.26 and would raise the memory and
        Scal figures at -20 C in LSB.
@@ -335,3 +384,17 @@ A finding whose bench is not built yet names the bench that will cover it, and s
        2.2 LSB, below the threshold's worst placement of 2.3 LSB above the floor, so trim_below_signal would
        fail. The hot LSB was raised from 4.34 to 4.61 nA instead, and the shortfall is listed as pending.
      - ``trim`` at both slow corners; ``receive`` at ss, -20 C.
+   * - DR46
+     - Halving Rb's spread leaves at least 5.2 nA of the 7.6 nA signal range at -20 C.
+     - medium
+     - The settled -55 dBm signal spans 17.9 to 23.2 nA (5.3 nA) over 30 dies at ss, -20 C and 10.7 to 13.7 nA at
+       85 C. Its mean fell by 5% and 8%, so the weakest die did not gain, and the lowest signal margin at 85 C is
+       0.206 LSB.
+     - ``trim``: signal_na and rb_ohm over 30 dies at both slow corners.
+   * - DR47
+     - Eleven CPU-minutes remained for the model at five corners and under its fault, and a whole-chain mark
+       would take the total to 210 to 235 CPU-minutes.
+     - medium
+     - The model's conversion takes the trim bench's estimate of the settled part from a short run, and its fault
+       is aimed at the DC detector bench. CPU_DR47
+     - ``.ci/run``'s CPU time in each closing note.

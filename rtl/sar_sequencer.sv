@@ -1,6 +1,6 @@
 module sar_sequencer #(
     parameter int SAR_SAMPLES = 3,
-    parameter int FINAL_SAMPLES = 15
+    parameter int FINAL_SAMPLES = 63
 ) (
     input  logic       CLK,
     input  logic       RST_N,

@@ -29,8 +29,8 @@ def test_testbench_follows_the_sequencer_defaults():
 
 
 def test_bench_counts():
-    assert logic.parse_bench(case("logic_bench_fail.log")) == (412, 3)
-    assert logic.parse_bench(case("logic_bench_pass.log")) == (6966, 0)
+    assert logic.parse_bench(case("logic_bench_fail.log")) == (412, 3, 0)
+    assert logic.parse_bench(case("logic_bench_pass.log")) == (6966, 0, 1)
 
 
 def test_reset_counts():
@@ -40,9 +40,11 @@ def test_reset_counts():
 @pytest.mark.parametrize("log", [
     case("logic_bench_garbled.log"),
     "",
-    "bench checks 0 failures 0\n",
-    "bench checks 10 failures 1\n",
-    "bench checks 10 failures 0\nbench checks 10 failures 0\n",
+    "bench checks 0 failures 0 misses 0\n",
+    "bench checks 10 failures 1 misses 0\n",
+    "bench checks 10 failures 0 misses 1\n",
+    "bench checks 10 failures 0\n",
+    "bench checks 10 failures 0 misses 0\nbench checks 10 failures 0 misses 0\n",
     "bench timeout\n",
 ])
 def test_bench_bad_logs(log):

@@ -261,3 +261,20 @@ def test_trip_beyond_the_window_is_flagged():
     result = trim.figures(synthetic(no_input=5.0, code=25), VDD)
     assert result["trip_in_window"] == 0
     assert trim.figures(synthetic(), VDD)["trip_in_window"] == 1
+
+
+def test_calibration_length():
+    # the sequencer's note gives 98 to 99 cycles from the request to READY with 3 and 15 samples
+    assert trim.calibration_cycles(3, 15) == 99
+    assert trim.calibration_cycles(5, 15) == 109
+    assert trim.calibration_cycles(3, 63) == 195
+
+
+def test_sequencer_parameter(tmp_path):
+    (tmp_path / "rtl").mkdir()
+    (tmp_path / "rtl" / "sar_sequencer.sv").write_text("parameter int SAR_SAMPLES = 3,\nparameter int FINAL_SAMPLES = 63\n")
+    assert trim.sequencer_parameter("FINAL_SAMPLES", tmp_path) == 63
+    assert trim.sequencer_parameter("SAR_SAMPLES", tmp_path) == 3
+    (tmp_path / "rtl" / "sar_sequencer.sv").write_text("parameter int SAR_SAMPLES = 3\n")
+    with pytest.raises(trim.BenchError):
+        trim.sequencer_parameter("FINAL_SAMPLES", tmp_path)

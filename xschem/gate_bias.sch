@@ -32,14 +32,14 @@ C {lab_pin.sym} 20 30 0 0 {name=lMSCALs sig_type=std_logic lab=VB}
 C {lab_pin.sym} 20 0 0 0 {name=lMSCALb sig_type=std_logic lab=VSS}
 T {lvt, since vb sits near 0.58 v at ss -20 c; w 1.8 keeps the detector within 0.25 lsb under a -50 dbm carrier at ss with mismatch, for about 1.8 ff at g} 40 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MRB
-W=4
-L=0.15
+W=3
+L=0.28
 nf=2
 mult=1
-ad=0.58
+ad=0.435
 pd=0.58
-as=1.16
-ps=5.16
+as=0.87
+ps=4.16
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -49,16 +49,16 @@ C {lab_pin.sym} 20 270 0 0 {name=lMRBd sig_type=std_logic lab=G}
 C {lab_pin.sym} -20 300 0 1 {name=lMRBg sig_type=std_logic lab=RB_GATE}
 C {lab_pin.sym} 20 330 0 0 {name=lMRBs sig_type=std_logic lab=VB}
 C {lab_pin.sym} 20 300 0 0 {name=lMRBb sig_type=std_logic lab=VSS}
-T {rb near 22 kohm at tt (14 to 32 kohm over the corners), so with the board's 22 pf the rectified shift of g settles within a bit and adds to the signal; two fingers share the diffusion at g, which halves its junction} 40 240 0 0 0.2 0.2 {}
+T {rb near 28 kohm at tt (27 to 35 kohm over the corners), so with the board's 22 pf the rectified shift of g settles within a bit and adds to the signal. 0.28 um long, since a minimum-length device spread rb from 26 to 56 kohm over 30 dies at ss, -20 c. a wider rb adds capacitance at g, and a longer one moves toward moderate inversion and rectifies less. two fingers share the diffusion at g, which halves its junction} 40 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=MRBREF
-W=1
-L=2.4
+W=1.25
+L=5.6
 nf=1
 mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
+ad=0.3625
+pd=3.08
+as=0.3625
+ps=3.08
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -68,7 +68,7 @@ C {lab_pin.sym} 320 270 0 0 {name=lMRBREFd sig_type=std_logic lab=RB_GATE}
 C {lab_pin.sym} 280 300 0 1 {name=lMRBREFg sig_type=std_logic lab=RB_GATE}
 C {lab_pin.sym} 320 330 0 0 {name=lMRBREFs sig_type=std_logic lab=VB}
 C {lab_pin.sym} 320 300 0 0 {name=lMRBREFb sig_type=std_logic lab=VSS}
-T {long, so that its mismatch no longer sets rb: a 0.5 by 0.15 um reference spread rb from 4 to 72 kohm over 30 dies at ss, 85 c} 340 340 0 0 0.2 0.2 {}
+T {long, so that its mismatch stays small beside rb's own: a 0.5 by 0.15 um reference spread rb from 4 to 72 kohm over 30 dies at ss, 85 c. w/l puts rb near 35 kohm at ss, -20 c, where the gate's shift after a run of marks is largest in lsb} 340 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 100 0 0 {name=MRBFEED1
 W=2
 L=16
@@ -141,7 +141,7 @@ C {lab_pin.sym} 620 520 0 0 {name=lMRBFEED4d sig_type=std_logic lab=RB_FEED3}
 C {lab_pin.sym} 580 550 0 1 {name=lMRBFEED4g sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 620 580 0 0 {name=lMRBFEED4s sig_type=std_logic lab=RB_GATE}
 C {lab_pin.sym} 620 550 0 0 {name=lMRBFEED4b sig_type=std_logic lab=VDD}
-T {four vbp units in series give about 240 na; at ss, 1.62 v, -20 c rb's gate near 1.35 v leaves them 0.27 v, the top unit leaves saturation and they give 213 na} 640 40 0 0 0.2 0.2 {}
+T {four vbp units in series give about 240 na. at ss, 1.62 v, -20 c rb's gate near 1.36 v leaves them 0.26 v, the top unit leaves saturation and they give 208 na} 640 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=MRBRETURN
 W=3.875
 L=0.775

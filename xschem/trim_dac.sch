@@ -189,10 +189,30 @@ C {lab_pin.sym} 1380 2400 0 0 {name=l206 sig_type=std_logic lab=GATE}
 C {lab_pin.sym} 1420 2400 0 0 {name=l207 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 2400 0 0 {name=M52 W=2.2 L=4 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 2370 0 0 {name=l208 sig_type=std_logic lab=cal3}
-C {lab_pin.sym} 1620 2430 0 0 {name=l209 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1620 2430 0 0 {name=l209 sig_type=std_logic lab=cal4}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2400 0 0 {name=M77 W=2.2 L=4 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 2370 0 0 {name=lcs0 sig_type=std_logic lab=cal4}
+C {lab_pin.sym} 1820 2430 0 0 {name=lcs1 sig_type=std_logic lab=cal5}
+C {lab_pin.sym} 1780 2400 0 0 {name=lcs2 sig_type=std_logic lab=GATE}
+C {lab_pin.sym} 1820 2400 0 0 {name=lcs3 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 2400 0 0 {name=M78 W=2.2 L=4 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 2370 0 0 {name=lcs4 sig_type=std_logic lab=cal5}
+C {lab_pin.sym} 2020 2430 0 0 {name=lcs5 sig_type=std_logic lab=cal6}
+C {lab_pin.sym} 1980 2400 0 0 {name=lcs6 sig_type=std_logic lab=GATE}
+C {lab_pin.sym} 2020 2400 0 0 {name=lcs7 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 2400 0 0 {name=M79 W=2.2 L=4 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 2370 0 0 {name=lcs8 sig_type=std_logic lab=cal6}
+C {lab_pin.sym} 2220 2430 0 0 {name=lcs9 sig_type=std_logic lab=cal7}
+C {lab_pin.sym} 2180 2400 0 0 {name=lcs10 sig_type=std_logic lab=GATE}
+C {lab_pin.sym} 2220 2400 0 0 {name=lcs11 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 2400 0 0 {name=M80 W=2.2 L=4 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 2370 0 0 {name=lcs12 sig_type=std_logic lab=cal7}
+C {lab_pin.sym} 2420 2430 0 0 {name=lcs13 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2380 2400 0 0 {name=lcs14 sig_type=std_logic lab=GATE}
+C {lab_pin.sym} 2420 2400 0 0 {name=lcs15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1580 2400 0 0 {name=l210 sig_type=std_logic lab=GATE}
 C {lab_pin.sym} 1620 2400 0 0 {name=l211 sig_type=std_logic lab=VSS}
-T {four units in series give the quarter-lsb calibration offset} 1000 2320 0 0 0.2 0.2 {}
+T {eight units in series give the calibration offset, 0.15 lsb, the largest one-sided error of a final check} 1000 2320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 100 0 0 {name=M53 W=0.5 L=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 70 0 0 {name=l212 sig_type=std_logic lab=XR}
 C {lab_pin.sym} 1020 130 0 0 {name=l213 sig_type=std_logic lab=top4}

@@ -102,3 +102,6 @@ settled signal. Rb's mean drain current cannot stand in for the rectified
 current, because ngspice reports a BSIM4 device's drain current in its own
 forward direction, and Rb's drain and source change places every half-cycle. A
 trial of that read 185 nA at -55 dBm, where a few nA were expected.
+
+Rb was later made 3 um by 0.28 um with a 1.25 um by 5.6 um reference, which
+narrows its spread over dies (see the note on Rb's spread over dies).

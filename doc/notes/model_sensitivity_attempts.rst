@@ -53,6 +53,43 @@ is the one corner that now meets -55 dBm. The ff corners lost 0.4 to 0.8 dB,
 because the LSB no longer shrinks with the low poly corner there, and ss, 85 C
 lost 0.1 to 0.2 dB to a hot LSB 6% larger, which the range at 85 C needs.
 
-The row stays pending with its figure at the worst corner, -53.56 dBm at ff,
-85 C. The levers that remain are the threshold's guard, final checks of many
-samples and Rb's spread over dies, none of which is built yet.
+The clean-clone CI run at commit c94bb36 gave the last row's figures, with
+-53.56 dBm at ff, 85 C the worst. Three more changes followed, each measured in
+the same way (the trim bench at the slow corners with 30 dies each).
+
+=========================  =======  =======  =======  =======  =======  =============  =============
+Change                     tt       ss       ss       ff       ff       Lowest floor   Lowest signal
+                                    -20 C    85 C     -20 C    85 C     margin (LSB)   margin (LSB)
+                                                                        cold / hot     cold / hot
+=========================  =======  =======  =======  =======  =======  =============  =============
+offset of 8 units and      -54.82   -55.55   -54.21   -54.59   -53.80   1.148 / 1.149  0.675 / 0.569
+checks of 63 samples
+Rb 3 by 0.28 um,           -54.74   -55.19   -53.74   -55.42   -53.99
+reference 6.4 um long
+same, reference 7.1 um     -54.55   -55.05   -53.58   -55.24   -53.79
+same, reference 5.6 um     -54.94   -55.33   -53.91   -55.58   -54.20   1.231 / 1.122  0.654 / 0.206
+(kept)
+=========================  =======  =======  =======  =======  =======  =============  =============
+
+The first row takes the calibration offset from 0.29 to 0.15 LSB (see the note
+on the calibration offset and the threshold's guard) and the final checks from
+15 to 63 samples, which brings the highest threshold from 2.59 to 2.72 LSB down
+to 2.43 to 2.54 LSB and gains 0.2 to 0.3 dB at every corner. The other three
+rows narrow Rb's spread over dies (see the note on Rb's spread over dies). The
+model's nominal die follows Rb's nominal value, which the reference's length
+sets, and the kept sizes move the ff corners up by 0.4 to 1.0 dB and ss, 85 C
+down by 0.3 dB. Trim runs were made only for the first and the last row.
+
+The row stays pending with its figure at the worst corner, -53.91 dBm at ss,
+85 C, in these runs. The threshold's placement leaves no way to reach -55 dBm at
+the hot corners. The threshold must stand at least 1 LSB above the floor, its
+code is quantised to 1 LSB, and the guard and three sigmas of the calibration's
+decision spread add about 0.5 LSB, so the highest threshold is about 2.5 LSB.
+The LSB cannot shrink at 85 C, because the 15 codes either side of the centre
+already span only 3.2 to 3.5 offset sigmas there. At ff, 85 C the -55 dBm signal
+at the decision instant is 2.7 LSB (12.1 nA against 4.45 nA), which leaves
+0.2 LSB for the 2.9 noise sigmas (0.7 LSB) that a raw error rate of 1e-3 needs.
+The earlier sizes left 2.5 LSB of signal there, below the threshold itself.
+Reaching -55 dBm at 85 C would take 20% to 30% more signal in LSB, a finer DAC
+step near the threshold or a smaller threshold band, none of which the
+specification's 5-bit DAC and 1 LSB floor leave room for.

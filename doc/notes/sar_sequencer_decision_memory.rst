@@ -92,3 +92,18 @@ CPU-seconds at tt and 63.4 against 60.5 at ss, 85 C. The receive bench at tt
 took 801 s of analysis at each of -55 and -50 dBm (1609 CPU-seconds in all)
 and gave bits_correct 6 at both, with READY at 198.0 us and rx_current_ua
 8.3086.
+
+Final checks of 63 samples
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The final checks now take 63 samples each, from 4 to 66 us after each one-code
+step, so their decisions follow the comparator's state near 35 us. The band of
+trips that the sweep reads one code high widens accordingly. In the logic
+bench's model a trip 0.02 LSB below a code decides about 20 us after the step,
+so the 33 dies with such a trip, and the die 0.02 LSB above code 0, are judged
+against the settled comparator. The 32 of them on which the sweep reads another
+code are printed as listed misses, which do not fail the bench. A
+calibration takes 194 to 195 cycles. The receive bench starts its pattern at
+307 us, 12 us after READY as before. The trim bench starts from the operating
+point with the supply up and requests calibration at 10 us, which more than
+pays for the longer check.

@@ -35,7 +35,7 @@ nominal) and is reset by RST_N at any step.
 +===============+=========+====================================================+
 | SAR_SAMPLES   | 3       | comparator samples in each SAR decision, odd       |
 +---------------+---------+----------------------------------------------------+
-| FINAL_SAMPLES | 15      | comparator samples in each final check, odd        |
+| FINAL_SAMPLES | 63      | comparator samples in each final check, odd        |
 +---------------+---------+----------------------------------------------------+
 
 Elaboration stops with an error when either parameter is even or below 1.
@@ -71,24 +71,25 @@ length.
 +--------------------------------------------------+-----------+
 | final check, DAC = r                             | 50        |
 +--------------------------------------------------+-----------+
-| samples at r, rising edges                       | 54 to 68  |
+| samples at r, rising edges                       | 54 to 116 |
 +--------------------------------------------------+-----------+
-| DAC = r + 1                                      | 68        |
+| DAC = r + 1                                      | 116       |
 +--------------------------------------------------+-----------+
-| decision at r                                    | 69        |
+| decision at r                                    | 117       |
 +--------------------------------------------------+-----------+
-| samples at r + 1, rising edges                   | 72 to 86  |
+| samples at r + 1, rising edges                   | 120 to    |
+|                                                  | 182       |
 +--------------------------------------------------+-----------+
-| decision at r + 1, CAL falls, threshold code on  | 87        |
+| decision at r + 1, CAL falls, threshold code on  | 183       |
 | DAC, first bit of the SO frame                   |           |
 +--------------------------------------------------+-----------+
-| READY rises unless the flag is set               | 95        |
+| READY rises unless the flag is set               | 191       |
 +--------------------------------------------------+-----------+
 
 With S = SAR_SAMPLES and F = FINAL_SAMPLES, a SAR step lasts S + 3 cycles,
 the final check 2F + 11 cycles, and CAL falls on edge 42 + 5S + 2F. A
-calibration takes 98 to 99 cycles from the rise of the request pin to READY,
-about 99 us at 1 MHz. The code under test is on DAC for the whole of each step,
+calibration takes 194 to 195 cycles from the rise of the request pin to READY,
+about 195 us at 1 MHz. The code under test is on DAC for the whole of each step,
 and the 16-cycle wait already carries the first trial code 16.
 
 Majority decisions
@@ -96,12 +97,19 @@ Majority decisions
 
 Each decision counts the samples at which COMP is high (YR below YS) and takes
 YR below YS when at least (N + 1) / 2 of its N samples say so. The count is
-held in one register, votes (4 bits with the default parameters), which every
-decision clears. The samples
-are 1 us apart at 1 MHz, longer than the receiver's correlation time of about
-0.3 to 0.5 us, so the noise of one sample is nearly independent of the next.
-The detectors' flicker below about 20 kHz is common to all samples of a
-calibration, and no majority removes it.
+held in one register, votes (6 bits with the default parameters), which every
+decision clears. The samples are 1 us apart at 1 MHz, longer than the
+receiver's correlation time of about 0.3 to 0.5 us, so the noise of one sample
+is nearly independent of the next. The detectors' flicker below about 20 kHz is
+common to all samples of a calibration, and no majority removes it.
+
+A majority of N independent samples errs about as often as one sample with
+sqrt(pi / 2N) of its noise. The final checks take 63 samples, so the white part
+of the decision noise (the band's noise less the part below 20 kHz, from the
+model bench's .noise runs) is 0.1 LSB or less at three sigma at every corner.
+The worst corner is ff, 85 C, where the white part is 0.21 LSB rms and needs 61
+samples. The SAR steps keep 3 samples, because the final checks decide r and
+r + 1 again.
 
 In a SAR step COMP is sampled on the falling clock edges from 3.5 cycles after
 the code changed, and each sample is counted on the next rising edge, which

@@ -5,7 +5,7 @@ vclk clk 0 pulse(0 1.8 0.5u 5n 5n 495n 1u)
 vrst rst_n 0 pwl(0 0 2u 0 2.01u 1.8)
 vwake wake 0 pwl(0 0 5u 0 5.01u 1.8 9u 1.8 9.01u 0)
 vtest test 0 pwl(0 0 5u 0 5.01u 1.8 9u 1.8 9.01u 0)
-vforce force 0 pwl(0 0 110u 0 110.01u 1.8)
+vforce force 0 pwl(0 0 210u 0 210.01u 1.8)
 vlow low 0 0
 vhigh high 0 1.8
 
@@ -36,17 +36,17 @@ atout [tdcal td4 td3 td2 td1 td0 tdready tdso] [tcal t4 t3 t2 t1 t0 tready tso] 
 .control
 set num_threads=1
 save cal c4 c3 c2 c1 c0 ready tcal t4 t3 t2 t1 t0 tready
-tran 10n 114u
+tran 10n 214u
 
 * results
 let code = (v(c4)*16 + v(c3)*8 + v(c2)*4 + v(c1)*2 + v(c0)) / 1.8
 let trim_code = (v(t4)*16 + v(t3)*8 + v(t2)*4 + v(t1)*2 + v(t0)) / 1.8
-meas tran dac_code find code at=108u
-meas tran ready_level find v(ready) at=108u
-meas tran trim_dac_code find trim_code at=108u
-meas tran trim_ready_level find v(tready) at=108u
-meas tran forced_code find trim_code at=113u
-meas tran forced_cal find v(tcal) at=113u
+meas tran dac_code find code at=208u
+meas tran ready_level find v(ready) at=208u
+meas tran trim_dac_code find trim_code at=208u
+meas tran trim_ready_level find v(tready) at=208u
+meas tran forced_code find trim_code at=213u
+meas tran forced_cal find v(tcal) at=213u
 meas tran cal_rise when v(cal)=0.9 rise=1
 meas tran cal_fall when v(cal)=0.9 fall=1
 meas tran ready_rise when v(ready)=0.9 rise=1
