@@ -59,7 +59,8 @@ library, SPICE settings and benches, and the sign-off's rows on these benches. T
 drop their corner lists and sample counts, so that each is judged on the nominal die at every crossing. The
 configuration stays outside ``signoff/`` because CI runs every configuration there.
 
-Every figure below comes from ``make crossings`` at commit c94bb36, with the top level's wire loads and the DAC
+The crossings were not run again after commit 97d138c changed the calibration offset, the final checks and
+Rb's sizes. Every figure below comes from ``make crossings`` at commit c94bb36, with the top level's wire loads and the DAC
 reference set by a ratio of resistors. det_core is the drawn core, extracted (capacitance only), and the other
 blocks are their schematics. The noise bench is the sign-off's command bench (``benches/noise.py``), which takes
 det_core's device names from the simulated netlist. The bare deck that this configuration ran before stopped on

@@ -70,13 +70,14 @@ Application
 
 The board places a 22 pF DC-block capacitor and a series inductor of Q 35 between the antenna and RFIN. The
 inductor resonates with the pad and ESD capacitance (75 fF) and the macro's own input capacitance, which is
-61.8 fF to 64.7 fF at 2.45 GHz over the five corners (``benches/tune.sp``, run by ``signoff sim`` at each corner
-at commit 04de13a, outside CI). The benches use 30.57 nH, centred between the corners and kept at every corner,
+62.0 fF to 64.9 fF at 2.45 GHz over the five corners (``benches/tune.sp``, run by ``signoff sim`` at each corner
+at commit 97d138c, outside CI). The benches use 30.57 nH, 0.08 nH above the centre between the corners and kept at
+every corner,
 so each corner's figures include its own detuning. The inductor, with the board's own parasitics, must be
 within 1% of that value. At Q 35 a further 1% error in the resonance costs about 0.5 dB of sensitivity, because
 the detector's signal follows the square of the gate voltage.
 
-The detector gate takes its bias from VB through Rb, a short MOS of 17 kOhm to 35 kOhm (nominal over the
+The detector gate takes its bias from VB through Rb, a short MOS of 27 kOhm to 35 kOhm (nominal over the
 corners). Rb rectifies the carrier, so during a mark the gate rises by about 1 mV at -50 dBm. With the board's
 22 pF this rise settles in about a microsecond and adds to the detector's own conversion, nearly doubling the
 baseband signal. The board capacitor must therefore stay near 22 pF, because a much larger one stretches the
@@ -163,18 +164,18 @@ which follows Rb's mismatch, is carried by the yield sweep below.
 The model's baseband step after a 0.2 us mark at -50 dBm is compared with the same step of the whole chain on
 transistors (model_agreement).
 
-At ss, 85 C the model's error rate rises again above about -47 dBm, to 2.4e-5 at -47 dBm, 1.4e-2 at -46 dBm and
-0.36 at -45 dBm, and at ss, -20 C to 1.1e-4 at -45 dBm. After a long run of strong marks Rb's shift and the TIA's
+At ss, 85 C the model's error rate rises again above about -47 dBm, to 1.9e-8 at -47 dBm, 1.9e-5 at -46 dBm and
+7.7e-3 at -45 dBm, and at ss, -20 C to 5.9e-5 and at tt to 2.7e-4 at -45 dBm. After a long run of strong marks Rb's shift and the TIA's
 tail still stand near the threshold at the next space's decision instant, which the model takes 1.6 to 1.8 us
 before the sampling point, as for a mark. The receive bench's two marks at -50 dBm are decided correctly at every
 corner, and no longer run of strong marks is simulated on transistors. The upper end of the input range is
-therefore about -47 dBm at ss, 85 C in the model, and is not a row of the specification.
+therefore about -45.5 dBm at ss, 85 C in the model, and is not a row of the specification.
 
 Results
 -------
 
 det_core is simulated extracted (capacitance only) and the other blocks from their schematics, with the top
-level's estimated wire loads. Every figure comes from the sign-off in the clean-clone CI run at commit c94bb36 unless
+level's estimated wire loads. Every figure comes from the sign-off in the clean-clone CI run at commit 97d138c unless
 its row says otherwise, and the worst corner is named. The trim rows hold 30 mismatch samples at each slow corner.
 
 .. list-table::
@@ -189,22 +190,22 @@ its row says otherwise, and the worst corner is named. The trim rows hold 30 mis
      - Status
    * - Sensitivity at BER 1e-3, highest trimmed threshold
      - at most -55 dBm
-     - -54.58 dBm
-     - -53.56 dBm
-     - ff, 85 C
+     - -54.94 dBm
+     - -53.91 dBm
+     - ss, 85 C
      - model
-     - met only at ss, -20 C, pending
+     - met only at ss, -20 C, ff, -20 C, pending
    * - Sensitivity, stretch
      - at most -62 dBm
-     - -54.58 dBm
-     - -53.56 dBm
-     - ff, 85 C
+     - -54.94 dBm
+     - -53.91 dBm
+     - ss, 85 C
      - model
      - missed (stretch)
    * - Model against transistors, step at -50 dBm
      - within 1.5 dB
-     - -0.94 dB
-     - -0.94 dB
+     - -0.93 dB
+     - -0.93 dB
      - tt
      - model and transistors
      - met
@@ -239,22 +240,22 @@ its row says otherwise, and the worst corner is named. The trim rows hold 30 mis
    * - Trimmed threshold above the no-input level, 30 dies
      - at least 1 LSB
      -
-     - 1.28 LSB
-     - ss, -20 C, die 23
+     - 1.12 LSB
+     - ss, 85 C, die 15
      - transistors
      - met
    * - Signal at -55 dBm above the threshold, 30 dies
      - at least 0 LSB
      -
-     - 0.40 LSB
-     - ss, 85 C, die 7
+     - 0.21 LSB
+     - ss, 85 C, die 16
      - transistors
      - met
    * - Sequencer code against a slow sweep
      - within 1 LSB
      - 0 LSB
      - -1 LSB
-     - ff, 85 C
+     - ss, 85 C
      - transistors
      - met
    * - TIA phase margin
@@ -294,14 +295,14 @@ its row says otherwise, and the worst corner is named. The trim rows hold 30 mis
      - met
    * - Setup slack, 5% derate
      - at least 0 ns
-     - 44.3 ns
+     - 44.1 ns
      -
      - slow library
      - flow
      - met
    * - Hold slack, 5% derate
      - at least 0 ns
-     - 0.101 ns
+     - 0.093 ns
      -
      - fast library
      - flow
@@ -331,19 +332,19 @@ its row says otherwise, and the worst corner is named. The trim rows hold 30 mis
    * - Gate shift from Scal's charge once READY is high, 30 dies
      - within 0.1 LSB
      -
-     - -0.002 LSB
-     - ss, 85 C, die 10
+     - -0.001 LSB
+     - ss, 85 C, die 3
      - met
    * - No-input code of the nominal die
      - 14 to 16
      - 15.48 
-     - 14.50 
+     - 14.52 
      - ss, -20 C
      - met
    * - Noise referred to the detector current, 10 Hz to 500 kHz (.noise, an estimate)
      - at most 1.2 nA
-     - 1.11 nA
-     - 1.14 nA
+     - 1.12 nA
+     - 1.17 nA
      - ff, -20 C
      - met
    * - Transimpedance peaking just above the trip
@@ -367,53 +368,53 @@ The model's figures at each corner, from the same run:
      - Comparator delay
      - Step error
    * - tt
-     - -54.58 dBm
-     - -55.93 dBm
-     - 16.5 nA
+     - -54.94 dBm
+     - -56.32 dBm
+     - 17.2 nA
      - 5.36 nA
-     - 1.09 nA
-     - 1.77 us
-     - -0.94 dB
+     - 1.10 nA
+     - 1.75 us
+     - -0.93 dB
    * - ss, -20 C
-     - -55.29 dBm
-     - -56.65 dBm
-     - 23.2 nA
+     - -55.33 dBm
+     - -56.73 dBm
+     - 22.0 nA
      - 6.58 nA
      - 1.10 nA
-     - 1.58 us
-     - -0.41 dB
+     - 1.59 us
+     - -0.23 dB
    * - ss, 85 C
-     - -53.95 dBm
-     - -55.32 dBm
-     - 13.5 nA
+     - -53.91 dBm
+     - -55.30 dBm
+     - 12.4 nA
      - 4.61 nA
      - 1.05 nA
-     - 1.82 us
-     - -0.63 dB
+     - 1.75 us
+     - -0.50 dB
    * - ff, -20 C
-     - -54.36 dBm
-     - -55.70 dBm
-     - 17.2 nA
+     - -55.58 dBm
+     - -56.96 dBm
+     - 22.5 nA
      - 6.28 nA
-     - 1.12 nA
-     - 1.73 us
-     - -0.73 dB
+     - 1.15 nA
+     - 1.70 us
+     - -0.89 dB
    * - ff, 85 C
-     - -53.56 dBm
-     - -54.95 dBm
-     - 11.4 nA
+     - -54.20 dBm
+     - -55.62 dBm
+     - 12.8 nA
      - 4.45 nA
-     - 1.08 nA
-     - 1.79 us
-     - -0.75 dB
+     - 1.09 nA
+     - 1.78 us
+     - -0.77 dB
 
-Over the 30 dies at ss, 1.62 V the settled -55 dBm signal is 18.2 to 25.3 nA at -20 C and 11.2 to 15.5 nA at 85 C.
-The no-input level has a sigma of 3.67 codes (24.3 nA) at -20 C and 4.31 codes (19.9 nA) at 85 C, so the 15 codes
-either side of the centre span 4.06 and 3.47 sigmas. The LSB is 6.41 to 6.84 nA and 4.49 to 4.76 nA, and differs
-between dies by 1.5% and 1.2% sigma. Rb spreads from 25.8 kOhm to 56.1 kOhm and from 23.2 kOhm to 42.3 kOhm. The
-threshold stands 1.28 to 2.27 LSB and 1.33 to 2.24 LSB above the no-input level, and the signal 0.84 to 2.44 LSB
-and 0.40 to 1.88 LSB above the threshold. The sequencer's code matches the slow sweep on 25 of 30 dies at -20 C and
-on 19 of 30 at 85 C. On the others it ends one code below the sweep, because its final checks decide later after
+Over the 30 dies at ss, 1.62 V the settled -55 dBm signal is 17.9 to 23.2 nA at -20 C and 10.7 to 13.7 nA at 85 C.
+The no-input level has a sigma of 4.01 codes (26.5 nA) at -20 C and 4.72 codes (21.8 nA) at 85 C, so the 15 codes
+either side of the centre span 3.71 and 3.16 sigmas. The LSB is 6.37 to 6.90 nA and 4.48 to 4.78 nA, and differs
+between dies by 2.0% and 1.5% sigma. Rb spreads from 29.0 kOhm to 47.2 kOhm and from 23.9 kOhm to 34.3 kOhm. The
+threshold stands 1.23 to 2.13 LSB and 1.12 to 2.13 LSB above the no-input level, and the signal 0.65 to 2.03 LSB
+and 0.21 to 1.67 LSB above the threshold. The sequencer's code matches the slow sweep on 28 of 30 dies at -20 C and
+on 24 of 30 at 85 C. On the others it ends one code below the sweep, because its final checks decide later after
 each code step than the sweep reads.
 
 Yield
@@ -422,9 +423,8 @@ Yield
 ``make yield`` runs the model bench at the five corners and then draws 2000 dies at each slow corner, each with
 its own no-input level, signal in LSB (both with the mean and sigma of the trim rows' 30 dies) and decision
 error (from the model's spread). A die is dead when its threshold code leaves the DAC range. The figures below
-come from ``make yield TRIM_RUNS=...`` with the trim dies of the clean-clone CI run at commit c94bb36 and seed 1
-(the sweep's reading of the DAC's unit gate was mended after that commit, which moves no figure). The worst drawn
-die reaches -54.49 dBm at -20 C and -53.20 dBm at 85 C.
+come from ``make yield TRIM_RUNS=...`` with the trim dies of the clean-clone CI run at commit 97d138c and seed 1.
+The worst drawn die reaches -54.60 dBm at -20 C and -53.41 dBm at 85 C.
 
 .. list-table::
    :header-rows: 1
@@ -435,21 +435,21 @@ die reaches -54.49 dBm at -20 C and -53.20 dBm at 85 C.
      - Median
      - 99th percentile
    * - ss, -20 C
-     - 0
-     - 98.95%
-     - -56.39 dBm
-     - -54.99 dBm
+     - 1 (0.05%)
+     - 99.40%
+     - -56.40 dBm
+     - -55.13 dBm
    * - ss, 85 C
-     - 2 (0.1%)
-     - 62.45%
-     - -55.22 dBm
-     - -53.98 dBm
+     - 5 (0.25%)
+     - 62.70%
+     - -55.23 dBm
+     - -54.06 dBm
 
 Plots
 -----
 
 Each plot is made by ``make plots`` (``doc/plots.py``) from the sign-off in the clean-clone CI run at commit
-c94bb36, and names its run in a footer. The receive and loop-gain plots rerun that run's decks with their
+97d138c, and names its run in a footer. The receive and loop-gain plots rerun that run's decks with their
 waveforms written.
 
 .. figure:: ber.png
@@ -476,10 +476,13 @@ Pending
 -------
 
 The rows that are not met stand in ``signoff/pending`` with their reasons. The sensitivity meets -55 dBm on the
-nominal die only at ss, -20 C and misses by up to 1.44 dB at ff, 85 C, after seven recorded attempts (design notes
-on the sensitivity at the slow and hot corners and on the DAC reference set by a ratio of resistors). The
-threshold's guard, final checks of many samples and Rb's spread over dies are not built yet. At 85 C the DAC range
-spans fewer offset sigmas than the 3.5 asked of it, because a larger LSB there would leave the weakest die's signal
-below its threshold. The model's error rate rises again above about -47 dBm at ss, 85 C (see Model), which no row covers. The trim and
-receive benches' carrier runs were not checked for their time step, and a whole calibration under a -50 dBm
-pattern has not been run.
+nominal die at ss, -20 C and ff, -20 C and misses by up to 1.09 dB at ss, 85 C, after eleven recorded attempts
+(design notes on the sensitivity at the slow and hot corners, on the DAC reference set by a ratio of resistors, on
+the calibration offset and the threshold's guard, and on Rb's spread over dies). At 85 C the -55 dBm signal at the
+decision instant is 2.5 to 2.7 LSB against a highest threshold of about 2.5 LSB, so the row is out of reach with
+the 5-bit DAC. Rb's spread over dies is 0.54 to 0.60 of the earlier one rather than half, because the input's
+capacitance budget binds. At 85 C the DAC range spans fewer offset sigmas than the 3.5 asked of it, because a
+larger LSB there would leave the weakest die's signal below its threshold. The model's error rate rises again
+above about -46 dBm at ss, 85 C (see Model), which no row covers, and it puts 0.23% to 0.70% of calibrations
+less than 1 LSB above the floor. The trim and receive benches' carrier runs were not checked for their time step,
+and a whole calibration under a -50 dBm pattern has not been run.

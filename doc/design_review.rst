@@ -341,9 +341,10 @@ A finding whose bench is not built yet names the bench that will cover it, and s
      - The clean-clone CI took 189 of its 200 CPU-minutes before the model bench and its fault existed.
      - medium
      - The trim bench starts from the operating point and requests calibration at 10 us, which pays for the
-       longer final checks. The model's carrier runs are short marks. Each bench's CPU time in the clean-clone
-       run is given in the README.
-     - CPU_DR41
+       longer final checks. The model's carrier runs are short marks. In the clean-clone CI run at commit
+       97d138c the receive runs took 75.2 CPU-minutes, the trim dies 75.4, the model 10.1, the flow 3.9 and the
+       noise runs 2.5 (the README gives each bench), and ``.ci/run`` 172.2 in all.
+     - ``.ci/run``'s CPU time in each closing note and in the README.
    * - DR42
      - The LSB falls 1.79 times from -20 C to 85 C while the offset sigma falls 1.26 times, so at -20 C the LSB is
        larger than the range needs, and every LSB of threshold spread costs signal there.
@@ -379,9 +380,9 @@ A finding whose bench is not built yet names the bench that will cover it, and s
      - medium
      - The cold LSB sits at the smallest value that keeps the gate's shift after the receive bench's longest run
        within 0.25 LSB at ss, -20 C (0.247 LSB; 6.42 nA read 0.252 LSB), which is 15% below the earlier LSB.
-       The 15 codes either side span 4.06 offset sigmas at -20 C but only 3.47 at 85 C (30 dies, clean-clone CI run at commit c94bb36). A span of 3.5
-       at 85 C needs an LSB near 5 nA there, at which the lowest die's -55 dBm signal (11.2 nA) would be about
-       2.2 LSB, below the threshold's worst placement of 2.3 LSB above the floor, so trim_below_signal would
+       The 15 codes either side span 3.71 offset sigmas at -20 C but only 3.16 at 85 C (30 dies, clean-clone CI run at commit 97d138c). A span of 3.5
+       at 85 C needs an LSB near 5 nA there, at which the lowest die's -55 dBm signal (10.7 nA) would be about
+       2.1 LSB, below the threshold's worst placement of 2.3 LSB above the floor, so trim_below_signal would
        fail. The hot LSB was raised from 4.34 to 4.61 nA instead, and the shortfall is listed as pending.
      - ``trim`` at both slow corners; ``receive`` at ss, -20 C.
    * - DR46
@@ -396,5 +397,6 @@ A finding whose bench is not built yet names the bench that will cover it, and s
        would take the total to 210 to 235 CPU-minutes.
      - medium
      - The model's conversion takes the trim bench's estimate of the settled part from a short run, and its fault
-       is aimed at the DC detector bench. CPU_DR47
+       is aimed at the DC detector bench. The model's five runs took 10.1 CPU-minutes in the clean-clone CI run at
+       commit 97d138c, within the 172.2 of the whole run.
      - ``.ci/run``'s CPU time in each closing note.

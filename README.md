@@ -24,69 +24,78 @@ det_core is drawn (`layout/det_core.tcl`) and every bench simulates it extracted
 blocks are their schematics, with an estimated wire load on every net outside the drawn core. The sensitivity and
 the model's agreement come from the error and noise model (`model/`), whose parameters the `model` bench takes
 from runs of the receiver at each corner. The figures come from the sign-off in a clean-clone run of `.ci/run` at
-commit c94bb36, whose trim rows hold 30 mismatch samples at each slow corner. The datasheet (`doc/datasheet.rst`)
+commit 97d138c, whose trim rows hold 30 mismatch samples at each slow corner. The datasheet (`doc/datasheet.rst`)
 gives the model's figures at every corner.
 
 | Row | Limit | Typical | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| Sensitivity at BER 1e-3, highest trimmed threshold | at most -55 dBm | -54.58 dBm | -53.56 dBm | ff_hot | model | met only at ss_cold, pending |
-| Sensitivity, stretch | at most -62 dBm | -54.58 dBm | -53.56 dBm | ff_hot | model | missed (stretch) |
-| Model against transistors, step at -50 dBm | within 1.5 dB | -0.94 dB | -0.94 dB | tt | model | met |
+| Sensitivity at BER 1e-3, highest trimmed threshold | at most -55 dBm | -54.94 dBm | -53.91 dBm | ss_hot | model | met only at ss_cold and ff_cold, pending |
+| Sensitivity, stretch | at most -62 dBm | -54.94 dBm | -53.91 dBm | ss_hot | model | missed (stretch) |
+| Model against transistors, step at -50 dBm | within 1.5 dB | -0.93 dB | -0.93 dB | tt | model | met |
 | 6-bit pattern at -55 dBm, typical | 6 bits | 6 bits | | tt | transistors | met |
 | 6-bit pattern at -50 dBm, every corner | 6 bits | 6 bits | 6 bits | all five | transistors | met |
 | Receive current, 1.8 V, 27 C | at most 15 uA | 8.75 uA | | tt | transistors | met |
 | Receive current, stretch | at most 8 uA | 8.75 uA | | tt | transistors | missed (stretch) |
 | TIA phase margin | at least 60 deg | 86.9 deg | 86.4 deg | ss_cold | transistors | met |
 | Bias loop phase margin | at least 60 deg | 65.4 deg | 62.3 deg | ff_cold | transistors | met |
-| Trimmed threshold above the no-input level, 30 dies | at least 1 LSB | | 1.28 LSB | ss_cold | transistors | met |
-| Signal at -55 dBm above the threshold, 30 dies | at least 0 LSB | | 0.40 LSB | ss_hot | transistors | met |
-| Sequencer code against a slow sweep | within 1 LSB | 0 LSB | -1 LSB | ff_hot | transistors | met |
+| Trimmed threshold above the no-input level, 30 dies | at least 1 LSB | | 1.12 LSB | ss_hot | transistors | met |
+| Signal at -55 dBm above the threshold, 30 dies | at least 0 LSB | | 0.21 LSB | ss_hot | transistors | met |
+| Sequencer code against a slow sweep | within 1 LSB | 0 LSB | -1 LSB | ss_hot | transistors | met |
 | Logic bench failures | 0 | 0 | | | logic | met |
 | Unknown outputs after reset | 0 | 0 | | | logic | met |
 | Route violations, OpenROAD | 0 | 0 | | | flow | met |
-| Setup slack, 5% derate | at least 0 ns | 44.3 ns | | slow corner | flow | met |
-| Hold slack, 5% derate | at least 0 ns | 0.101 ns | | fast corner | flow | met |
+| Setup slack, 5% derate | at least 0 ns | 44.1 ns | | slow corner | flow | met |
+| Hold slack, 5% derate | at least 0 ns | 0.093 ns | | fast corner | flow | met |
 
 | Project row | Limit | Typical | Worst | Where | Status |
 |---|---|---|---|---|---|
 | Detector minus replica current at V_X, drawn core (DR2) | -110 to -15 nA | -53.1 nA | -25.4 nA | ss_cold | met |
 | Detector current under -50 dBm with Scal closed, 30 dies (DR27, DR31) | within 0.25 LSB | | 0.21 LSB | ss_cold | met |
-| Gate shift from Scal's charge once READY is high, 30 dies (DR27) | within 0.1 LSB | | -0.002 LSB | ss_hot | met |
-| No-input code of the nominal die (DR19, DR28, DR40) | 14 to 16 | 15.48 | 14.50 | ss_cold | met |
-| Noise referred to the detector current, 10 Hz to 500 kHz (.noise, an estimate) | at most 1.2 nA | 1.11 nA | 1.14 nA | ff_cold | met |
+| Gate shift from Scal's charge once READY is high, 30 dies (DR27) | within 0.1 LSB | | -0.001 LSB | ss_hot | met |
+| No-input code of the nominal die (DR19, DR28, DR40) | 14 to 16 | 15.48 | 14.52 | ss_cold | met |
+| Noise referred to the detector current, 10 Hz to 500 kHz (.noise, an estimate) | at most 1.2 nA | 1.12 nA | 1.17 nA | ff_cold | met |
 | Transimpedance peaking just above the trip | at most 3 dB | 0 dB | 0.05 dB | ss_cold | met |
 
 The model judges the nominal die at its highest trimmed threshold: one LSB, MARGIN 1, the calibration offset
-(0.29 to 0.30 LSB) and three sigmas of the calibration's decision spread, with the comparator's delay at that
-overdrive (1.6 to 1.8 us, measured on the transistors) taken from the 3.5 us sampling point. It meets -55 dBm at
-ss_cold (-55.29 dBm) and misses at tt (-54.58 dBm), ff_cold (-54.36 dBm), ss_hot (-53.95 dBm) and ff_hot
-(-53.56 dBm). The model bench runs its carriers with the largest time step a hundredth of a carrier period, since
-the simulator's own steps left the whole chain's step at ff_cold 1.3 dB above its figure at 1 ps (see the note on the time step of
-the carrier runs). The seven recorded attempts on the row are in the design notes on the sensitivity at the slow
-and hot corners and on the DAC reference. At ss_hot the model's error rate rises again above about -47 dBm (0.36 at
+(0.15 LSB) and three sigmas of the calibration's decision spread, with the comparator's delay at that overdrive
+(1.6 to 1.8 us, measured on the transistors) taken from the 3.5 us sampling point. It meets -55 dBm at ss_cold
+(-55.33 dBm) and ff_cold (-55.58 dBm) and misses at tt (-54.94 dBm), ff_hot (-54.20 dBm) and ss_hot
+(-53.91 dBm). At 85 C the -55 dBm signal at the decision instant is 2.5 to 2.7 LSB, against a highest threshold
+of about 2.5 LSB that the 1 LSB floor, one LSB of quantisation and the guard set, so the row is out of reach with
+the 5-bit DAC. The eleven recorded attempts are in the design notes on the sensitivity at the slow and hot
+corners, on the DAC reference, on the calibration offset and the threshold's guard, and on Rb's spread over dies.
+The model bench runs its carriers with the largest time step a hundredth of a carrier period (see the note on the
+time step of the carrier runs). At ss_hot the model's error rate rises again above about -46 dBm (7.7e-3 at
 -45 dBm), because a run of strong marks leaves Rb's shift and the TIA's tail near the threshold at the next space;
 no row covers the upper end of the input range, and `signoff/pending` lists it.
 
+The calibration sinks an offset of eight DAC units in series from the detector path while CAL is high, 0.147 to
+0.154 LSB over the corners, and the final checks of r and r + 1 are each a majority of 63 comparator samples, so a
+calibration takes about 195 us. The model counts 0.23% to 0.70% of calibrations that the detectors' flicker
+leaves less than 1 LSB above the floor, which the noiseless trim rows do not see (listed in `signoff/pending`).
+
 The DAC's units stand above a diode of 73 units by a ratio of matched res_xhigh_po segments times gate voltages,
 and the pedestal is 58 units on a lower tap of that divider (see the note on the DAC reference set by a ratio of
-resistors). The LSB is 6.56 nA at ss_cold and 4.60 nA at ss_hot, 15% smaller at -20 C than the earlier
-reference's, and moves by at most 2.8% between the poly resistor corners. The nominal die trips at 14.50 to 15.48
-over the five corners and at 14.50 to 14.84 at the corner crossings.
+resistors). The LSB is 6.58 nA at ss_cold and 4.61 nA at ss_hot and moves by at most 2.8% between the poly
+resistor corners. The nominal die trips at 14.52 to 15.48 over the five corners.
 
-Rb, the gate's bias resistor, is a short MOS of 17 to 35 kOhm (nominal over the corners), so its rectified shift of
-the gate settles in about a microsecond with the board's 22 pF and adds to the signal. The trim bench and the model
-bench add that settled part to the direct conversion of a short carrier run, from the current that Rb draws
-through the blocking capacitor (see the note on the trim signal from Rb's settled shift, which checks it against
-4.6 us carrier runs). The receive bench sends the pattern 011000, and the gate's shift after its two marks at
--50 dBm is at most 0.247 LSB (ss_cold).
+Rb, the gate's bias resistor, is an nfet of 3 um by 0.28 um, 27 to 35 kOhm (nominal over the corners), so its
+rectified shift of the gate settles in about a microsecond with the board's 22 pF and adds to the signal. The
+trim bench and the model bench add that settled part to the direct conversion of a short carrier run, from the
+current that Rb draws through the blocking capacitor (see the note on the trim signal from Rb's settled shift).
+The receive bench sends the pattern 011000, and the gate's shift after its two marks at -50 dBm is at most
+0.248 LSB (ss_cold).
 
-Over 30 dies at ss, 1.62 V the settled -55 dBm signal is 11.2 to 15.5 nA at 85 C and 18.2 to 25.3 nA at -20 C. The
-no-input level has a sigma of 4.31 codes (19.9 nA) at 85 C and 3.67 codes (24.3 nA) at -20 C, so the 15 codes either side of
-the centre span 3.47 and 4.06 sigmas, and all 60 dies lie within the DAC range. The LSB differs between dies by 1.2% and
-1.5% sigma, against a budget of 3%. Rb spreads from 25.8 to 56.1 kOhm at -20 C. The SAR ends one code below the slow sweep on
-11 of 30 dies at 85 C and 5 of 30 at -20 C, because its final checks decide 4 to 18 us after each code step and the sweep reads
-each code at 3.9 us. The macro presents 61.8 fF to 64.7 fF at RFIN over the corners (the tune bench, which CI does not run,
-by `signoff sim` at each corner at commit 04de13a), and the series inductor is 30.57 nH, centred between them. The sequencer draws 0.52 uA with its clock gated (the flow bench's figure on the routed
+Over 30 dies at ss, 1.62 V the settled -55 dBm signal is 10.7 to 13.7 nA at 85 C and 17.9 to 23.2 nA at -20 C, and
+Rb spreads from 23.9 to 34.3 kOhm and from 29.0 to 47.2 kOhm, 0.54 and 0.60 of the range of the earlier Rb. The
+no-input level has a sigma of 4.72 codes (21.8 nA) at 85 C and 4.01 codes (26.5 nA) at -20 C, so the 15 codes
+either side of the centre span 3.16 and 3.71 sigmas, and all 60 dies lie within the DAC range. The LSB differs
+between dies by 1.5% and 2.0% sigma, against a budget of 3%. The threshold stands 1.12 to 2.13 LSB above the
+floor at 85 C and 1.23 to 2.13 LSB at -20 C. The SAR ends one code below the slow sweep on 6 of 30 dies at 85 C and
+2 of 30 at -20 C, because its final checks decide 4 to 66 us after each code step and the sweep reads each code
+at 3.9 us. The macro presents 62.0 fF to 64.9 fF at RFIN over the corners (the tune bench, which CI does not run,
+by `signoff sim` at each corner at commit 97d138c), and the series inductor of 30.57 nH lies 0.08 nH above the
+centre between them. The sequencer draws 0.52 uA with its clock gated (the flow bench's figure on the routed
 netlist), which the receive bench does not include.
 
 No block is self-biased. Every bias current comes from the 1 uA IBIAS reference through bias_gen's nfet mirrors.
@@ -95,28 +104,31 @@ leg and pull-down currents are mirrored from IBIAS, so it has no zero-current st
 inside the whole receiver, with all 48 VBP gates at their operating points.
 
 The corner crossings (slow and fast transistors against the opposite poly resistors and MIM capacitors, and fast
-devices at the low supply) were run outside CI with `make crossings` (see Corner crossings), and every row is met
-there. `make range` ran 30 dies at ff_cold, and none is out of the DAC range. `signoff/pending` lists every unmet
+devices at the low supply) were run outside CI with `make crossings` at commit c94bb36 (see Corner crossings), and
+every row was met there. `make range` ran 30 dies at ff_cold at that commit, and none was out of the DAC range.
+Neither was run again after the calibration offset, the final checks and Rb changed at commit 97d138c, which
+`signoff/pending` lists. `signoff/pending` lists every unmet
 row with its reason.
 
-Wall time of each run of each bench in the clean-clone CI run at commit c94bb36, with all 8 cores busy (one
+Wall time of each run of each bench in the clean-clone CI run at commit 97d138c, with all 8 cores busy (one
 ngspice thread a run, so about its CPU time):
 
-| Bench | Runs in a sign-off | Minutes per run |
-|---|---|---|
-| receive | 6 | 14.9 to 16.1 |
-| trim | 65 | 1.1 to 1.6 |
-| model | 5 | 2.3 to 2.6 |
-| tia | 5, and 5 more for its planted fault | 0.1 to 0.2 |
-| noise | 5 | 0.4 to 0.5 |
-| bias, det_core | 5 each, and det_core 5 more for its planted fault | under 0.1 |
-| logic | 1 | 0.6 |
-| flow | 1 | 2.9 |
+| Bench | Runs in a sign-off | Minutes per run | Minutes in all |
+|---|---|---|---|
+| receive | 6 | 12.0 to 12.8 | 75.2 |
+| trim | 65 | 1.05 to 1.32 | 75.4 |
+| model | 5 | 1.9 to 2.2 | 10.1 |
+| noise | 5 | 0.4 to 0.6 | 2.5 |
+| tia | 5, and 5 more for its planted fault | 0.1 to 0.2 | |
+| bias, det_core | 5 each, and det_core 5 more for its planted fault | under 0.1 | |
+| logic | 1, and 1 more for its planted fault | 0.8 | |
+| flow | 1 | 3.9 | 3.9 |
 
-That run of `.ci/run` took 27.3 minutes and 195.7 CPU-minutes, against the 200 allowed, on an otherwise idle
-machine. The model bench's carrier runs at a hundredth of a carrier period cost about 1 CPU-minute a run more than
-before, and the DAC's reference and the wire loads about 10% more on every whole-receiver run (see the note on the
-sign-off over its CPU budget), so the margin is small.
+That run of `.ci/run` took 25.3 minutes and 172.2 CPU-minutes, against the 200 allowed. The trim bench starts
+from the operating point and requests calibration at 10 us instead of 100 us after a supply ramp, which pays for
+the longer final checks (see the note on SAR decisions that depended on the previous code). The clean-clone run at
+commit c94bb36 took 161.0 to 195.7 CPU-minutes on the same machine for the same simulations, so the host alone
+moves the total by about a fifth.
 
 ## Sign-off
 
