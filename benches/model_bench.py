@@ -18,7 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import receiver
 from noise import core_devices
 from spice_files import BenchError, read_values
-from trim import CARRIER_PERIOD, SIGNAL_AVERAGED, SIGNAL_SETTLE, probes, pwl
+from trim import CARRIER_PERIOD, SIGNAL_AVERAGED, SIGNAL_SETTLE, probes, pwl, sequencer_parameter
 
 FREQUENCY = 1 / CARRIER_PERIOD
 POWERS = (-55.0, -50.0)
@@ -44,11 +44,7 @@ BAND_HZ = 500e3
 
 def final_samples(root):
     """Comparator samples in each final check of the calibration, from the sequencer's RTL."""
-    text = (root / "rtl" / "sar_sequencer.sv").read_text()
-    found = re.findall(r"\bFINAL_SAMPLES\s*=\s*(\d+)", text)
-    if len(found) != 1:
-        raise BenchError(f"rtl/sar_sequencer.sv sets FINAL_SAMPLES {len(found)} times, not once")
-    return int(found[0])
+    return sequencer_parameter("FINAL_SAMPLES", root)
 
 
 def blocking_capacitance(root):

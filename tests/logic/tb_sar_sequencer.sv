@@ -270,7 +270,10 @@ module tb_sar_sequencer;
     endtask
 
     // a die with a comparator that has memory, judged against its own sweep
-    task automatic recovery(input real trip, input int m, input string name);
+    // A late die decides after the sweep's reading but before the middle sample
+    // of a final check. It is judged against its settled comparator, and the
+    // sweep's other code is listed as a miss.
+    task automatic recovery(input real trip, input int m, input string name, input bit late = 1'b0);
         int first_low;
 
         level = trip - 0.25;
@@ -280,27 +283,12 @@ module tb_sar_sequencer;
         pulse(1'b1, 3);
         watch(name);
         sweep(first_low);
-        judge(first_low, m, 1'b1, name);
-        memory = 1'b0;
-        cycles(20);
-    endtask
-
-    // a die whose comparator decides after the sweep's reading but before the
-    // middle sample of a final check, judged against its settled comparator
-    // The sweep reads one code higher on such a die, which is listed as a miss.
-    task automatic late_recovery(input real trip, input int m, input string name);
-        int first_low;
-
-        level = trip - 0.25;
-        MARGIN = 3'(m);
-        memory = 1'b1;
-        cycles(20);
-        pulse(1'b1, 3);
-        watch(name);
-        sweep(first_low);
-        judge(first_low_of(level), m, 1'b1, name);
-        miss(seen_frame[5:0] == 6'(first_low),
-             $sformatf("%s: trip code %0d, sweep %0d", name, seen_frame[5:0], first_low));
+        if (late) begin
+            judge(first_low_of(level), m, 1'b1, name);
+            miss(seen_frame[5:0] == 6'(first_low),
+                 $sformatf("%s: trip code %0d, sweep %0d", name, seen_frame[5:0], first_low));
+        end else
+            judge(first_low, m, 1'b1, name);
         memory = 1'b0;
         cycles(20);
     endtask
@@ -461,11 +449,8 @@ module tb_sar_sequencer;
         // so is code 0 of a trip 0.02 LSB above it, which the sweep reaches from
         // the threshold code with the comparator's memory low.
         for (int c = 0; c < 33; c++) begin
-            late_recovery(c - 0.02, c % 8, $sformatf("memory trip %.2f", c - 0.02));
-            if (c == 0)
-                late_recovery(c + 0.02, c % 8, $sformatf("memory trip %.2f", c + 0.02));
-            else
-                recovery(c + 0.02, c % 8, $sformatf("memory trip %.2f", c + 0.02));
+            recovery(c - 0.02, c % 8, $sformatf("memory trip %.2f", c - 0.02), 1'b1);
+            recovery(c + 0.02, c % 8, $sformatf("memory trip %.2f", c + 0.02), c == 0);
         end
 
         // trips 0.17 LSB below a code, whose decision at the first code above the
