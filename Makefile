@@ -9,7 +9,7 @@ NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := $(BUILD)/layout/det_core.mag
 
-.PHONY: all netlists layout plots test typical crossings range yield clean
+.PHONY: all netlists layout plots test typical crossings range strong yield clean
 
 all: netlists cosim layout
 
@@ -91,6 +91,27 @@ range: all
 	dead=$$(grep -c "ready 0$$" ../../../range_dies.txt); \
 	echo "$(RANGE_CORNER): $$dead of $$total dies out of range, $(RANGE_SAMPLES) drawn"; \
 	test $$total -eq $(RANGE_SAMPLES)
+
+# the receive pattern at the upper end of the input range, every corner, outside CI
+# signoff sim exits 1 when any run misses a row, so the table reads the logs itself. A run that left no
+# bits_correct fails the target.
+STRONG_DBM ?= -40,-30,-20
+STRONG_CORNERS ?= tt,ss_cold,ss_hot,ff_cold,ff_hot
+STRONG_JOBS ?= 4
+
+strong: all
+	-/usr/bin/time -f "cpu_s = %U user, %S system, %e elapsed" -o $(BUILD)/strong.time \
+	signoff sim signoff/bisquarewake.toml receive --corner $(STRONG_CORNERS) --at prf_dbm=$(STRONG_DBM) -j $(STRONG_JOBS) \
+	--out $(BUILD)/strong > $(BUILD)/strong.log 2>&1
+	@cat $(BUILD)/strong.time
+	@cd $(BUILD)/strong/spec/receive && \
+	for run in */; do \
+	log=$${run}run.log; \
+	bits=$$(sed -n 's/^bits_correct *= *\([^ ]*\).*/\1/p' $$log); \
+	gates=$$(for bit in 0 1 2 3 4 5; do sed -n "s/^gate_bit$${bit}_uv *= *\([^ ]*\).*/\1/p" $$log; done | tr '\n' ' '); \
+	echo "$${run%/} bits_correct $${bits:-none} gate_minus_vb_uv $${gates}"; \
+	done | tee ../../../strong_runs.txt; \
+	! grep -q "bits_correct none" ../../../strong_runs.txt
 
 # the model over dies drawn from the trim rows' spread, outside CI
 # The trim dies come from the last sign-off run, so `make test` (or a signoff run) must come first.

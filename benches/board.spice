@@ -1,9 +1,9 @@
 * application circuit: antenna resistance, dc block, series inductor of q 35, pad and esd
-* lmatch resonates with 75 fF and the 61.8 to 64.7 fF that tune.sp reads at the macro input over the corners,
+* lmatch resonates with 75 fF and the 62.5 to 65.4 fF that tune.sp reads at the macro input over the corners,
 * centred between the corners and kept at every corner
 * vblock reads the current into the gate through the blocking capacitor
 
-.subckt board ant rfin lmatch=30.57n
+.subckt board ant rfin lmatch=30.37n
 rant ant a1 25
 vblock a1 a1i 0
 cblock a1i a2 22p

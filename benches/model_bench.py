@@ -1,9 +1,11 @@
 """Model bench: block runs of the receiver at one corner, then the error and noise model.
 
 One ngspice session holds the code and the calibration pins, finds the comparator's trip, the LSB and the
-calibration offset by DC sweeps, the transimpedance by an AC run and the noise by .noise at the highest trimmed
-threshold, then takes two short carrier runs there: -55 dBm for the conversion, and a -50 dBm mark that gives
-the conversion early in it and, at its end, the baseband step that the model is compared with.
+calibration offset by DC sweeps, the transimpedance by an AC run, the noise by .noise and the chain's response to
+Rb's rectified current by a carrier-free transient at the highest trimmed threshold, then takes two short carrier
+runs there: -55 dBm for the conversion, and a mark at the highest power checked against the transistors (-50 dBm)
+that gives the conversion early in it and, at its end, the baseband step that the model is compared with. The model
+states no error rate above that power.
 """
 
 import math
@@ -21,8 +23,8 @@ from spice_files import BenchError, read_values
 from trim import CARRIER_PERIOD, SIGNAL_AVERAGED, SIGNAL_SETTLE, probes, pwl, sequencer_parameter
 
 FREQUENCY = 1 / CARRIER_PERIOD
-POWERS = (-55.0, -50.0)
-STEP_DBM = -50.0
+# the second carrier run is the step at the highest power checked against the transistors
+POWERS = (-55.0, receiver.HIGHEST_CHECKED_DBM)
 STRETCH_DBM = -62.0
 CODE = 16
 MARGIN = 1
@@ -40,6 +42,12 @@ COMPARATOR_RUN = 8e-6
 DECISION = 3.5e-6
 LOW_FREQUENCY_HZ = 20e3
 BAND_HZ = 500e3
+# Rb's rectified current, drawn from VB into G without a carrier, about the shift of a -50 dBm mark; the chain's
+# response to it is sampled finely where the trim bench's early window falls and then up to the decision
+RECTIFIED = 30e-9
+SHIFT_TIMES = tuple(round(index * 0.01e-6, 12) for index in range(1, 10)) + tuple(
+    round(index * 0.05e-6, 12) for index in range(2, 81))
+SHIFT_SETTLED = 14e-6
 
 
 def final_samples(root):
@@ -47,18 +55,14 @@ def final_samples(root):
     return sequencer_parameter("FINAL_SAMPLES", root)
 
 
-def blocking_capacitance(root):
-    """The board's DC-block capacitor, which sets how fast Rb's shift of the gate settles."""
-    text = (root / "benches" / "board.spice").read_text()
-    match = re.search(r"(?mi)^cblock\s+\S+\s+\S+\s+([\d.]+)p\s*$", text)
-    if not match:
-        raise BenchError("benches/board.spice has no cblock in pF")
-    return float(match[1]) * 1e-12
+def tag(prf_dbm):
+    """The suffix of the measures of one carrier run, 55 for -55 dBm."""
+    return f"{-prf_dbm:.0f}"
 
 
 def receiver_deck(header, netlist, root, vdd, probe, devices):
     """The whole receiver with the code held: trip, LSB, offset, transimpedance, noise, the comparator, the
-    conversion at -55 and -50 dBm and the step."""
+    response to Rb's rectified current, the conversion at the two powers and the step at the higher."""
     half = f"{vdd / 2:.6g}"
     quiet = ON - 1e-9
     # the trim bench's windows, over which its estimate of the settled signal was checked
@@ -157,6 +161,7 @@ def receiver_deck(header, netlist, root, vdd, probe, devices):
         "meas ac tia_bandwidth_hz when zdb=$&cut_db fall=1",
         'set zlow = "$&z_low"',
         "alter iinj acmag=0",
+
         "alter vant acmag=1",
         "",
         "* noise in the band, and the part that holds still through a calibration",
@@ -187,15 +192,29 @@ def receiver_deck(header, netlist, root, vdd, probe, devices):
         f"meas tran baseband_mark find diff at={ON + MARK:.9g}",
         "echo baseband_step = $stepsize",
         "alter vstep dc = 0",
+        "",
+        "* the chain's response to rb's rectified current, which sets how the shift of g builds and decays",
+        f"alter vrect dc = {RECTIFIED:.6g}",
+        f"tran 2n {ON + SHIFT_SETTLED + 1e-9:.9g} 0 20n",
+        "let diff = v(xrx.ys) - v(xrx.yr)",
+        "let gate = v(rfin) - v(xrx.vb)",
+        f"meas tran shift_quiet find diff at={quiet:.9g}",
+        f"meas tran gate_quiet find gate at={quiet:.9g}",
+        *(line for index, time in enumerate(SHIFT_TIMES) for line in (
+            f"meas tran shift{index:02d} find diff at={ON + time:.9g}",
+            f"meas tran gate{index:02d} find gate at={ON + time:.9g}")),
+        f"meas tran shift_settled find diff at={ON + SHIFT_SETTLED:.9g}",
+        f"meas tran gate_settled find gate at={ON + SHIFT_SETTLED:.9g}",
+        "alter vrect dc = 0",
         "alter vgain dc = 1",
         "",
-        "* -55 dbm, early in the carrier",
+        f"* {POWERS[0]:g} dbm, early in the carrier",
         f"save {saved}",
-        *carrier("55", early[1] + 1e-9),
+        *carrier(tag(POWERS[0]), early[1] + 1e-9),
         "",
-        "* -50 dbm, a short mark, early in it for the conversion and at its end for the step",
-        f"alter vgain dc = {10 ** ((STEP_DBM - POWERS[0]) / 20):.9g}",
-        *carrier("50", ON + MARK + 1e-9),
+        f"* {POWERS[1]:g} dbm, a short mark, early in it for the conversion and at its end for the step",
+        f"alter vgain dc = {10 ** ((POWERS[1] - POWERS[0]) / 20):.9g}",
+        *carrier(tag(POWERS[1]), ON + MARK + 1e-9),
         f"meas tran step_quiet find diff at={quiet:.9g}",
         f"meas tran step_end find diff at={ON + MARK:.9g}",
     ]
@@ -234,6 +253,10 @@ def receiver_deck(header, netlist, root, vdd, probe, devices):
         "vstep stepsize 0 dc 0",
         "bstep xrx.xs 0 i=v(stepsize)*v(stepon)",
         "",
+        "* rb's rectified current, from vb into the gate",
+        "vrect rectsize 0 dc 0",
+        "brect xrx.vb rfin i=v(rectsize)*v(stepon)",
+        "",
         ".control",
         *control,
         ".endc",
@@ -242,23 +265,30 @@ def receiver_deck(header, netlist, root, vdd, probe, devices):
     return "\n".join(lines) + "\n"
 
 
-def parameters(values, fingers, capacitance, samples):
+def shift_response(values, name):
+    """Normalized response of one node to Rb's rectified current, sampled at SHIFT_TIMES."""
+    levels = [values[f"{name}{index:02d}"] for index in range(len(SHIFT_TIMES))]
+    return receiver.normalized_step(values[f"{name}_quiet"], levels, values[f"{name}_settled"])
+
+
+def parameters(values, fingers, samples):
     """The model's parameters at one corner from the bench's measures."""
     try:
         lsb = values["lsb_current"]
-        gm = values["gm55"] * fingers
-        rb_conductance = values["grb55"]
-        rb_time = capacitance / rb_conductance
-        early_time = SIGNAL_SETTLE + SIGNAL_AVERAGED / 2
+        gm = values[f"gm{tag(POWERS[0])}"] * fingers
+        rb_conductance = values[f"grb{tag(POWERS[0])}"]
+        shift = shift_response(values, "shift")
+        gate = shift_response(values, "gate")
+        early = receiver.step_share(SHIFT_TIMES, gate, SIGNAL_SETTLE + SIGNAL_AVERAGED / 2)
         signals = {}
         for power in POWERS:
-            tag = f"{-power:.0f}"
-            direct = values[f"iloud{tag}"] - values[f"iquiet{tag}"]
-            vb_move = values[f"vbloud{tag}"] - values[f"vbquiet{tag}"]
-            settled = receiver.settled_signal(direct, vb_move, values[f"board{tag}"], gm, rb_conductance)
-            conversion = receiver.initial_conversion(settled, direct - gm * vb_move, early_time, rb_time)
-            gate = (values[f"gatehigh{tag}"] - values[f"gatelow{tag}"]) / 2
-            signals[power] = (settled, conversion, receiver.rf_gain(gate, power))
+            run = tag(power)
+            direct = values[f"iloud{run}"] - values[f"iquiet{run}"]
+            vb_move = values[f"vbloud{run}"] - values[f"vbquiet{run}"]
+            settled = receiver.settled_signal(direct, vb_move, values[f"board{run}"], gm, rb_conductance)
+            conversion = receiver.initial_conversion(settled, direct - gm * vb_move, early)
+            swing = (values[f"gatehigh{run}"] - values[f"gatelow{run}"]) / 2
+            signals[power] = (settled, conversion, receiver.rf_gain(swing, power))
         return {
             "lsb": lsb,
             "calibration_offset": values["calibration_offset_lsb"],
@@ -266,7 +296,7 @@ def parameters(values, fingers, capacitance, samples):
             "tia_time": 1 / (2 * math.pi * values["tia_bandwidth_hz"]),
             "tia_step_time": receiver.equivalent_pole(
                 MARK, (values["baseband_mark"] - values["baseband_quiet"]) / (values["z_low"] * values["baseband_step"])),
-            "rb_time": rb_time,
+            "shift": shift,
             "rb_ohm": 1 / rb_conductance,
             "noise": values["noise_current"],
             "noise_low": values["noise_low_current"],
@@ -282,40 +312,102 @@ def parameters(values, fingers, capacitance, samples):
         raise BenchError(f"no value for {missing.args[0]}") from None
 
 
+def shift_reached(corner, time):
+    """Share of Rb's settled shift that the chain's output has reached a time after a carrier starts."""
+    return receiver.step_share(SHIFT_TIMES, corner["shift"], time)
+
+
+def thresholds(corner):
+    """Highest and lowest trimmed thresholds above the no-input level, and the calibration's decision spread."""
+    spread = receiver.decision_spread(corner["noise"], corner["noise_low"], corner["samples"])
+    highest = receiver.highest_threshold(corner["lsb"], MARGIN, corner["calibration_offset"], spread)
+    lowest = receiver.lowest_threshold(corner["lsb"], MARGIN, corner["calibration_offset"], spread)
+    return highest, lowest, spread
+
+
 def decision(corner):
     """Signal and memory at the decision instant against input power, and the highest trimmed threshold."""
     time = DECISION - corner["comparator_delay"]
     if time <= 0:
         raise BenchError(f"the comparator decides {corner['comparator_delay'] * 1e6:.3g} us late, after the bit")
 
+    reached = shift_reached(corner, time)
+
     def chain(prf_dbm):
         return (time, receiver.signal_at(corner["conversion_fit"], prf_dbm),
-                receiver.signal_at(corner["settled_fit"], prf_dbm), corner["tia_time"], corner["rb_time"])
+                receiver.signal_at(corner["settled_fit"], prf_dbm), corner["tia_time"], reached)
 
-    spread = receiver.decision_spread(corner["noise"], corner["noise_low"], corner["samples"])
-    highest = receiver.highest_threshold(corner["lsb"], MARGIN, corner["calibration_offset"], spread)
+    highest, _, spread = thresholds(corner)
     return (lambda prf_dbm: receiver.chain_signal(*chain(prf_dbm)),
             lambda prf_dbm: receiver.chain_memory(*chain(prf_dbm)), highest, spread)
 
 
-def error_rate(corner, prf_dbm):
-    """Raw bit error rate at the highest trimmed threshold, the curve on which the sensitivity is found."""
+def error_rate(corner, prf_dbm, threshold=None):
+    """Raw bit error rate, the curve on which the sensitivity is found: marks judged at the highest trimmed
+    threshold, which their signal must exceed, and spaces, with the memory of earlier marks, at the lowest, which
+    they must stay below. A threshold given judges both instead. No rate above the highest power checked against
+    the transistors."""
+    receiver.checked_power(prf_dbm)
     signal, memory, highest, _ = decision(corner)
-    return receiver.bit_error_rate(signal(prf_dbm), highest, corner["noise"], memory(prf_dbm))
+    _, lowest, _ = thresholds(corner)
+    if threshold is not None:
+        highest = lowest = threshold
+    return receiver.bit_error_rate(signal(prf_dbm), highest, corner["noise"], memory(prf_dbm), space_threshold=lowest)
 
 
-def figures(corner):
-    """Sensitivity, the step against the transistors and the figures behind them."""
-    lsb, noise = corner["lsb"], corner["noise"]
-    signal, memory, highest, spread = decision(corner)
-    average = receiver.average_threshold(lsb, MARGIN, corner["calibration_offset"])
-    settled, conversion, gain = corner["signals"][STEP_DBM]
-    step_model = corner["transimpedance"] * receiver.chain_signal(MARK, conversion, settled, corner["tia_step_time"],
-                                                                  corner["rb_time"])
-    sensitivity = receiver.sensitivity(signal, highest, noise, memory)
+def error_rates(corner, powers):
+    """{name: rate} at each power: both thresholds judging marks and spaces alone, then the judgement of the
+    sensitivity."""
+    highest, lowest, _ = thresholds(corner)
+    rates = {}
+    for power in powers:
+        rates[f"ber_{tag(power)}dbm_highest"] = error_rate(corner, power, highest)
+        rates[f"ber_{tag(power)}dbm_lowest"] = error_rate(corner, power, lowest)
+        rates[f"ber_{tag(power)}dbm"] = error_rate(corner, power)
+    return rates
+
+
+def judged(corner):
+    """Sensitivity with marks judged at the highest trimmed threshold and spaces at the lowest, and the figures at
+    it."""
+    noise = corner["noise"]
+    signal, memory, highest, _ = decision(corner)
+    _, lowest, _ = thresholds(corner)
+    sensitivity = receiver.sensitivity(signal, highest, noise, memory, space_threshold=lowest)
     return {
         "sensitivity_dbm": sensitivity,
-        "sensitivity_average_dbm": receiver.sensitivity(signal, average, noise, memory),
+        "memory_at_sensitivity_lsb": memory(sensitivity) / corner["lsb"],
+        "margin_sigmas": (signal(sensitivity) - highest) / noise,
+        "space_margin_sigmas": (lowest - memory(sensitivity)) / noise,
+    }
+
+
+def average_sensitivity(corner):
+    """Sensitivity with marks and spaces judged at the average trimmed threshold."""
+    signal, memory, _, _ = decision(corner)
+    average = receiver.average_threshold(corner["lsb"], MARGIN, corner["calibration_offset"])
+    return {"sensitivity_average_dbm": receiver.sensitivity(signal, average, corner["noise"], memory)}
+
+
+def highest_sensitivity(corner):
+    """Sensitivity with marks and spaces judged at the highest trimmed threshold, the judgement that the model
+    made before spaces were judged at the lowest."""
+    signal, memory, highest, _ = decision(corner)
+    return {"sensitivity_highest_dbm": receiver.sensitivity(signal, highest, corner["noise"], memory)}
+
+
+def model_figures(corner):
+    """The step against the transistors, the error rates at the powers checked against them and the figures
+    behind the sensitivity."""
+    lsb, noise = corner["lsb"], corner["noise"]
+    signal, _, highest, spread = decision(corner)
+    _, lowest, _ = thresholds(corner)
+    settled, conversion, gain = corner["signals"][receiver.HIGHEST_CHECKED_DBM]
+    step_model = corner["transimpedance"] * receiver.chain_signal(MARK, conversion, settled, corner["tia_step_time"],
+                                                                  shift_reached(corner, MARK))
+    return {
+        "highest_checked_dbm": receiver.HIGHEST_CHECKED_DBM,
+        **error_rates(corner, POWERS),
         "step_error_db": receiver.step_error_db(step_model, corner["step_transistor"]),
         "step_model_mv": step_model * 1e3,
         "step_transistor_mv": corner["step_transistor"] * 1e3,
@@ -325,14 +417,13 @@ def figures(corner):
         "conversion_exponent": corner["settled_fit"][1],
         "rf_gain": gain,
         "signal_at_decision": signal(-55.0) / receiver.signal_at(corner["settled_fit"], -55.0),
-        "memory_at_sensitivity_lsb": memory(sensitivity) / lsb,
         "lsb_na": lsb * 1e9,
         "calibration_offset_lsb": corner["calibration_offset"],
         "transimpedance_kohm": corner["transimpedance"] / 1e3,
         "tia_time_us": corner["tia_time"] * 1e6,
         "tia_step_time_us": corner["tia_step_time"] * 1e6,
         "rb_ohm": corner["rb_ohm"],
-        "rb_time_us": corner["rb_time"] * 1e6,
+        "shift_left_at_decision": 1 - shift_reached(corner, DECISION - corner["comparator_delay"]),
         "comparator_delay_us": corner["comparator_delay"] * 1e6,
         "noise_na": noise * 1e9,
         "noise_low_na": corner["noise_low"] * 1e9,
@@ -341,9 +432,29 @@ def figures(corner):
         "decision_spread_lsb": spread / lsb,
         "threshold_sigma_lsb": receiver.threshold_sigma(lsb, spread) / lsb,
         "threshold_highest_lsb": highest / lsb,
+        "threshold_lowest_lsb": lowest / lsb,
         "below_floor_ppm": receiver.below_floor_fraction(lsb, corner["calibration_offset"], spread, MARGIN) * 1e6,
-        "margin_sigmas": (signal(sensitivity) - highest) / noise,
     }
+
+
+def figures(corner):
+    """Sensitivity, the step against the transistors and the figures behind them; fails where a sensitivity is not
+    reached within the powers checked against the transistors."""
+    return {**judged(corner), **average_sensitivity(corner), **highest_sensitivity(corner), **model_figures(corner)}
+
+
+def printout(corner):
+    """The bench's figures, and the reason for each sensitivity that is not reached within the powers checked
+    against the transistors, whose figures are left out."""
+    rows, missing = {}, []
+    for name, part in (("sensitivity_dbm", judged), ("sensitivity_average_dbm", average_sensitivity),
+                       ("sensitivity_highest_dbm", highest_sensitivity)):
+        try:
+            rows.update(part(corner))
+        except receiver.OutOfRange as error:
+            missing.append(f"no {name}: {error}")
+    rows.update(model_figures(corner))
+    return rows, missing
 
 
 def simulate(folder, name, text):
@@ -366,11 +477,13 @@ def main():
     probe = probes(text, (root / "spice" / "wake_rx.spice").read_text())
     paths, _ = core_devices(text)
     samples = final_samples(root)
-    capacitance = blocking_capacitance(root)
     values = simulate(folder, "model", receiver_deck(header, netlist, root, vdd, probe, paths))
-    result = figures(parameters(values, probe["fingers"], capacitance, samples))
+    result, missing = printout(parameters(values, probe["fingers"], samples))
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
+    # the rows of a missing sensitivity find no value and fail
+    for reason in missing:
+        print(reason)
 
 
 if __name__ == "__main__":

@@ -68,6 +68,13 @@ xunit unitd xrx.dac_gate 0 0 sky130_fd_pr__nfet_01v8 W=2.2 L=4 nf=1 ad=0.638 as=
 .meas tran vbit4 find v(dout) at={tdata+4.5*tbit+tdelay}
 .meas tran vbit5 find v(dout) at={tdata+5.5*tbit+tdelay}
 .meas tran bits_correct param='(vbit0<vdd/2)+(vbit1>vdd/2)+(vbit2>vdd/2)+(vbit3<vdd/2)+(vbit4<vdd/2)+(vbit5<vdd/2)'
+* detector gate against vb at each decision, which shows what a mark leaves in the spaces after it
+.meas tran gate_bit0_uv avg par('(v(rfin)-v(xrx.vb))*1e6') from={tdata+0.5*tbit+tdelay-0.25u} to={tdata+0.5*tbit+tdelay+0.25u}
+.meas tran gate_bit1_uv avg par('(v(rfin)-v(xrx.vb))*1e6') from={tdata+1.5*tbit+tdelay-0.25u} to={tdata+1.5*tbit+tdelay+0.25u}
+.meas tran gate_bit2_uv avg par('(v(rfin)-v(xrx.vb))*1e6') from={tdata+2.5*tbit+tdelay-0.25u} to={tdata+2.5*tbit+tdelay+0.25u}
+.meas tran gate_bit3_uv avg par('(v(rfin)-v(xrx.vb))*1e6') from={tdata+3.5*tbit+tdelay-0.25u} to={tdata+3.5*tbit+tdelay+0.25u}
+.meas tran gate_bit4_uv avg par('(v(rfin)-v(xrx.vb))*1e6') from={tdata+4.5*tbit+tdelay-0.25u} to={tdata+4.5*tbit+tdelay+0.25u}
+.meas tran gate_bit5_uv avg par('(v(rfin)-v(xrx.vb))*1e6') from={tdata+5.5*tbit+tdelay-0.25u} to={tdata+5.5*tbit+tdelay+0.25u}
 * detector gate against vb, before the pattern and in the space after its longest run of marks
 .meas tran gate_before avg par('v(rfin)-v(xrx.vb)') from={tdata-4u} to={tdata}
 .meas tran gate_after_run avg par('v(rfin)-v(xrx.vb)') from={tdata+3.5*tbit+tdelay-0.25u} to={tdata+3.5*tbit+tdelay+0.25u}

@@ -32,6 +32,8 @@ RESET_RELEASE = 4e-6
 # request need not wait the 100 us after a supply ramp that the receive bench shows.
 REQUEST = 10e-6
 CLOCK_PERIOD = 1e-6
+# the largest time step outside the carrier runs, where every node settles over microseconds
+BASEBAND_STEP = 40e-9
 
 
 def sequencer_parameter(name, root=Path(__file__).resolve().parent.parent):
@@ -174,9 +176,9 @@ def probes(text, receiver=""):
     if not core or core[0][1] != "XS":
         raise BenchError("det_core has no device from XS to GS")
     bias = [words for words in subcircuit(text, "gate_bias")
-            if {words[1].upper(), words[3].upper()} == {"G", "VB"} and words[2].upper() != "CAL"]
+            if {words[1].upper(), words[3].upper()} == {"G", "VB"} and words[2].upper() == "RB_GATE"]
     if len(bias) != 1:
-        raise BenchError(f"gate_bias has {len(bias)} devices from G to VB other than Scal, not one Rb")
+        raise BenchError(f"gate_bias has {len(bias)} devices from G to VB gated by RB_GATE, not one Rb")
     dac = subcircuit(text, "trim_dac")
     dac_ports = subcircuits(text)["trim_dac"][0]
     switch = [words for words in dac if words[1] == "XR" and words[2] == "D4"]
@@ -215,7 +217,7 @@ def deck(header, netlist, root, vdd, probe):
     saved = " ".join(["v(xrx.yr)", "v(xrx.ys)", "v(dout)", "v(ready)", "v(cal_d)", "v(rfin)", "v(xrx.vb)",
                       "i(v.xboard.vblock)", *(f"v(d{bit}_d)" for bit in range(5)),
                       *probe["detector"], *probe["msb"], probe["gm"], probe["rb"]])
-    control = [f"save {saved}", "tran 2n {:.9g} 0 20n".format(STOP), "let diff = v(xrx.yr) - v(xrx.ys)",
+    control = [f"save {saved}", f"tran 2n {STOP:.9g} 0 {BASEBAND_STEP:.6g}", "let diff = v(xrx.yr) - v(xrx.ys)",
                "let gate = v(rfin) - v(xrx.vb)", f"let idet = {detector}", "let imsb = " + " + ".join(probe["msb"])]
     for name in ("hi", "lo"):
         for index in range(WINDOW):

@@ -3,11 +3,12 @@
 
 .param vdd=1.8
 
-* supplies, reference, sequencer outputs held low
+* supplies, reference, sequencer outputs at code 16, near the no-input trip
+* A code far below the trip puts YS well above YR, and the limiter would close Scal.
 vdd vdd 0 {vdd}
 iref vdd ibias 1u
 vcal cal_d 0 0
-vd4 d4_d 0 0
+vd4 d4_d 0 {vdd}
 vd3 d3_d 0 0
 vd2 d2_d 0 0
 vd1 d1_d 0 0

@@ -4,7 +4,7 @@ Design review
 The plan was read by reviewers who had no part in it. They worked cases through it by hand and by arithmetic from
 the kit's models; nothing was simulated at that stage. A second reading of the plan and the specification added
 DR13 to DR17. The first whole-receiver sign-off (schematic netlists, five corners, 2 x 30 trim samples) was then
-read in the same way, and its failing cases are DR18 to DR33. The corner crossings, run once outside CI, added DR34 to DR36, and a reading of the corners, the drawn core and the trim precision added DR37 to DR47. Each finding below names the failing case, its severity, the fix, and the bench or run that covers it.
+read in the same way, and its failing cases are DR18 to DR33. The corner crossings, run once outside CI, added DR34 to DR36, and a reading of the corners, the drawn core and the trim precision added DR37 to DR47. A reading of the model, the DAC reference and the worst die, with runs of the tune, receive and model decks, added DR48 to DR55, and a review of the proposed gate-bias change and the input-range budget added DR56 to DR60. The strong-signal limiter was then reviewed before it was built, by DC, AC and .noise decks of its blocks, which gave DR61 to DR67. Each finding below names the failing case, its severity, the fix, and the bench or run that covers it.
 A finding whose bench is not built yet names the bench that will cover it, and stands in the pending list.
 
 .. list-table::
@@ -400,3 +400,133 @@ A finding whose bench is not built yet names the bench that will cover it, and s
        is aimed at the DC detector bench. The model's five runs took 10.1 CPU-minutes in the clean-clone CI run at
        commit 97d138c, within the 172.2 of the whole run.
      - ``.ci/run``'s CPU time in each closing note.
+   * - DR48
+     - Rb shunts the input tank: it is 36 uS of the macro's 37 to 38 uS at RFIN, which lowers the gate's swing by
+       14%, 1.3 dB of sensitivity.
+     - high
+     - Open. Rb several times higher with a smaller board capacitor, the macro's conductance at RFIN at most
+       10 uS. Listed in the pending list.
+     - ``tune`` with the conductance printed; ``model`` and ``trim`` at both slow corners.
+   * - DR49
+     - Rb sits in moderate inversion and rectifies at 0.55 of an exponential's curvature, and its spread moves the
+       signal over dies.
+     - high
+     - Open, with DR48. Listed in the pending list.
+     - ``gate_bias`` curvature; ``trim`` spreads over 30 dies.
+   * - DR50
+     - A smaller board capacitor raises Rb's kT/C noise at G.
+     - medium
+     - Open, with DR48. Listed in the pending list.
+     - ``noise`` at every corner, Rb's share printed.
+   * - DR51
+     - A DC current into RFIN shifts G by the current times Rb once Scal opens, an offset that no calibration
+       sees.
+     - medium
+     - Open. The largest tolerated leakage is not yet stated. Listed in the pending list.
+     - A short row with a leakage source at RFIN.
+   * - DR52
+     - Neither circuit fault moves a figure of the model.
+     - medium
+     - Open until the sensitivity row is met. Listed in the pending list.
+     - ``signoff run``: a fault row on spec:sensitivity.
+   * - DR53
+     - The upper end of the input range fails on transistors: spaces after strong marks read high from
+       -40 dBm, and at typical and -30 dBm every mark reads low.
+     - high
+     - Measured on waveforms (see the note on marks read low and spaces high above -40 dBm): XS collapses and YS
+       falls to XS plus the load current times R_f, G peak-detects 35 to 140 mV, VB dips up to 180 mV, and the
+       TIA and the comparator need about 3 us to come back. A strong-signal limiter closes Scal in strong marks
+       and clamps XS, and VB is four detector units.
+     - ``receive``: strong_input at -20 dBm at ss, 85 C in CI; ``make strong`` at -40, -30 and -20 dBm at every
+       corner, with G - VB at each decision.
+   * - DR54
+     - Carrier figures depend on the time step: the receive deck's settled step reads 1.8 to 2.8 dB below the
+       model bench's.
+     - medium
+     - Open. Listed in the pending list as the carrier time step.
+     - Each carrier run against half the step and a tenth of the reltol.
+   * - DR55
+     - The clean-clone CI took 209.8 CPU-minutes in one run, leaving nothing for a strong-input row.
+     - medium
+     - The strong-input row runs at one corner. The trim bench's largest step outside its carrier runs is
+       40 ns instead of 20 ns, which took 13% off a trim die and moved its margins by at most 0.005 LSB at ss,
+       85 C. The closing CPU time is in the README.
+     - ``.ci/run``'s CPU time.
+   * - DR56
+     - G's shift settles through Rb and VB's diode, about 1.4 us, not the 0.61 us that the model took, and the
+       model judged spaces at the highest threshold only.
+     - high
+     - The model bench now measures the chain's response to Rb's rectified current, a carrier-free current step
+       from VB into G read at YS - YR, and takes both the build-up of the shift in a mark and what is left of
+       it at the next decision from that response, VB's impedance included. Marks are judged at the highest
+       trimmed threshold and spaces, with that memory, at the lowest. VB is four detector units, which quarters
+       its impedance. The tail's budget of 0.65 us at 85 C is not yet met (listed in the pending list).
+     - ``model``: shift_left_at_decision, the error rates at -55 and -50 dBm at both thresholds, sensitivity_dbm.
+   * - DR57
+     - A weak-inversion Rb is a peak detector under strong input, so G's shift outlasts several bits whatever
+       Rb's value.
+     - high
+     - The limiter closes Scal within tens of ns of an overload and whenever YS stands 20 to 30 mV above YR, so
+       G stays within a few mV of VB in a strong mark and its charge leaves through VB while Scal is held.
+     - ``receive``: gate_bit0_uv to gate_bit5_uv at each decision; strong_input and ``make strong``.
+   * - DR58
+     - A curvature of 0.9 needs Rb near W/L 20, which takes the macro past 65 fF.
+     - high
+     - Open, with DR48. Listed in the pending list.
+     - ``gate_bias`` curvature and capacitance; ``tune``.
+   * - DR59
+     - The tune deck resonates the inductor with the macro and the pad only, without the board capacitor.
+     - medium
+     - Open, with DR48. Listed in the pending list.
+     - ``tune`` with the board.
+   * - DR60
+     - The noise row fails at ff, -20 C with a 4.7 pF board capacitor.
+     - medium
+     - Open, with DR48. Listed in the pending list.
+     - ``noise`` at every corner.
+   * - DR61
+     - With a fixed-gate clamp, YS - YR folds over beyond about 1 uA of excess: once the TIA input device is
+       off, YS follows XS down, and a sensor on YS - YR would open Scal at -20 dBm.
+     - high
+     - The overload is sensed at XS against XR ahead of the TIA, and a proportional clamp holds XS within about
+       n U_T ln 3 of XR up to about 38 uA, so YS stays high.
+     - ``receive`` at -20 dBm; ``make strong``.
+   * - DR62
+     - A sensor threshold of 61 to 83 mV leaves the memory of G's shift in the spaces from about -46 dBm to
+       the threshold.
+     - high
+     - The YS pair runs in weak inversion with a trip at n U_T ln 2 (20 to 30 mV), and Scal stays closed for a
+       few microseconds after a strong mark. The memory at -45 dBm with a slow tail is not removed (listed in
+       the pending list).
+     - ``make strong``; ``model`` shift_left_at_decision.
+   * - DR63
+     - The loop through Scal, the tank, the detector and the TIA has little phase margin near its threshold.
+     - high
+     - Not fixed. The overload path bypasses the TIA, and the YS path's 0.25 pF keeps the loop from ringing
+       within a bit, but at typical and -40 dBm it still takes YS - YR to a few millivolts late in a mark
+       (listed in the pending list).
+     - ``make strong``.
+   * - DR64
+     - Eight more VBP gates take the VBP loop's phase margin below 60 deg at ff.
+     - medium
+     - Each limiter branch takes one narrow VBP device, and VB's three extra feed units are the only new
+       columns.
+     - ``bias``: bias_loop_phase_margin and vbp_gates.
+   * - DR65
+     - Scal's far end is VB, behind a 36 to 42 kOhm diode, so a late Scal moves G's charge into VB and the
+       sensor can release and close again.
+     - high
+     - VB is four detector units (about 10 kOhm), the overload path closes Scal before G's charge builds, and
+       Scal's gate holds for a few microseconds after the mark.
+     - ``receive`` at -20 dBm with G - VB at each decision.
+   * - DR66
+     - ``benches/trim.py`` found Rb as the device from G to VB not gated by CAL, which a renamed Scal gate
+       breaks.
+     - low
+     - Rb is found by its gate, RB_GATE.
+     - The trim bench's unit tests.
+   * - DR67
+     - A strong-input row on the receive bench costs a whole carrier run.
+     - low
+     - The row runs at one corner, and every other corner runs outside CI in ``make strong``.
+     - ``.ci/run``'s CPU time.

@@ -28,7 +28,7 @@ DEFAULT_RUN = ROOT / "build" / "signoff" / "bisquarewake"
 WORK = ROOT / "build" / "plots"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 TRIM_ROW = "trim_above_floor"
-POWERS_DBM = np.linspace(-70, -45, 201)
+POWERS_DBM = np.linspace(-70, receiver.HIGHEST_CHECKED_DBM, 161)
 TARGET = 1e-3
 LIMIT_DBM = -55.0
 RECEIVE_DBM = -55.0
@@ -158,14 +158,14 @@ def model_corner(run, corner):
     values = model_values(folder)
     try:
         fingers = probes(read_text(folder / "cells.spice"), read_text(ROOT / "spice" / "wake_rx.spice"))["fingers"]
-        return model_bench.parameters(values, fingers, model_bench.blocking_capacitance(ROOT),
-                                      model_bench.final_samples(ROOT))
+        return model_bench.parameters(values, fingers, model_bench.final_samples(ROOT))
     except BenchError as error:
         raise PlotError(f"{shown(folder)}: {error}") from None
 
 
 def error_rates(corner, powers_dbm):
-    """Raw bit error rate at the highest trimmed threshold, the curve on which the bench finds the sensitivity."""
+    """Raw bit error rate, marks at the highest trimmed threshold and spaces at the lowest, the curve on which the
+    bench finds the sensitivity."""
     try:
         return np.array([model_bench.error_rate(corner, power) for power in powers_dbm])
     except (BenchError, receiver.ModelError) as error:

@@ -14,10 +14,17 @@ BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 ANTENNA_OHM = 25.0
 BIT_S = 4e-6
+# The model bench compares the model's baseband step with the transistors' at this input power and at no higher
+# one, so the model states no error rate above it; the upper end of the input range is a transistor-level bench's.
+HIGHEST_CHECKED_DBM = -50.0
 
 
 class ModelError(Exception):
     pass
+
+
+class OutOfRange(ModelError):
+    """The error rate does not cross the target within the powers searched."""
 
 
 def q_function(x):
@@ -27,6 +34,15 @@ def q_function(x):
 
 def q_inverse(probability):
     return math.sqrt(2) * erfcinv(2 * probability)
+
+
+def checked_power(prf_dbm):
+    """The input power, if the model may state an error rate there: at most the highest one checked against the
+    transistors."""
+    if not math.isfinite(prf_dbm) or prf_dbm > HIGHEST_CHECKED_DBM:
+        raise ModelError(f"the model was checked against the transistors up to {HIGHEST_CHECKED_DBM:g} dBm, "
+                         f"not at {prf_dbm:g} dBm")
+    return prf_dbm
 
 
 def power_mw(prf_dbm):
@@ -76,12 +92,37 @@ def settled_signal(direct, vb_move, board_current, gm, rb_conductance):
     return direct - gm * vb_move - gm * board_current / rb_conductance
 
 
-def initial_conversion(settled, early, early_time, rb_time):
+def normalized_step(quiet, levels, settled):
+    """A measured step response as shares of its settled change, from its level before the step."""
+    change = settled - quiet
+    if not math.isfinite(change) or change == 0 or not all(math.isfinite(level) for level in levels):
+        raise ModelError(f"a step from {quiet:.4g} to {settled:.4g} can't be normalized")
+    return [(level - quiet) / change for level in levels]
+
+
+def step_share(times, shares, time):
+    """Share of a measured step reached at a time after it, by linear interpolation between the samples."""
+    if len(times) != len(shares) or len(times) < 2 or any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise ModelError("a measured step needs at least two samples at rising times")
+    if time <= 0:
+        return 0.0
+    if time > times[-1]:
+        raise ModelError(f"the step was sampled up to {times[-1] * 1e6:.3g} us, not at {time * 1e6:.3g} us")
+    if time <= times[0]:
+        return shares[0] * time / times[0]
+    index = next(index for index, sample in enumerate(times) if sample >= time)
+    earlier, later = times[index - 1], times[index]
+    return shares[index - 1] + (shares[index] - shares[index - 1]) * (time - earlier) / (later - earlier)
+
+
+def initial_conversion(settled, early, reached):
     """Conversion before Rb's shift of the gate starts, from the signal early in a carrier and the settled one.
 
-    The shift settles as 1 - exp(-t / rb_time), so the early signal already holds a little of it.
+    The early signal already holds the share of the shift that G has reached by then.
     """
-    return settled - (settled - early) * math.exp(early_time / rb_time)
+    if not 0 <= reached < 1:
+        raise ModelError(f"a shift that has reached {reached:.3g} of its settled value leaves no conversion")
+    return (early - settled * reached) / (1 - reached)
 
 
 def first_order(time, constant):
@@ -100,27 +141,19 @@ def equivalent_pole(time, reached):
     return -time / math.log(1 - reached)
 
 
-def two_poles(time, first, second):
-    """Step response of two real poles in cascade."""
-    if time <= 0:
-        return 0.0
-    if math.isclose(first, second, rel_tol=1e-6):
-        return 1 - (1 + time / first) * math.exp(-time / first)
-    return 1 - (first * math.exp(-time / first) - second * math.exp(-time / second)) / (first - second)
-
-
-def chain_signal(time, conversion, settled, tia_time, rb_time):
+def chain_signal(time, conversion, settled, tia_time, shift_reached):
     """Detector signal seen through the TIA a time after a carrier starts.
 
-    The detector's own conversion steps at once and passes the TIA pole; Rb's shift of the gate adds the rest
-    of the settled signal through its own pole and then the TIA's.
+    The detector's own conversion steps at once and passes the TIA pole. Rb's shift of the gate adds the rest of
+    the settled signal as the measured response of the chain to Rb's rectified current, which has reached
+    shift_reached of its settled value by then.
     """
-    return conversion * first_order(time, tia_time) + (settled - conversion) * two_poles(time, rb_time, tia_time)
+    return conversion * first_order(time, tia_time) + (settled - conversion) * shift_reached
 
 
-def chain_memory(time, conversion, settled, tia_time, rb_time):
+def chain_memory(time, conversion, settled, tia_time, shift_reached):
     """Signal left a time after the end of a carrier long enough to settle, the shift of G that outlasts a bit."""
-    return settled - chain_signal(time, conversion, settled, tia_time, rb_time)
+    return settled - chain_signal(time, conversion, settled, tia_time, shift_reached)
 
 
 def majority_sigma(sigma, samples):
@@ -154,6 +187,19 @@ def highest_threshold(lsb, margin, calibration_offset, spread, sigmas=3.0):
     return (1 + margin + calibration_offset) * lsb + sigmas * spread
 
 
+def lowest_threshold(lsb, margin, calibration_offset, spread, sigmas=3.0):
+    """Lowest trimmed threshold above the no-input level.
+
+    Quantisation puts the trip up to one LSB below the next code, so the lowest threshold stands MARGIN and the
+    calibration offset above the no-input level, less the given number of sigmas of the decision's spread (see
+    below_floor_fraction).
+    """
+    inputs = (lsb, margin, calibration_offset, spread, sigmas)
+    if not all(math.isfinite(value) for value in inputs) or lsb <= 0 or spread < 0 or sigmas < 0:
+        raise ModelError(f"no lowest threshold from LSB, margin, offset, spread and sigmas {inputs}")
+    return (margin + calibration_offset) * lsb - sigmas * spread
+
+
 def average_threshold(lsb, margin, calibration_offset):
     return (0.5 + margin + calibration_offset) * lsb
 
@@ -180,36 +226,47 @@ def below_floor_fraction(lsb, calibration_offset, spread, margin=1, floor_lsb=1.
     return total / steps
 
 
-def bit_error_rate(signal, threshold, noise, memory=0.0):
+def bit_error_rate(signal, threshold, noise, memory=0.0, space_threshold=None):
     """Raw OOK error rate with equal marks and spaces.
 
-    A space errs when noise lifts it, with the memory left by earlier marks, over the threshold; a mark errs when
-    its signal at the decision falls below the threshold.
+    A mark errs when its signal at the decision falls below threshold; a space errs when noise lifts it, with the
+    memory left by earlier marks, over space_threshold, which is threshold unless given.
     """
+    if space_threshold is None:
+        space_threshold = threshold
+    inputs = (signal, threshold, noise, memory, space_threshold)
+    if not all(math.isfinite(value) for value in inputs):
+        raise ModelError(f"the error rate of signal, thresholds, noise and memory {inputs} is undefined")
     if noise <= 0:
         raise ModelError(f"noise {noise:.3g} A is not positive")
-    return 0.5 * q_function((threshold - memory) / noise) + 0.5 * q_function((signal - threshold) / noise)
+    return 0.5 * q_function((space_threshold - memory) / noise) + 0.5 * q_function((signal - threshold) / noise)
 
 
 def sensitivity(signal_of_power, threshold, noise, memory_of_power=lambda prf_dbm: 0.0, target=1e-3,
-                lowest=-90.0, highest=-20.0, step=0.5):
-    """Lowest input power at which the error rate falls to the target.
+                lowest=-90.0, highest=HIGHEST_CHECKED_DBM, step=0.5, space_threshold=None):
+    """Lowest input power at which the error rate falls to the target, marks judged at threshold and spaces at
+    space_threshold (threshold unless given).
 
-    The power is raised in steps from the lowest until the rate is met, then the crossing is refined. A strong
-    carrier leaves more memory in the spaces, so the rate can rise again far above the sensitivity.
+    The power is raised in steps from the lowest until the rate is met, then the crossing is refined. The search
+    ends at the highest power checked against the transistors, above which the model states no rate.
     """
+    checked_power(highest)
+    if not lowest < highest or not step > 0:
+        raise ModelError(f"no search from {lowest} dBm to {highest} dBm in steps of {step} dB")
+
     def excess(prf_dbm):
-        rate = bit_error_rate(signal_of_power(prf_dbm), threshold, noise, memory_of_power(prf_dbm))
+        rate = bit_error_rate(signal_of_power(prf_dbm), threshold, noise, memory_of_power(prf_dbm), space_threshold)
         return math.log(max(rate, 1e-300)) - math.log(target)
 
     if excess(lowest) < 0:
-        raise ModelError(f"the error rate is below {target:g} already at {lowest} dBm")
+        raise OutOfRange(f"the error rate is below {target:g} already at {lowest:g} dBm")
     below = lowest
-    while below + step <= highest:
-        if excess(below + step) < 0:
-            return brentq(excess, below, below + step, xtol=1e-4)
-        below += step
-    raise ModelError(f"the error rate stays above {target:g} up to {highest} dBm")
+    while below < highest:
+        above = min(below + step, highest)
+        if excess(above) < 0:
+            return brentq(excess, below, above, xtol=1e-4)
+        below = above
+    raise OutOfRange(f"the error rate stays above {target:g} up to {highest:g} dBm")
 
 
 def step_error_db(model_step, transistor_step):

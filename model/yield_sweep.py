@@ -46,7 +46,7 @@ def model_corner(folder, corner, bench):
     for log in logs:
         values.update(read_values(log.read_text()))
     fingers = probes(cells.read_text(), (ROOT / "spice" / "wake_rx.spice").read_text())["fingers"]
-    return bench.parameters(values, fingers, bench.blocking_capacitance(ROOT), bench.final_samples(ROOT))
+    return bench.parameters(values, fingers, bench.final_samples(ROOT))
 
 
 def trim_dies(folder, corner):
@@ -74,7 +74,8 @@ def die_sensitivity(corner, bench, signal_scale, threshold):
 
 
 def sweep(corner, dies, bench, count, generator):
-    """Sensitivity of each drawn die, nan for a die whose calibration leaves the DAC range."""
+    """Sensitivity of each drawn die, nan for a die whose calibration leaves the DAC range and inf for one that
+    does not reach the target up to the highest power checked against the transistors."""
     lsb = corner["lsb"]
     spread = receiver.decision_spread(corner["noise"], corner["noise_low"], corner["samples"]) / lsb
     offset = corner["calibration_offset"]
@@ -89,7 +90,10 @@ def sweep(corner, dies, bench, count, generator):
         if levels[index] + offset + errors[index] <= 0 or code > CODES - 1:
             continue
         threshold = (code - levels[index]) * lsb
-        results[index] = die_sensitivity(corner, bench, scales[index], threshold)
+        try:
+            results[index] = die_sensitivity(corner, bench, scales[index], threshold)
+        except receiver.OutOfRange:
+            results[index] = math.inf
     return results
 
 

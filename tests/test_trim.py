@@ -158,8 +158,8 @@ NETLIST = """.subckt det_core GS GR XS XR YS YR VSS
 XMDET XS GS VSS VSS sky130_fd_pr__nfet_01v8 l=0.775 w=15.5
 XMREP XR GR VSS VSS sky130_fd_pr__nfet_01v8 l=0.775 w=15.5
 .ends
-.subckt gate_bias G VB VBP CAL VDD VSS RB_GATE
-XMSCAL G CAL VB VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.5
+.subckt gate_bias G VB VBP SCAL_GATE VDD VSS RB_GATE
+XMSCAL G SCAL_GATE VB VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.5
 XMRB G RB_GATE VB VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4
 .ends
 .subckt trim_dac XS XR D4 D3 D2 D1 D0 CAL VBN VBP VDD VSS GATE
@@ -213,6 +213,11 @@ def test_probes_refuse_a_dac_without_sixteen_units():
 def test_probes_refuse_a_gate_bias_without_rb():
     with pytest.raises(trim.BenchError):
         trim.probes(NETLIST.replace("XMRB G RB_GATE VB", "XMRB G RB_GATE VX"), TOP)
+    # rb is known by its gate, not as the device that Scal's gate does not drive
+    with pytest.raises(trim.BenchError):
+        trim.probes(NETLIST.replace("XMRB G RB_GATE VB", "XMRB G RB_BIAS VB"), TOP)
+    with pytest.raises(trim.BenchError):
+        trim.probes(NETLIST.replace("XMSCAL G SCAL_GATE VB", "XMSCAL G RB_GATE VB"), TOP)
 
 
 def test_signal_in_lsb_uses_the_unit_current():

@@ -147,7 +147,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MPVB
 W=2
 L=16
 nf=1
-mult=1
+mult=4
 ad=0.58
 pd=4.58
 as=0.58
@@ -165,7 +165,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=MVB
 W=15.5
 L=0.775
 nf=1
-mult=1
+mult=4
 ad=4.495
 pd=31.58
 as=4.495
@@ -179,4 +179,4 @@ C {lab_pin.sym} 220 570 0 0 {name=l35 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 180 600 0 1 {name=l36 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 220 630 0 0 {name=l37 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 600 0 0 {name=l38 sig_type=std_logic lab=VSS}
-T {detector unit, so vb gives the detector its current density} 240 540 0 0 0.2 0.2 {}
+T {four detector units at four vbp units give the detector its current density at a quarter of the impedance, so g's shift after a mark leaves through vb faster} 240 540 0 0 0.2 0.2 {}

@@ -8,29 +8,30 @@ E {}
 C {iopin.sym} -200 -400 0 0 {name=p1 lab=G}
 C {iopin.sym} -200 -370 0 0 {name=p2 lab=VB}
 C {ipin.sym} -200 -340 0 0 {name=p3 lab=VBP}
-C {ipin.sym} -200 -310 0 0 {name=p4 lab=CAL}
+C {ipin.sym} -200 -310 0 0 {name=p4 lab=SCAL_GATE}
 C {iopin.sym} -200 -280 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -200 -250 0 0 {name=p6 lab=VSS}
 C {iopin.sym} -200 -220 0 0 {name=p7 lab=RB_GATE}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MSCAL
-W=1.8
+W=3.6
 L=0.15
-nf=1
+nf=2
 mult=1
 ad=0.522
 pd=4.18
-as=0.522
-ps=4.18
+as=1.044
+ps=8.36
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 20 -30 0 0 {name=lMSCALd sig_type=std_logic lab=G}
-C {lab_pin.sym} -20 0 0 1 {name=lMSCALg sig_type=std_logic lab=CAL}
+C {lab_pin.sym} -20 0 0 1 {name=lMSCALg sig_type=std_logic lab=SCAL_GATE}
 C {lab_pin.sym} 20 30 0 0 {name=lMSCALs sig_type=std_logic lab=VB}
 C {lab_pin.sym} 20 0 0 0 {name=lMSCALb sig_type=std_logic lab=VSS}
-T {lvt, since vb sits near 0.58 v at ss -20 c; w 1.8 keeps the detector within 0.25 lsb under a -50 dbm carrier at ss with mismatch, for about 1.8 ff at g} 40 -60 0 0 0.2 0.2 {}
+T {lvt, since vb sits near 0.58 v at ss -20 c; w 3.6 in two fingers sharing the drain at g takes a -20 dbm mark down by about 20 db when the limiter closes it, for about 2.7 ff at g} 40 -60 0 0 0.2 0.2 {}
+T {its gate comes from the limiter, which closes it during calibration and in a strong mark} 40 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MRB
 W=3
 L=0.28
@@ -160,7 +161,7 @@ C {lab_pin.sym} 920 270 0 0 {name=lMRBRETURNd sig_type=std_logic lab=VB}
 C {lab_pin.sym} 880 300 0 1 {name=lMRBRETURNg sig_type=std_logic lab=VB}
 C {lab_pin.sym} 920 330 0 0 {name=lMRBRETURNs sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 300 0 0 {name=lMRBRETURNb sig_type=std_logic lab=VSS}
-T {a quarter of the vb diode takes back the 250 na, so vb keeps the detector current density} 940 240 0 0 0.2 0.2 {}
+T {a sixteenth of the vb diode takes back the 250 na, so vb keeps the detector current density} 940 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 300 0 0 {name=CRBG model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 270 0 0 {name=lCRBGt sig_type=std_logic lab=RB_GATE}
 C {lab_pin.sym} 1200 330 0 0 {name=lCRBGb sig_type=std_logic lab=VB}
