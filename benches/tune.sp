@@ -1,4 +1,4 @@
-* tune: macro input capacitance at 2.45 GHz and the series inductor that resonates with it
+* tune: macro input capacitance and conductance at 2.45 GHz, and the series inductor that resonates with it
 .include ../spice/wake_rx.spice
 
 .param vdd=1.8
@@ -23,7 +23,8 @@ cdout dout 0 20f
 .control
 ac lin 1 2.45g 2.45g
 let c_in_ff = -imag(i(vin))/(2*pi*2.45e9)*1e15
+let g_in_us = -real(i(vin))*1e6
 let lmatch_nh = 1e9/((2*pi*2.45e9)^2*(c_in_ff*1e-15+75e-15))
-print c_in_ff lmatch_nh
+print c_in_ff g_in_us lmatch_nh
 .endc
 .end
