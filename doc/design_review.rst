@@ -436,7 +436,8 @@ A finding whose bench is not built yet names the bench that will cover it, and s
      - Measured on waveforms (see the note on marks read low and spaces high above -40 dBm): XS collapses and YS
        falls to XS plus the load current times R_f, G peak-detects 35 to 140 mV, VB dips up to 180 mV, and the
        TIA and the comparator need about 3 us to come back. A strong-signal limiter closes Scal in strong marks
-       and clamps XS, and VB is four detector units.
+       and clamps XS, and VB is four detector units. It takes the marks from inverted to read at typical, but
+       the CI run at commit ecf4751 read 4 of 6 bits at ss, 85 C and -20 dBm: open, listed in the pending list.
      - ``receive``: strong_input at -20 dBm at ss, 85 C in CI; ``make strong`` at -40, -30 and -20 dBm at every
        corner, with G - VB at each decision.
    * - DR54
@@ -466,8 +467,9 @@ A finding whose bench is not built yet names the bench that will cover it, and s
      - A weak-inversion Rb is a peak detector under strong input, so G's shift outlasts several bits whatever
        Rb's value.
      - high
-     - The limiter closes Scal within tens of ns of an overload and whenever YS stands 20 to 30 mV above YR, so
-       G stays within a few mV of VB in a strong mark and its charge leaves through VB while Scal is held.
+     - The limiter closes Scal within about 0.6 us of an overload and whenever YS stands 20 to 30 mV above YR.
+       In decks with two -20 dBm marks the loop relaxes at about 1 MHz and G swings from 2 to 200 mV above VB
+       through the marks (see the note on the limiter's relaxation). Open, listed in the pending list.
      - ``receive``: gate_bit0_uv to gate_bit5_uv at each decision; strong_input and ``make strong``.
    * - DR58
      - A curvature of 0.9 needs Rb near W/L 20, which takes the macro past 65 fF.
@@ -502,9 +504,9 @@ A finding whose bench is not built yet names the bench that will cover it, and s
    * - DR63
      - The loop through Scal, the tank, the detector and the TIA has little phase margin near its threshold.
      - high
-     - Not fixed. The overload path bypasses the TIA, and the YS path's 0.25 pF keeps the loop from ringing
-       within a bit, but at typical and -40 dBm it still takes YS - YR to a few millivolts late in a mark
-       (listed in the pending list).
+     - Not fixed. The overload path bypasses the TIA, but at -20 dBm the loop through the clamp and Scal relaxes
+       at about 1 MHz through a run of marks, and at typical and -40 dBm it takes YS - YR to a few millivolts
+       late in a mark (listed in the pending list).
      - ``make strong``.
    * - DR64
      - Eight more VBP gates take the VBP loop's phase margin below 60 deg at ff.
@@ -516,8 +518,9 @@ A finding whose bench is not built yet names the bench that will cover it, and s
      - Scal's far end is VB, behind a 36 to 42 kOhm diode, so a late Scal moves G's charge into VB and the
        sensor can release and close again.
      - high
-     - VB is four detector units (about 10 kOhm), the overload path closes Scal before G's charge builds, and
-       Scal's gate holds for a few microseconds after the mark.
+     - VB is four detector units (about 10 kOhm). G's charge still builds before Scal closes, and VB swings from
+       0.335 to 0.535 V in a -20 dBm mark at ss, 85 C (see the note on the limiter's relaxation). A replica gate
+       held at VB's quiet level did not mend the strong-input pattern. Open, listed in the pending list.
      - ``receive`` at -20 dBm with G - VB at each decision.
    * - DR66
      - ``benches/trim.py`` found Rb as the device from G to VB not gated by CAL, which a renamed Scal gate

@@ -129,7 +129,7 @@ C {lab_pin.sym} 920 870 0 0 {name=l85 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 880 900 0 1 {name=l86 sig_type=std_logic lab=CLAMP_DRAIN}
 C {lab_pin.sym} 920 930 0 0 {name=l87 sig_type=std_logic lab=SCAL_GATE}
 C {lab_pin.sym} 920 900 0 0 {name=l88 sig_type=std_logic lab=VDD}
-T {a quarter of the clamp's current closes scal within tens of ns of an overload, before g's shift builds} 940 840 0 0 0.2 0.2 {}
+T {a quarter of the clamp's current closes scal in an overload, about 0.6 us into a -20 dbm mark, faster than the ys path} 940 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 900 0 0 {name=MINVP W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 870 0 0 {name=l89 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1180 900 0 1 {name=l90 sig_type=std_logic lab=CAL}
@@ -146,7 +146,7 @@ C {lab_pin.sym} -20 1200 0 1 {name=l98 sig_type=std_logic lab=CAL_N}
 C {lab_pin.sym} 20 1230 0 0 {name=l99 sig_type=std_logic lab=SCAL_GATE}
 C {lab_pin.sym} 20 1200 0 0 {name=l100 sig_type=std_logic lab=VDD}
 T {cal closes scal fully} 40 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 0 0 0 {name=CSCAL model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 0 0 0 {name=CSCAL model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2000 -30 0 0 {name=l101 sig_type=std_logic lab=SCAL_GATE}
 C {lab_pin.sym} 2000 30 0 0 {name=l102 sig_type=std_logic lab=VSS}
-T {about 0.25 pf sets how fast scal closes and how long it holds after a strong mark} 2040 -60 0 0 0.2 0.2 {}
+T {about 0.5 pf: the loop settles within a few cycles of a -20 dbm mark instead of relaxing, and scal opens within 3.4 us of cal at ss 85 c, before ready} 2040 -60 0 0 0.2 0.2 {}

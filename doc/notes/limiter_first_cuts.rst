@@ -8,8 +8,9 @@ it. It has three parts.
 - A pfet pair on YS and YR. The YR side's current, mirrored twice, charges
   Scal's gate, and two copies of the YS side's current discharge it, so Scal's
   gate rises once YS stands n U_T ln 2 above YR (20 to 30 mV) and falls
-  otherwise. Its 0.25 pF sets how fast Scal closes and how long Scal stays
-  closed after the mark, while G's charge leaves through VB.
+  otherwise. Its capacitor sets how fast Scal closes and how long Scal stays
+  closed after the mark, while G's charge leaves through VB: 0.25 pF in this
+  cut, 0.5 pF since (see the note on the limiter's relaxation).
 - A pfet pair on XS and XR. Once XS falls more than n U_T ln 3 below XR, the
   excess of the XS side's current, through a diode to XS, drives a clamp that
   mirrors it about 190 times into XS. Without an overload the clamp's gate sits

@@ -38,10 +38,13 @@ The comparator's output stage needs about 2 us after its input returns to
 decide against a small overdrive, so a space is read right only if YS - YR is
 back below the threshold about 1.5 us after the mark ends.
 
-The fix is a strong-signal limiter, described in the note on the limiter, and
-VB drawn as four detector units at four times the current, which shortens G's
-tail through VB. With the limiter the same decks read G - VB at 1.4 mV
-(tt) to 5.5 mV (ss, 85 C) in a -20 dBm mark and below 10 uV at the next
-decision, XS stays within about 40 mV of its quiet level, and VB moves by
-less than 1 mV. The receive bench's strong_input row and ``make strong`` show
-the pattern at -40, -30 and -20 dBm.
+The mend tried is a strong-signal limiter, described in the note on the
+limiter, and VB drawn as four detector units at four times the current, which
+shortens G's tail through VB. In a deck with one 4 us mark at ss, 85 C and
+-20 dBm, the limiter's cycle ran for about 3 us (DOUT fell to 0 V 2 us into the
+mark) and died out before the mark's decision, and the next space read low; in
+decks with the receive bench's two marks it relaxes at about 1 MHz through the
+whole run of marks, and the CI run at commit
+ecf4751 read 4 of 6 bits at ss, 85 C and -20 dBm (see the note on the
+limiter's relaxation). The receive bench's strong_input row and ``make
+strong`` show the pattern at -40, -30 and -20 dBm.

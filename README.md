@@ -4,7 +4,8 @@ bisquarewake is a 2.45 GHz on-off-keyed wake-up receiver for SKY130, delivered a
 at 250 kb/s on under 15 uA from a 1.62 to 1.98 V supply, over -20 to 85 C. An external series inductor resonates
 with the pad and the macro input. The pad drives, DC-coupled, the gate of a common-source nfet_01v8 detector in
 weak inversion. Its square-law current is compared with a matched replica's. Two shunt-feedback TIAs feed a
-5-transistor OTA comparator with a current-starved output inverter. Detector mismatch is many times the signal,
+5-transistor OTA comparator with a current-starved output inverter. A strong-signal limiter clamps the detector's
+TIA input in an overload and closes Scal in strong marks. Detector mismatch is many times the signal,
 so each die calibrates its own threshold. A successive-approximation sequencer trims a 5-bit current-steering DAC
 until the comparator trips, then adds a static margin in LSBs.
 
@@ -146,6 +147,7 @@ core alone: DRC, LVS and the detector minus replica current at V_X at the five c
 | `make test` | builds everything, runs the unit tests, then `signoff run` on `signoff/det_core.toml` and on `signoff/bisquarewake.toml`, and prints `signoff/pending` |
 | `make crossings` | runs each block's shortest bench without mismatch at the corner crossings of `benches/crossings.toml`, outside CI (about 20 CPU-minutes) |
 | `make range` | runs the trim bench on 30 dies at ff_cold, outside CI, and counts the dies out of the DAC range |
+| `make strong` | runs the receive bench at -40, -30 and -20 dBm at every corner, outside CI, and prints the bits read and G - VB at each decision |
 | `make plots` | renders the drawn core to `doc/det_core_layout.png` and the datasheet's plots from the last sign-off run (`SIGNOFF_RUN`, by default `build/signoff/bisquarewake`); the receive and loop-gain plots rerun their sign-off decks with waveforms written, about 15 CPU-minutes |
 | `make yield` | runs the model bench at the five corners and the yield sweep over dies drawn from the trim rows of the last sign-off run (`TRIM_RUNS`), outside CI |
 
@@ -155,7 +157,7 @@ core alone: DRC, LVS and the detector minus replica current at V_X at the five c
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf schematics: det_core, gate_bias, bias_gen, tia, trim_dac, comparator |
+| `xschem/` | leaf schematics: det_core, gate_bias, bias_gen, tia, trim_dac, comparator, limiter |
 | `layout/` | the Magic script that draws det_core, and its plot script |
 | `spice/` | the analog top level `wake_rx` |
 | `rtl/` | the calibration sequencer in SystemVerilog |
