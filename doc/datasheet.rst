@@ -17,7 +17,7 @@ the replica's excess over the detector does, and the nominal die trips near code
    antenna 25R - Cblock 22p - L (Q 35) - RFIN = G --+-- pad+ESD 75f (board)
                                                     +-- detector -- XS - TIA - YS --+
                           VB -- Rb -----------------+                               comparator - DOUT
-                          VB -- Scal (CAL) ---------+                               |
+                          VB -- Scal (CAL, limiter) +                               |
                           VB ----------------- replica -- XR - TIA - YR ------------+
                                        pedestal, DAC[4:0], cal offset
    IBIAS - bias_gen - VB, VBN, VBP            sar_sequencer - CAL, DAC, READY, SO
@@ -70,10 +70,10 @@ Application
 
 The board places a 22 pF DC-block capacitor and a series inductor of Q 35 between the antenna and RFIN. The
 inductor resonates with the pad and ESD capacitance (75 fF) and the macro's own input capacitance, which is
-62.0 fF to 64.9 fF at 2.45 GHz over the five corners (``benches/tune.sp``, run by ``signoff sim`` at each corner
-at commit 97d138c, outside CI). The benches use 30.57 nH, 0.08 nH above the centre between the corners and kept at
-every corner,
-so each corner's figures include its own detuning. The inductor, with the board's own parasitics, must be
+62.5 fF to 65.4 fF at 2.45 GHz over the five corners, with a conductance of 30.0 uS to 38.6 uS
+(``benches/tune.sp``, run by ``signoff sim`` at each corner at commit ecf4751, outside CI). The benches use
+30.37 nH, the centre between the corners, kept at every corner, so each corner's figures include its own
+detuning. The inductor, with the board's own parasitics, must be
 within 1% of that value. At Q 35 a further 1% error in the resonance costs about 0.5 dB of sensitivity, because
 the detector's signal follows the square of the gate voltage.
 
@@ -111,10 +111,117 @@ costs sensitivity.
 Current
 -------
 
-At 1.8 V, 27 C, typical, the receive bench draws 8.75 uA from VDD and IBIAS together with CLK running, of which
-the DAC's reference takes about 0.5 uA. The sequencer is simulated in d_cosim there and draws nothing, so its
-share is taken from the routed netlist. With its clock gated after READY it draws 0.52 uA at 1 MHz
-(``flow/idle_power.tcl`` on the typical library, run by the flow bench), for 9.27 uA in all.
+At 1.8 V, 27 C, typical, the receive bench draws 12.99 uA from VDD and IBIAS together with CLK running, of which
+the DAC's reference takes about 0.5 uA. VB's four detector units draw 3 uA more than the single unit before the
+limiter; the rest of the 4.24 uA added since commit 97d138c, the limiter's among it, was not broken down.
+The sequencer is simulated in d_cosim there and draws nothing, so its share is taken from the routed netlist.
+With its clock gated after READY it draws 0.52 uA at 1 MHz (``flow/idle_power.tcl`` on the typical library, run
+by the flow bench), for 13.51 uA in all.
+
+Strong input
+------------
+
+A strong-signal limiter closes Scal once YS stands n U_T ln 2 (20 to 30 mV) above YR or XS falls more than
+n U_T ln 3 below XR, and then clamps XS with about 190 times its sensor's excess, so that a strong mark neither
+collapses XS nor leaves G's shift in the spaces after it. Scal's gate has 0.5 pF, which lets the loop settle
+within a few cycles of a -20 dBm mark; with 0.25 pF it relaxed at about 1 MHz through the marks (see the notes on
+the limiter and on its relaxation). CAL still closes Scal fully, and Scal's gate falls below 0.2 V 6.2 us after
+CAL opens at ss, 85 C, before READY rises. The project row strong_input, the receive pattern 011000 at -20 dBm
+at ss, 85 C after self-calibration, read 5 of 6 bits in the clean-clone CI run at commit 9de559e: the first space
+after the marks read high (DOUT 1.29 V at its decision). G is back within about 12 uV of VB 0.5 us after a
+-20 dBm mark, but YS - YR needs about 2 us to come back below the threshold and the comparator's first stage, at
+0 V in a mark, about 1.7 us more. The row stays pending.
+
+``make strong`` runs the same pattern at -40, -30 and -20 dBm at every corner. At commit 9de559e its own run
+(``STRONG_JOBS=4``, at the lowest priority beside the CI run) reached the receive bench's 90-minute limit on its
+first four runs, so each corner and power was run by ``signoff sim signoff/bisquarewake.toml receive`` of the same
+bench at the same commit, and ss_hot at -20 dBm is the CI run. The table gives the bits right, the bits in error
+(0 to 5 of the pattern 011000) and G - VB at each decision in uV; a run marked not finished had not ended when
+this table was made and carries no figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Power
+     - Bits right
+     - Bits in error
+     - G - VB at decisions 0 to 5 (uV)
+   * - tt
+     - -40 dBm
+     - not finished
+     - -
+     - -
+   * - tt
+     - -30 dBm
+     - not finished
+     - -
+     - -
+   * - tt
+     - -20 dBm
+     - not finished
+     - -
+     - -
+   * - ss, -20 C
+     - -40 dBm
+     - not finished
+     - -
+     - -
+   * - ss, -20 C
+     - -30 dBm
+     - not finished
+     - -
+     - -
+   * - ss, -20 C
+     - -20 dBm
+     - not finished
+     - -
+     - -
+   * - ss, 85 C
+     - -40 dBm
+     - not finished
+     - -
+     - -
+   * - ss, 85 C
+     - -30 dBm
+     - not finished
+     - -
+     - -
+   * - ss, 85 C
+     - -20 dBm
+     - 5 of 6
+     - 3
+     - -0.0, 2474.3, 1537.6, -3.6, -9.6, 0.4
+   * - ff, -20 C
+     - -40 dBm
+     - not finished
+     - -
+     - -
+   * - ff, -20 C
+     - -30 dBm
+     - not finished
+     - -
+     - -
+   * - ff, -20 C
+     - -20 dBm
+     - not finished
+     - -
+     - -
+   * - ff, 85 C
+     - -40 dBm
+     - not finished
+     - -
+     - -
+   * - ff, 85 C
+     - -30 dBm
+     - not finished
+     - -
+     - -
+   * - ff, 85 C
+     - -20 dBm
+     - not finished
+     - -
+     - -
 
 Model
 -----
@@ -141,22 +248,26 @@ extracted and the other blocks as schematics, the code and the calibration pins 
        hundredth of a carrier period
 
 The signal under a carrier is the detector's own conversion, which steps at once, plus Rb's rectified shift of
-the gate, which settles with Rb and the board capacitor. Both parts are fitted as a power law through the two
-powers and pass the TIA. A mark is decided at the receive bench's sampling point, 3.5 us into the bit, less
-the comparator's measured delay, so a bit that the comparator decides late counts as an error. A space carries
-what a settled run of marks leaves at that instant.
+the gate. Both parts are fitted as a power law through the two powers. The shift's build-up in a mark and what
+is left of it at a later decision are taken from the chain's own response to a carrier-free current step of
+30 nA from VB into G, read at YS - YR from 10 ns to 4 us and after 14 us, so VB's diode and the TIA are
+included. A mark is decided at the receive bench's sampling point, 3.5 us into the bit, less the comparator's
+measured delay, so a bit that the comparator decides late counts as an error. A space carries what a settled
+run of marks leaves at that instant.
 
-The threshold is taken at its highest over dies: one LSB of quantisation, MARGIN and the calibration offset,
-plus three sigmas of the calibration's decision spread. A majority of 63 samples narrows the white part of the
-noise by the square root of pi / 126, while the part below 20 kHz holds still through a calibration and is not
-narrowed. With equal marks and spaces the raw error rate is
+Marks are judged at the highest trimmed threshold over dies: one LSB of quantisation, MARGIN and the calibration
+offset, plus three sigmas of the calibration's decision spread. Spaces, with that memory, are judged at the
+lowest: MARGIN and the calibration offset less three sigmas. A majority of 63 samples narrows the white part of
+the noise by the square root of pi / 126, while the part below 20 kHz holds still through a calibration and is
+not narrowed. With equal marks and spaces the raw error rate is
 
 .. math::
 
-   \mathrm{BER} = \tfrac{1}{2} Q\!\left(\frac{T - m}{\sigma}\right) + \tfrac{1}{2} Q\!\left(\frac{s - T}{\sigma}\right)
+   \mathrm{BER} = \tfrac{1}{2} Q\!\left(\frac{T_\mathrm{low} - m}{\sigma}\right)
+   + \tfrac{1}{2} Q\!\left(\frac{s - T_\mathrm{high}}{\sigma}\right)
 
-with T the threshold above the no-input level, m the memory, s the signal at the decision instant and sigma the
-noise in the band, all referred to the detector current. The sensitivity is the lowest input power at which the
+with T_low and T_high the lowest and highest thresholds above the no-input level, m the memory, s the signal at
+the decision instant and sigma the noise in the band, all referred to the detector current. The sensitivity is the lowest input power at which the
 BER falls to 1e-3. The noise is an estimate, because ngspice has no periodic noise analysis and its devices are
 silent in transient. The model's sensitivity is that of the nominal die. The spread of the signal over dies,
 which follows Rb's mismatch, is carried by the yield sweep below.
@@ -164,18 +275,16 @@ which follows Rb's mismatch, is carried by the yield sweep below.
 The model's baseband step after a 0.2 us mark at -50 dBm is compared with the same step of the whole chain on
 transistors (model_agreement).
 
-At ss, 85 C the model's error rate rises again above about -47 dBm, to 1.9e-8 at -47 dBm, 1.9e-5 at -46 dBm and
-7.7e-3 at -45 dBm, and at ss, -20 C to 5.9e-5 and at tt to 2.7e-4 at -45 dBm. After a long run of strong marks Rb's shift and the TIA's
-tail still stand near the threshold at the next space's decision instant, which the model takes 1.6 to 1.8 us
-before the sampling point, as for a mark. The receive bench's two marks at -50 dBm are decided correctly at every
-corner, and no longer run of strong marks is simulated on transistors. The upper end of the input range is
-therefore about -45.5 dBm at ss, 85 C in the model, and is not a row of the specification.
+The model states an error rate only up to -50 dBm, the power at which its step is compared with the
+transistors; the upper end of the input range is the receive bench's (see Strong input). It prints the rate at
+-55 and -50 dBm at each threshold, and the sensitivity judged as before, at the highest threshold alone, and at
+the average threshold.
 
 Results
 -------
 
 det_core is simulated extracted (capacitance only) and the other blocks from their schematics, with the top
-level's estimated wire loads. Every figure comes from the sign-off in the clean-clone CI run at commit 97d138c unless
+level's estimated wire loads. Every figure comes from the sign-off in the clean-clone CI run at commit 9de559e unless
 its row says otherwise, and the worst corner is named. The trim rows hold 30 mismatch samples at each slow corner.
 
 .. list-table::
@@ -188,25 +297,25 @@ its row says otherwise, and the worst corner is named. The trim rows hold 30 mis
      - Where
      - Source
      - Status
-   * - Sensitivity at BER 1e-3, highest trimmed threshold
+   * - Sensitivity at BER 1e-3, marks at the highest and spaces at the lowest trimmed threshold
      - at most -55 dBm
-     - -54.94 dBm
-     - -53.91 dBm
-     - ss, 85 C
+     - not reached up to -50 dBm
+     - not reached up to -50 dBm
+     - tt, ss, 85 C, ff, 85 C
      - model
-     - met only at ss, -20 C, ff, -20 C, pending
+     - met only at ss, -20 C (-55.21 dBm) and ff, -20 C (-55.37 dBm), pending
    * - Sensitivity, stretch
      - at most -62 dBm
-     - -54.94 dBm
-     - -53.91 dBm
-     - ss, 85 C
+     - not reached up to -50 dBm
+     - not reached up to -50 dBm
+     - tt, ss, 85 C, ff, 85 C
      - model
-     - missed (stretch)
+     - not measured (stretch)
    * - Model against transistors, step at -50 dBm
      - within 1.5 dB
-     - -0.93 dB
-     - -0.93 dB
-     - tt
+     - -0.91 dB
+     - -1.01 dB
+     - ff, 85 C
      - model and transistors
      - met
    * - 6-bit pattern at -55 dBm, typical
@@ -225,14 +334,14 @@ its row says otherwise, and the worst corner is named. The trim rows hold 30 mis
      - met
    * - Receive current, 1.8 V, 27 C
      - at most 15 uA
-     - 8.75 uA
+     - 12.99 uA
      -
      - tt
      - transistors
      - met
    * - Receive current, stretch
      - at most 8 uA
-     - 8.75 uA
+     - 12.99 uA
      -
      - tt
      - transistors
@@ -240,15 +349,15 @@ its row says otherwise, and the worst corner is named. The trim rows hold 30 mis
    * - Trimmed threshold above the no-input level, 30 dies
      - at least 1 LSB
      -
-     - 1.12 LSB
-     - ss, 85 C, die 15
+     - 1.13 LSB
+     - ss, -20 C, die 19
      - transistors
      - met
    * - Signal at -55 dBm above the threshold, 30 dies
      - at least 0 LSB
      -
-     - 0.21 LSB
-     - ss, 85 C, die 16
+     - 0.46 LSB
+     - ss, 85 C, die 18
      - transistors
      - met
    * - Sequencer code against a slow sweep
@@ -267,8 +376,8 @@ its row says otherwise, and the worst corner is named. The trim rows hold 30 mis
      - met
    * - Bias loop phase margin
      - at least 60 deg
-     - 65.4 deg
-     - 62.3 deg
+     - 64.0 deg
+     - 60.9 deg
      - ff, -20 C
      - transistors
      - met
@@ -317,28 +426,34 @@ its row says otherwise, and the worst corner is named. The trim rows hold 30 mis
      - Worst
      - Where
      - Status
+   * - Receive pattern 011000 at -20 dBm after self-calibration
+     - 6 bits
+     -
+     - 5 bits
+     - ss, 85 C
+     - pending
    * - Detector minus replica current at V_X, drawn core alone
      - -110 to -15 nA
-     - -53.1 nA
+     - -65.1 nA
      - -25.4 nA
      - ss, -20 C
      - met
    * - Detector current under -50 dBm with Scal closed, 30 dies
      - within 0.25 LSB
      -
-     - 0.21 LSB
-     - ss, -20 C, die 10
+     - 0.062 LSB
+     - ss, -20 C, die 15
      - met
    * - Gate shift from Scal's charge once READY is high, 30 dies
      - within 0.1 LSB
      -
-     - -0.001 LSB
+     - -0.018 LSB
      - ss, 85 C, die 3
      - met
    * - No-input code of the nominal die
      - 14 to 16
-     - 15.48 
-     - 14.52 
+     - 15.50
+     - 14.46
      - ss, -20 C
      - met
    * - Noise referred to the detector current, 10 Hz to 500 kHz (.noise, an estimate)
@@ -350,71 +465,99 @@ its row says otherwise, and the worst corner is named. The trim rows hold 30 mis
    * - Transimpedance peaking just above the trip
      - at most 3 dB
      - 0.00 dB
-     - 0.05 dB
+     - 0.08 dB
      - ss, -20 C
      - met
 
-The model's figures at each corner, from the same run:
+The model's figures at each corner, from the same run. Sensitivity judges marks at the highest trimmed
+threshold and spaces at the lowest; "not reached" means that the error rate stays above 1e-3 at every power up to
+-50 dBm. At -50 dBm the spaces after a run of marks err a quarter to two fifths of the time at the lowest
+threshold at every corner, so at ss, -20 C and ff, -20 C the error rate falls below 1e-3 near -55 dBm and rises
+above it again before -50 dBm.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Sensitivity
-     - Average die
+     - Highest threshold alone
+     - Average threshold
      - Signal at -55 dBm
      - LSB
      - Noise
      - Comparator delay
      - Step error
+     - Spaces in error at -55 dBm, lowest threshold
+     - The same at -50 dBm
+     - Shift left at the decision
    * - tt
-     - -54.94 dBm
-     - -56.32 dBm
+     - not reached
+     - -54.79 dBm
+     - -56.17 dBm
      - 17.2 nA
      - 5.36 nA
-     - 1.10 nA
-     - 1.75 us
-     - -0.93 dB
+     - 1.09 nA
+     - 1.73 us
+     - -0.91 dB
+     - 2.5e-3
+     - 0.34
+     - 16%
    * - ss, -20 C
-     - -55.33 dBm
-     - -56.73 dBm
-     - 22.0 nA
+     - -55.21 dBm
+     - -55.24 dBm
+     - -56.62 dBm
+     - 22.4 nA
      - 6.58 nA
      - 1.10 nA
      - 1.59 us
-     - -0.23 dB
+     - -0.26 dB
+     - 3.8e-4
+     - 0.41
+     - 18%
    * - ss, 85 C
-     - -53.91 dBm
-     - -55.30 dBm
+     - not reached
+     - -53.77 dBm
+     - -55.16 dBm
      - 12.4 nA
      - 4.61 nA
      - 1.05 nA
-     - 1.75 us
-     - -0.50 dB
+     - 1.71 us
+     - -0.54 dB
+     - 6.4e-3
+     - 0.33
+     - 18%
    * - ff, -20 C
-     - -55.58 dBm
-     - -56.96 dBm
-     - 22.5 nA
+     - -55.37 dBm
+     - -55.44 dBm
+     - -56.81 dBm
+     - 22.6 nA
      - 6.28 nA
      - 1.15 nA
-     - 1.70 us
-     - -0.89 dB
+     - 1.71 us
+     - -0.81 dB
+     - 9.1e-4
+     - 0.39
+     - 15%
    * - ff, 85 C
-     - -54.20 dBm
-     - -55.62 dBm
-     - 12.8 nA
+     - not reached
+     - -54.07 dBm
+     - -55.45 dBm
+     - 12.7 nA
      - 4.45 nA
      - 1.09 nA
-     - 1.78 us
-     - -0.77 dB
+     - 1.70 us
+     - -1.01 dB
+     - 7.9e-3
+     - 0.25
+     - 15%
 
-Over the 30 dies at ss, 1.62 V the settled -55 dBm signal is 17.9 to 23.2 nA at -20 C and 10.7 to 13.7 nA at 85 C.
-The no-input level has a sigma of 4.01 codes (26.5 nA) at -20 C and 4.72 codes (21.8 nA) at 85 C, so the 15 codes
-either side of the centre span 3.71 and 3.16 sigmas. The LSB is 6.37 to 6.90 nA and 4.48 to 4.78 nA, and differs
-between dies by 2.0% and 1.5% sigma. Rb spreads from 29.0 kOhm to 47.2 kOhm and from 23.9 kOhm to 34.3 kOhm. The
-threshold stands 1.23 to 2.13 LSB and 1.12 to 2.13 LSB above the no-input level, and the signal 0.65 to 2.03 LSB
-and 0.21 to 1.67 LSB above the threshold. The sequencer's code matches the slow sweep on 28 of 30 dies at -20 C and
-on 24 of 30 at 85 C. On the others it ends one code below the sweep, because its final checks decide later after
+Over the 30 dies at ss, 1.62 V the settled -55 dBm signal is 18.7 to 24.7 nA at -20 C and 11.0 to 14.1 nA at 85 C.
+The no-input level has a sigma of 4.18 codes (27.4 nA) at -20 C and 4.84 codes (22.3 nA) at 85 C, so the 15 codes
+either side of the centre span 3.59 and 3.10 sigmas. The LSB is 6.31 to 6.93 nA and 4.45 to 4.79 nA, and differs
+between dies by 2.0% and 1.5% sigma. Rb spreads from 29.1 kOhm to 47.3 kOhm and from 23.9 kOhm to 34.3 kOhm. The
+threshold stands 1.13 to 2.03 LSB and 1.16 to 2.20 LSB above the no-input level, and the signal 1.11 to 2.33 LSB
+and 0.46 to 1.78 LSB above the threshold. The sequencer's code matches the slow sweep on 28 of 30 dies at -20 C and
+on 22 of 30 at 85 C. On the others it ends one code below the sweep, because its final checks decide later after
 each code step than the sweep reads.
 
 Yield
@@ -423,7 +566,9 @@ Yield
 ``make yield`` runs the model bench at the five corners and then draws 2000 dies at each slow corner, each with
 its own no-input level, signal in LSB (both with the mean and sigma of the trim rows' 30 dies) and decision
 error (from the model's spread). A die is dead when its threshold code leaves the DAC range. The figures below
-come from ``make yield TRIM_RUNS=...`` with the trim dies of the clean-clone CI run at commit 97d138c and seed 1.
+come from ``make yield TRIM_RUNS=...`` with the trim dies of the clean-clone CI run at commit 97d138c and seed 1,
+with the model of that commit, which judged marks and spaces at the highest threshold; it was not run again
+with the model that judges spaces at the lowest.
 The worst drawn die reaches -54.60 dBm at -20 C and -53.41 dBm at 85 C.
 
 .. list-table::
@@ -475,14 +620,18 @@ waveforms written.
 Pending
 -------
 
-The rows that are not met stand in ``signoff/pending`` with their reasons. The sensitivity meets -55 dBm on the
-nominal die at ss, -20 C and ff, -20 C and misses by up to 1.09 dB at ss, 85 C, after eleven recorded attempts
-(design notes on the sensitivity at the slow and hot corners, on the DAC reference set by a ratio of resistors, on
-the calibration offset and the threshold's guard, and on Rb's spread over dies). At 85 C the -55 dBm signal at the
-decision instant is 2.5 to 2.7 LSB against a highest threshold of about 2.5 LSB, so the row is out of reach with
-the 5-bit DAC. Rb's spread over dies is 0.54 to 0.60 of the earlier one rather than half, because the input's
-capacitance budget binds. At 85 C the DAC range spans fewer offset sigmas than the 3.5 asked of it, because a
-larger LSB there would leave the weakest die's signal below its threshold. The model's error rate rises again
-above about -46 dBm at ss, 85 C (see Model), which no row covers, and it puts 0.23% to 0.70% of calibrations
-less than 1 LSB above the floor. The trim and receive benches' carrier runs were not checked for their time step,
-and a whole calibration under a -50 dBm pattern has not been run.
+The rows that are not met stand in ``signoff/pending`` with their reasons. Judged with spaces at the lowest
+trimmed threshold, the sensitivity meets -55 dBm on the nominal die at ss, -20 C and ff, -20 C only, and at tt,
+ss, 85 C and ff, 85 C the error rate reaches 1e-3 at no power up to -50 dBm, because 15% to 18% of Rb's shift is
+left at the next decision against the tail's budget of 0.65 us at 85 C. Judged at the highest threshold alone it
+misses by up to 1.23 dB at ss, 85 C, after eleven recorded attempts (design notes on the sensitivity at the slow
+and hot corners, on the DAC reference set by a ratio of resistors, on the calibration offset and the threshold's
+guard, and on Rb's spread over dies). At 85 C the -55 dBm signal at the decision instant is 2.5 to 2.7 LSB
+against a highest threshold of about 2.5 LSB, so the row is out of reach with the 5-bit DAC. The receive pattern
+at -20 dBm reads 5 of 6 bits at ss, 85 C (see Strong input). Rb is still 36 of the 37 to 38 uS at RFIN, and the
+macro input is 0.4 fF over its 65 fF. Rb's spread over dies is 0.54 to 0.60 of the earlier one rather than half,
+because the input's capacitance budget binds. At 85 C the DAC range spans fewer offset sigmas than the 3.5 asked
+of it, because a larger LSB there would leave the weakest die's signal below its threshold. The model puts 0.24%
+to 0.70% of calibrations less than 1 LSB above the floor. The trim and receive benches' carrier runs were not
+checked for their time step, a whole calibration under a -50 dBm pattern has not been run, and the clean-clone CI
+run took 435.6 CPU-minutes on this host against 200.

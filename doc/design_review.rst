@@ -437,7 +437,8 @@ A finding whose bench is not built yet names the bench that will cover it, and s
        falls to XS plus the load current times R_f, G peak-detects 35 to 140 mV, VB dips up to 180 mV, and the
        TIA and the comparator need about 3 us to come back. A strong-signal limiter closes Scal in strong marks
        and clamps XS, and VB is four detector units. It takes the marks from inverted to read at typical, but
-       the CI run at commit ecf4751 read 4 of 6 bits at ss, 85 C and -20 dBm: open, listed in the pending list.
+       the CI run at commit ecf4751 read 4 of 6 bits at ss, 85 C and -20 dBm, and with 0.5 pF on Scal's gate the
+       CI run at commit 9de559e 5 of 6: open, listed in the pending list.
      - ``receive``: strong_input at -20 dBm at ss, 85 C in CI; ``make strong`` at -40, -30 and -20 dBm at every
        corner, with G - VB at each decision.
    * - DR54
@@ -469,7 +470,9 @@ A finding whose bench is not built yet names the bench that will cover it, and s
      - high
      - The limiter closes Scal within about 0.6 us of an overload and whenever YS stands 20 to 30 mV above YR.
        In decks with two -20 dBm marks the loop relaxes at about 1 MHz and G swings from 2 to 200 mV above VB
-       through the marks (see the note on the limiter's relaxation). Open, listed in the pending list.
+       through the marks with 0.25 pF on Scal's gate (see the note on the limiter's relaxation); with 0.5 pF the
+       loop settles and G is within about 12 uV of VB 0.5 us after the marks, but the first space still reads
+       high at ss, 85 C. Open, listed in the pending list.
      - ``receive``: gate_bit0_uv to gate_bit5_uv at each decision; strong_input and ``make strong``.
    * - DR58
      - A curvature of 0.9 needs Rb near W/L 20, which takes the macro past 65 fF.
