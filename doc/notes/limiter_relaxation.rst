@@ -59,7 +59,10 @@ The replica's gate fed from VB through     3 of 6 at typical, -20 dBm: the node
 an nfet of 0.42 by 20 um on RB_GATE, with  drifted 2.6 mV below VB during the marks
 1.8 pF and a switch closed by CAL          and stood 1.4 mV below it in the spaces
                                            after them, which reads as a mark. At
-                                           ss, 85 C its operating point failed.
+                                           ss, 85 C its operating point failed;
+                                           with two of 0.42 by 8 um in series it
+                                           read 2 of 6 there, the node 2.7 mV
+                                           below VB.
 =========================================  ==========================================
 
 =========================================  ==========================================
