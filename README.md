@@ -13,7 +13,7 @@ until the comparator trips, then adds a static margin in LSBs.
  antenna 25R - Cblock 22p - L (Q 35) - RFIN = G --+-- pad+ESD 75f (board)
                                                   +-- detector -- XS - TIA - YS --+
                         VB -- Rb -----------------+                               comparator - DOUT
-                        VB -- Scal (CAL) ---------+                               |
+                        VB -- Scal (CAL, limiter) +                               |
                         VB ----------------- replica -- XR - TIA - YR ------------+
                                      pedestal, DAC[4:0], cal offset
  IBIAS - bias_gen - VB, VBN, VBP            sar_sequencer - CAL, DAC, READY, SO
@@ -69,12 +69,13 @@ ff_hot the error rate reaches 1e-3 at no power up to -50 dBm, the highest at whi
 the transistors: at -55 dBm the spaces err 2.5e-3, 6.4e-3 and 7.9e-3 of the time at the lowest threshold. At
 -50 dBm they err 0.25 to 0.41 of the time there at every corner, so at ss_cold and ff_cold too the error rate
 rises above 1e-3 again before -50 dBm. The
-tail's budget of 0.65 us at 85 C is what would remove that memory; it is not yet met.
+tail's budget of 0.65 us at 85 C in the architecture's gate bias budget, which is meant to remove that memory, is
+not yet met.
 
 Judged as before, marks and spaces at the highest threshold, the nominal die reaches -54.79 dBm at tt,
 -55.24 dBm at ss_cold, -53.77 dBm at ss_hot, -55.44 dBm at ff_cold and -54.07 dBm at ff_hot, against -54.94,
 -55.33, -53.91, -55.58 and -54.20 dBm at commit 97d138c, 0.09 to 0.15 dB less. Of that, 0.03 dB at ss_hot is the
-limiter's load on the TIA outputs (the same model on the circuit of commit 42d5881, run by hand at ss_hot, gave
+circuit's change, the limiter, VB's four units and the wider Scal together (the same model on the circuit of commit 42d5881, run by hand at ss_hot, gave
 -55.19 dBm at the average threshold against -55.16 dBm now), and the rest is the model's measured response to
 Rb's shift in place of a single pole. At 85 C the -55 dBm signal at the decision instant is 2.5 to 2.7 LSB,
 against a highest threshold of about 2.5 LSB that the 1 LSB floor, one LSB of quantisation and the guard set, so
