@@ -34,3 +34,13 @@ error rate does not reach 1e-3 at any power up to -50 dBm, so the sensitivity
 row has no figure there. The tail's budget of 0.65 us at 85 C in the gate bias
 (design review DR56) is what removes this memory, and it is listed in the
 pending list.
+
+In the clean-clone CI run at commit 9de559e, with the limiter and VB's four
+units, 15% (ff, 85 C) to 18% (ss, 85 C) of the shift is left at the decision.
+The error rate reaches 1e-3 at no power up to -50 dBm at tt, ss, 85 C and
+ff, 85 C, and at ss, -20 C and ff, -20 C it falls below 1e-3 near -55 dBm
+(-55.21 and -55.37 dBm) and rises above it again before -50 dBm, where the
+spaces err 0.25 to 0.41 of the time at the lowest threshold at every corner.
+The receive bench's nominal dies, whose thresholds stand above the lowest
+placement, read both spaces after two -50 dBm marks at every corner in the same
+run.
