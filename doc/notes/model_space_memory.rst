@@ -42,5 +42,5 @@ ff, 85 C, and at ss, -20 C and ff, -20 C it falls below 1e-3 near -55 dBm
 (-55.21 and -55.37 dBm) and rises above it again before -50 dBm, where the
 spaces err 0.25 to 0.41 of the time at the lowest threshold at every corner.
 The receive bench's nominal dies, whose thresholds stand above the lowest
-placement, read both spaces after two -50 dBm marks at every corner in the same
+placement, read the three spaces after two -50 dBm marks at every corner in the same
 run.
