@@ -144,26 +144,28 @@ after the marks read high (DOUT 1.29 V at its decision). G is back within about 
 (`STRONG_JOBS=4`, at the lowest priority beside the CI run) reached the receive bench's 90-minute limit on its
 first four runs, so each corner and power was run by `signoff sim signoff/bisquarewake.toml receive` of the same
 bench at the same commit, and ss_hot at -20 dBm is the CI run. The table gives the bits right, the bits in error
-(0 to 5 of the pattern 011000) and G - VB at each decision in uV; a run marked not finished had not ended when
-this table was made and carries no figure.
+(0 to 5 of the pattern 011000) and G - VB at each decision in uV. Every run but the CI row's reads the pattern
+without an error.
 
 | Corner | Power | Bits right | Bits in error | G - VB at decisions 0 to 5 (uV) |
 |---|---|---|---|---|
-| tt | -40 dBm | not finished |  |  |
-| tt | -30 dBm | not finished |  |  |
-| tt | -20 dBm | not finished |  |  |
-| ss_cold | -40 dBm | not finished |  |  |
-| ss_cold | -30 dBm | not finished |  |  |
-| ss_cold | -20 dBm | not finished |  |  |
-| ss_hot | -40 dBm | not finished |  |  |
-| ss_hot | -30 dBm | not finished |  |  |
+| tt | -40 dBm | 6 of 6 | none | -0.0, 72.0, 2248.4, -2.4, -0.3, 0.0 |
+| tt | -30 dBm | 6 of 6 | none | -0.0, 42.6, 1177.0, -8.5, -0.5, -0.0 |
+| tt | -20 dBm | 6 of 6 | none | -0.0, 331.4, 470.1, -12.4, -1.4, -0.0 |
+| ss_cold | -40 dBm | 6 of 6 | none | -0.0, 3179.5, 1931.2, -0.9, -2.9, 0.6 |
+| ss_cold | -30 dBm | 6 of 6 | none | -0.0, 911.4, 889.8, -8.8, -3.2, 0.6 |
+| ss_cold | -20 dBm | 6 of 6 | none | -0.0, 2235.8, 2237.5, -6.3, -6.6, 0.7 |
+| ss_hot | -40 dBm | 6 of 6 | none | -0.0, 8041.9, 2791.6, 5.6, -5.3, 0.7 |
+| ss_hot | -30 dBm | 6 of 6 | none | -0.0, 172.9, 1255.3, -1.4, -6.6, 0.6 |
 | ss_hot | -20 dBm | 5 of 6 | 3 | -0.0, 2474.3, 1537.6, -3.6, -9.6, 0.4 |
-| ff_cold | -40 dBm | not finished |  |  |
-| ff_cold | -30 dBm | not finished |  |  |
-| ff_cold | -20 dBm | not finished |  |  |
-| ff_hot | -40 dBm | not finished |  |  |
-| ff_hot | -30 dBm | not finished |  |  |
-| ff_hot | -20 dBm | not finished |  |  |
+| ff_cold | -40 dBm | 6 of 6 | none | -0.0, 53.8, 1563.4, -2.5, -0.1, -0.0 |
+| ff_cold | -30 dBm | 6 of 6 | none | -0.0, 1035.6, 1006.6, -9.9, -0.2, -0.0 |
+| ff_cold | -20 dBm | 6 of 6 | none | -0.0, 198.1, 365.7, -13.3, -0.4, -0.0 |
+| ff_hot | -40 dBm | 6 of 6 | none | -0.0, 223.9, 2488.6, 3.3, -0.1, -0.0 |
+| ff_hot | -30 dBm | 6 of 6 | none | -0.0, 2595.0, 1515.1, -7.0, -0.3, -0.0 |
+| ff_hot | -20 dBm | 6 of 6 | none | -0.0, 609.0, 599.9, -12.4, -0.9, -0.0 |
+
+### CPU time
 
 Wall time of each run of each bench in the clean-clone CI run at commit 9de559e, with all 8 cores busy (one
 ngspice thread a run, so about its CPU time; read from the first and last file times of each run's folder), beside
