@@ -24,6 +24,8 @@ STEP = 4e-6
 # the cal-low sweep gives only levels, which settle within 2.5 us now that the dac is cascoded
 LOW_STEP = 2.5e-6
 MARGIN = 1
+# the threshold code r + 1 + MARGIN stands MARGIN codes above the trip code r + 1
+THRESHOLD_ABOVE_TRIP = MARGIN
 PRF_DBM = -55.0
 SCAL_PRF_DBM = -50.0
 CLOCK_START = 3e-6
@@ -76,7 +78,6 @@ SETTLED = 0.1e-6
 GATE_WINDOW = 1e-6
 # code 16 stays from the rise of CAL until the first SAR decision at 22 cycles, and is first sampled at 19.5
 MSB_DECISION = 19.4e-6
-MSB_UNITS = 16
 FIXED_TOLERANCE_LSB = 0.05
 
 
@@ -161,12 +162,28 @@ def top_net(top, instance, ports, net):
     return f"xrx.{lines[0][1 + ports.index(net.upper())].lower()}"
 
 
+def steered(dac, output, control):
+    """The sinks of one steered current: the devices below the switch from output gated by control.
+
+    The current is read from the cascode where there is one, otherwise from the unit sinks. Returns the words of
+    those devices and of the units below them.
+    """
+    switch = [words for words in dac if words[1] == output and words[2] == control]
+    if len(switch) != 1:
+        raise BenchError(f"trim_dac has no single switch from {output} gated by {control}")
+    top = switch[0][3]
+    gates = {words[2] for words in dac if words[3] == top and words[1] in (output, "VDD")}
+    below = [words for words in dac if words[1] == top and words[2] not in gates]
+    units = below
+    if len(below) == 1:
+        units = [words for words in dac if words[1] == below[0][3]]
+    return below, units
+
+
 def probes(text, receiver=""):
-    """ngspice names of the detector, of Rb and of the MSB's current, and the words of one DAC unit.
+    """ngspice names of the detector, of Rb and of each DAC bit's current, and the words of one DAC unit.
 
     receiver: the top level, which names the DAC's gate net where it is a port of the DAC.
-
-    The MSB's current is read from its cascode where there is one, otherwise from its unit sinks.
     """
     model = "msky130_fd_pr__nfet_01v8"
     # a drawn detector's fingers share their drain, so half of them list XS as their source;
@@ -181,27 +198,23 @@ def probes(text, receiver=""):
         raise BenchError(f"gate_bias has {len(bias)} devices from G to VB gated by RB_GATE, not one Rb")
     dac = subcircuit(text, "trim_dac")
     dac_ports = subcircuits(text)["trim_dac"][0]
-    switch = [words for words in dac if words[1] == "XR" and words[2] == "D4"]
-    if len(switch) != 1:
-        raise BenchError("trim_dac has no single MSB switch from XR gated by D4")
-    top = switch[0][3]
-    gates = {words[2] for words in dac if words[3] == top and words[1] in ("XR", "VDD")}
-    below = [words for words in dac if words[1] == top and words[2] not in gates]
-    units = below
-    if len(below) == 1:
-        units = [words for words in dac if words[1] == below[0][3]]
-    if len(units) != MSB_UNITS:
-        raise BenchError(f"trim_dac has {len(units)} MSB unit sinks, not {MSB_UNITS}")
+    bits = []
+    for bit in range(5):
+        below, units = steered(dac, "XR", f"D{bit}")
+        if len(units) != 1 << bit:
+            raise BenchError(f"trim_dac has {len(units)} unit sinks on bit {bit}, not {1 << bit}")
+        bits.append([device("xdac", words, model) + "[id]" for words in below])
+        if bit == 4:
+            unit = units[0]
     detector = [device("xcore", words, model) + "[id]" for words in core]
-    msb = [device("xdac", words, model) + "[id]" for words in below]
     return {
         "detector": detector,
-        "msb": msb,
+        "bits": bits,
         "gm": device("xcore", core[0], model) + "[gm]",
         "fingers": len(core),
         "rb": device("xgate", bias[0], model) + "[gds]",
-        "unit": units[0],
-        "unit_gate": top_net(receiver, "xdac", dac_ports, units[0][2]),
+        "unit": unit,
+        "unit_gate": top_net(receiver, "xdac", dac_ports, unit[2]),
     }
 
 
@@ -216,9 +229,13 @@ def deck(header, netlist, root, vdd, probe):
     detector = " + ".join(probe["detector"])
     saved = " ".join(["v(xrx.yr)", "v(xrx.ys)", "v(dout)", "v(ready)", "v(cal_d)", "v(rfin)", "v(xrx.vb)",
                       "i(v.xboard.vblock)", *(f"v(d{bit}_d)" for bit in range(5)),
-                      *probe["detector"], *probe["msb"], probe["gm"], probe["rb"]])
+                      *probe["detector"], *sum(probe["bits"], []), probe["gm"], probe["rb"]])
     control = [f"save {saved}", f"tran 2n {STOP:.9g} 0 {BASEBAND_STEP:.6g}", "let diff = v(xrx.yr) - v(xrx.ys)",
-               "let gate = v(rfin) - v(xrx.vb)", f"let idet = {detector}", "let imsb = " + " + ".join(probe["msb"])]
+               "let gate = v(rfin) - v(xrx.vb)", f"let idet = {detector}"]
+    # steered currents flow whichever way their switches point, so each bit is read once, without a carrier
+    for bit, sinks in enumerate(probe["bits"]):
+        control.append(f"let ibit{bit}sum = " + " + ".join(sinks))
+        control.append(f"meas tran ibit{bit} avg ibit{bit}sum from={quiet[0]:.9g} to={quiet[1]:.9g}")
     for name in ("hi", "lo"):
         for index in range(WINDOW):
             time = sample[name](index)
@@ -242,7 +259,6 @@ def deck(header, netlist, root, vdd, probe):
         f"meas tran vbloud avg v(xrx.vb) from={loud[0]:.9g} to={loud[1]:.9g}",
         f"meas tran gm avg {probe['gm']} from={quiet[0]:.9g} to={quiet[1]:.9g}",
         f"meas tran grb avg {probe['rb']} from={quiet[0]:.9g} to={quiet[1]:.9g}",
-        f"meas tran imsb avg imsb from={quiet[0]:.9g} to={quiet[1]:.9g}",
         f"meas tran iscalquiet avg idet from={scal_quiet[0]:.9g} to={scal_quiet[1]:.9g}",
         f"meas tran iscalloud avg idet from={scal_loud[0]:.9g} to={scal_loud[1]:.9g}",
         "* a measure named ready would hide the node's own vector from the ones after it",
@@ -389,6 +405,33 @@ def window_of(values, vdd):
     return first
 
 
+def dac_currents(weights, codes):
+    """The DAC's current at each code, from the currents of its five bits."""
+    codes = np.asarray(codes)
+    return sum(weight * ((codes >> bit) & 1) for bit, weight in enumerate(weights))
+
+
+def transimpedance(levels, currents):
+    """Slope of YR - YS against the DAC's current, by least squares, and the largest residual in volts."""
+    slope, intercept = np.polyfit(currents, levels, 1)
+    if not slope > 0:
+        raise BenchError("YR - YS does not rise with the DAC's current")
+    return slope, float(np.max(np.abs(levels - (slope * np.asarray(currents) + intercept))))
+
+
+def least_margins(weights, offset, above_trip):
+    """The least height of the threshold above the no-input level at each trip code, in the weights' unit.
+
+    The trip code c is the lowest whose current reaches the no-input level plus the calibration offset, and the
+    threshold code stands above_trip codes higher, so the threshold is least above the floor, by
+    I(c + above_trip) - I(c) + offset, when the no-input level lies just one offset below I(c). Returns
+    {threshold code: least height} for trip codes 1 to 31 - above_trip.
+    """
+    codes = np.arange(1, CODES - above_trip)
+    heights = dac_currents(weights, codes + above_trip) - dac_currents(weights, codes) + offset
+    return dict(zip((codes + above_trip).tolist(), heights.tolist()))
+
+
 def figures(values, vdd, fingers=1):
     lowest = window_of(values, vdd)
     high, low = series(values, "dhi"), series(values, "dlo")
@@ -406,21 +449,39 @@ def figures(values, vdd, fingers=1):
         outside = math.nan
 
     code = code_of([values[f"bit{bit}"] for bit in range(5)], vdd)
-    trip = code - MARGIN
+    trip = code - THRESHOLD_ABOVE_TRIP
     first = first_low(high_decisions)
     sweep_trip = lowest + first
     inside = (0 < first < WINDOW) or (first == 0 and lowest == 0) or (first == WINDOW and lowest + WINDOW == CODES)
 
     fixed = [values["dcal"], values["dmid"], values["dfix"]]
     spread = (max(fixed) - min(fixed)) / lsb
-    lsb_current = values["imsb"] / MSB_UNITS
+
+    # the threshold's height above the no-input level in current, through the window's own transimpedance
+    weights = [values[f"ibit{bit}"] for bit in range(5)]
+    lsb_current = sum(weights) / (CODES - 1)
+    slope, residual = transimpedance(low, dac_currents(weights, lowest + np.arange(WINDOW)))
+    if not 0 <= code - lowest < WINDOW:
+        raise BenchError(f"the threshold code {code} lies outside the sweep window from code {lowest}")
+    floor_margin = (low[code - lowest] - threshold) / slope / lsb_current
+    into_threshold = (dac_currents(weights, code) - dac_currents(weights, code - 1)) / lsb_current if code else math.nan
+    offset = float(np.mean(low - high)) / slope / lsb_current
+    least = least_margins(np.asarray(weights) / lsb_current, offset, THRESHOLD_ABOVE_TRIP)
+
     direct = values["iloud"] - values["iquiet"]
     gm = values["gm"] * fingers
     settled = settled_signal(direct, values["vbloud"] - values["vbquiet"], values["iboard"], gm, values["grb"])
     signal = settled / lsb_current
-    floor_margin = code - no_input
     return {
         "floor_margin_lsb": floor_margin,
+        "threshold_step_lsb": into_threshold,
+        "carry_16_step_lsb": (weights[4] - sum(weights[:4])) / lsb_current,
+        "carry_24_step_lsb": (weights[3] - sum(weights[:3])) / lsb_current,
+        "carry_16_least_margin_lsb": least[16],
+        "carry_24_least_margin_lsb": least[24],
+        "least_floor_margin_lsb": min(least.values()),
+        "calibration_offset_lsb": offset,
+        "transimpedance_residual_lsb": residual / slope / lsb_current,
         "signal_margin_lsb": signal - floor_margin,
         "sar_error_lsb": trip - sweep_trip,
         "threshold_code": code,

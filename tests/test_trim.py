@@ -11,12 +11,19 @@ import trim  # noqa: E402
 VDD = 1.8
 
 
-def synthetic(no_input=13.3, lsb=2e-3, offset=0.4e-3, code=16, signal_lsb=2.6, cal_shift=0.25, lsb_amps=5e-9):
-    """ngspice values of a die whose comparator trips at YR - YS = offset."""
+def synthetic(no_input=13.3, lsb=2e-3, offset=0.4e-3, code=16, signal_lsb=2.6, cal_shift=0.25, lsb_amps=5e-9,
+              weights=(1, 2, 4, 8, 16)):
+    """ngspice values of a die whose comparator trips at YR - YS = offset.
+
+    no_input and cal_shift are currents in units of lsb_amps, weights the bits' currents in the same unit, and lsb
+    the YR - YS of lsb_amps.
+    """
     values = {}
-    level = lambda codes: (np.asarray(codes) - no_input) * lsb + offset
-    # the window as trim_cosim places it, six codes below the trip code r + 1
-    lowest = min(max(code - trim.MARGIN - 6, 0), trim.CODES - trim.WINDOW)
+    bits = np.asarray(weights) * lsb_amps
+    level = lambda codes: (trim.dac_currents(bits, codes) / lsb_amps - no_input) * lsb + offset
+    # the window as trim_cosim places it, six codes below the trip code
+    trip = code - trim.THRESHOLD_ABOVE_TRIP
+    lowest = min(max(trip - 6, 0), trim.CODES - trim.WINDOW)
     codes = lowest + np.arange(trim.WINDOW)
     low = level(codes)
     high = low - cal_shift * lsb
@@ -29,6 +36,7 @@ def synthetic(no_input=13.3, lsb=2e-3, offset=0.4e-3, code=16, signal_lsb=2.6, c
         values[f"bit{bit}"] = VDD if (code >> bit) & 1 else 0.0
         values[f"wfirst{bit}"] = VDD if (codes[0] >> bit) & 1 else 0.0
         values[f"wlast{bit}"] = VDD if (codes[-1] >> bit) & 1 else 0.0
+        values[f"ibit{bit}"] = bits[bit]
     values["dcal"] = values["dmid"] = values["dfix"] = level(trim.FIXED_CODE) - cal_shift * lsb
     values["dfine"] = offset
     values["fine_low"], values["fine_high"] = offset - 0.05 * lsb, offset + 0.05 * lsb
@@ -41,7 +49,6 @@ def synthetic(no_input=13.3, lsb=2e-3, offset=0.4e-3, code=16, signal_lsb=2.6, c
     values["iscalquiet"] = 1e-6
     values["iscalloud"] = 1e-6 + 0.1 * lsb_amps
     values["gatecal"], values["gateready"] = 0.0, 0.02 * lsb_amps / values["gm"]
-    values["imsb"] = trim.MSB_UNITS * lsb_amps
     values["readyend"] = VDD
     return values
 
@@ -88,8 +95,54 @@ def test_figures_of_a_known_die():
     assert result["no_input_trip_code"] == pytest.approx(13.3, abs=1e-9)
     assert result["floor_margin_lsb"] == pytest.approx(2.7, abs=1e-9)
     assert result["signal_margin_lsb"] == pytest.approx(2.6 - 2.7, abs=1e-9)
+    assert result["calibration_offset_lsb"] == pytest.approx(0.25)
+    assert result["threshold_step_lsb"] == pytest.approx(1.0)
+    assert result["transimpedance_residual_lsb"] == pytest.approx(0.0, abs=1e-9)
     assert result["scal_carrier_lsb"] == pytest.approx(0.1)
     assert result["scal_injection_lsb"] == pytest.approx(0.02)
+
+
+def test_floor_margin_is_a_current_where_the_msb_is_light():
+    # the msb 0.6 LSB light: code 16 stands 0.4 of code 15's current above it, and the floor 0.1 below code 15
+    weights = (1, 2, 4, 8, 15.4)
+    lsb = sum(weights) / 31
+    result = trim.figures(synthetic(no_input=14.9, code=16, weights=weights), VDD)
+    assert result["lsb_na"] == pytest.approx(5 * lsb)
+    assert result["floor_margin_lsb"] == pytest.approx(0.5 / lsb)
+    assert result["threshold_step_lsb"] == pytest.approx(0.4 / lsb)
+    assert result["carry_16_step_lsb"] == pytest.approx(0.4 / lsb)
+    assert result["carry_24_step_lsb"] == pytest.approx(1.0 / lsb)
+    assert result["no_input_trip_code"] == pytest.approx(14.9)
+
+
+def test_floor_margin_follows_the_transimpedance():
+    # the same currents at twice the volts per amp give the same margin
+    for lsb in (2e-3, 4e-3):
+        assert trim.figures(synthetic(lsb=lsb), VDD)["floor_margin_lsb"] == pytest.approx(2.7)
+
+
+def test_least_margins_of_an_ideal_dac():
+    ideal = (1, 2, 4, 8, 16)
+    assert list(trim.least_margins(ideal, 0.15, 1).values()) == pytest.approx([1.15] * 30)
+    assert list(trim.least_margins(ideal, 1.15, 0).values()) == pytest.approx([1.15] * 31)
+    assert sorted(trim.least_margins(ideal, 0.15, 1)) == list(range(2, 32))
+
+
+def test_least_margin_takes_the_shortest_carry_in_either_order():
+    # the msb light against the 8 heavy, then the other way round
+    for weights, worst, carry in (((1, 2, 4, 8, 15.3), 0.3, 16), ((1, 2, 4, 7.5, 16), 0.5, 24)):
+        lsb = sum(weights) / 31
+        result = trim.figures(synthetic(weights=weights), VDD)
+        assert result["least_floor_margin_lsb"] == pytest.approx(worst / lsb + result["calibration_offset_lsb"])
+        assert result[f"carry_{carry}_least_margin_lsb"] == pytest.approx(result["least_floor_margin_lsb"])
+
+
+def test_transimpedance_of_a_known_line():
+    slope, residual = trim.transimpedance([1.0, 3.0, 5.2], [0.0, 1.0, 2.0])
+    assert slope == pytest.approx(2.1)
+    assert residual == pytest.approx(0.0667, abs=1e-3)
+    with pytest.raises(trim.BenchError):
+        trim.transimpedance([3.0, 2.0, 1.0], [0.0, 1.0, 2.0])
 
 
 def test_no_input_level_between_codes():
@@ -147,11 +200,25 @@ def test_missing_value_fails():
     del values["dlo07"]
     with pytest.raises(trim.BenchError):
         trim.figures(values, VDD)
+    values = synthetic()
+    del values["ibit2"]
+    with pytest.raises(KeyError):
+        trim.figures(values, VDD)
 
 
 def test_garbled_log_gives_no_figures():
     with pytest.raises(trim.BenchError):
         trim.figures(trim.read_values("dhi00 = x1\ngarbage\n"), VDD)
+
+
+def dac_netlist(bits=range(5)):
+    lines = []
+    for bit in bits:
+        lines += [f"XMU{bit}_{index} unit{bit} GATE VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=1" for index in range(1 << bit)]
+        lines += [f"XMC{bit} top{bit} cascode unit{bit} VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1",
+                  f"XMS{bit} XR D{bit} top{bit} VSS sky130_fd_pr__nfet_01v8 L=0.5\n+ W=1",
+                  f"XMD{bit} VDD d{bit}_n top{bit} VSS sky130_fd_pr__nfet_01v8 L=0.5"]
+    return "\n".join(lines) + "\n"
 
 
 NETLIST = """.subckt det_core GS GR XS XR YS YR VSS
@@ -163,13 +230,7 @@ XMSCAL G SCAL_GATE VB VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.5
 XMRB G RB_GATE VB VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4
 .ends
 .subckt trim_dac XS XR D4 D3 D2 D1 D0 CAL VBN VBP VDD VSS GATE
-""" + "".join(f"XM{index} unit4 GATE VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=1\n" for index in range(16)) + """XM40 unit3 GATE VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=1
-XMC4 top4 cascode unit4 VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1
-XMC3 top3 cascode unit3 VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1
-XM53 XR D4 top4 VSS sky130_fd_pr__nfet_01v8 L=0.5
-+ W=1
-XM54 VDD d4_n top4 VSS sky130_fd_pr__nfet_01v8 L=0.5
-.ends
+""" + dac_netlist() + """.ends
 """
 
 TOP = "xdac XS XR D4 D3 D2 D1 D0 CAL VBN VBP VDD VSS DAC_GATE trim_dac\n"
@@ -180,7 +241,8 @@ UNCASCODED = NETLIST.replace("XMC4 top4 cascode unit4", "XMC9 top9 cascode unit9
 def test_probes_read_the_msb_through_its_cascode():
     probe = trim.probes(NETLIST, TOP)
     assert probe["detector"] == ["@m.xrx.xcore.xmdet.msky130_fd_pr__nfet_01v8[id]"]
-    assert probe["msb"] == ["@m.xrx.xdac.xmc4.msky130_fd_pr__nfet_01v8[id]"]
+    assert probe["bits"][4] == ["@m.xrx.xdac.xmc4.msky130_fd_pr__nfet_01v8[id]"]
+    assert probe["bits"][0] == ["@m.xrx.xdac.xmc0.msky130_fd_pr__nfet_01v8[id]"]
     assert probe["rb"] == "@m.xrx.xgate.xmrb.msky130_fd_pr__nfet_01v8[gds]"
     assert probe["unit"][1:3] == ["unit4", "GATE"]
 
@@ -200,14 +262,21 @@ def test_unit_gate_port_without_its_instance_fails():
 
 def test_probes_read_uncascoded_units():
     probe = trim.probes(UNCASCODED, TOP)
-    assert len(probe["msb"]) == 16
-    assert "@m.xrx.xdac.xm0.msky130_fd_pr__nfet_01v8[id]" in probe["msb"]
-    assert not any("xm40" in sink or "xm53" in sink for sink in probe["msb"])
+    assert len(probe["bits"][4]) == 16
+    assert "@m.xrx.xdac.xmu4_0.msky130_fd_pr__nfet_01v8[id]" in probe["bits"][4]
+    assert not any("xmu3" in sink or "xms4" in sink for sink in probe["bits"][4])
 
 
-def test_probes_refuse_a_dac_without_sixteen_units():
+def test_probes_refuse_a_dac_with_a_bit_of_the_wrong_weight():
     with pytest.raises(trim.BenchError):
-        trim.probes(NETLIST.replace("XM3 unit4", "XM3 unit3"), TOP)
+        trim.probes(NETLIST.replace("XMU4_3 unit4", "XMU4_3 unit3"), TOP)
+    with pytest.raises(trim.BenchError):
+        trim.probes(NETLIST.replace("XMU1_1 unit1", "XMU1_1 unit0"), TOP)
+
+
+def test_probes_refuse_a_dac_without_a_bit():
+    with pytest.raises(trim.BenchError):
+        trim.probes(NETLIST.replace("XMS2 XR D2", "XMS2 XR D5"), TOP)
 
 
 def test_probes_refuse_a_gate_bias_without_rb():
@@ -224,7 +293,8 @@ def test_signal_in_lsb_uses_the_unit_current():
     # twice the unit current halves the signal in LSB
     assert trim.figures(synthetic(lsb_amps=10e-9, signal_lsb=2.6), VDD)["signal_lsb"] == pytest.approx(2.6, rel=1e-6)
     values = synthetic()
-    values["imsb"] *= 2
+    for bit in range(5):
+        values[f"ibit{bit}"] *= 2
     assert trim.figures(values, VDD)["signal_lsb"] == pytest.approx(1.3, rel=1e-6)
 
 
@@ -232,6 +302,7 @@ def test_deck_runs_the_servo_only_in_its_part():
     text = trim.deck("h.spice", "n.spice", Path("/root"), VDD, trim.probes(NETLIST, TOP))
     assert "btest xrx.xr 0 i=-v(fine)*v(servo)*i(vunit)" in text
     assert "xunit unitd xrx.dac_gate 0 0 sky130_fd_pr__nfet_01v8 L=4 W=1" in text
+    assert "meas tran ibit0 avg ibit0sum" in text
     assert trim.FINE_START < trim.FIXED_START < trim.RELEASE < trim.CARRIER_START
 
 
@@ -248,7 +319,7 @@ def test_calibration_reading_precedes_the_first_sample():
 
 def test_window_is_read_from_the_dac_pins():
     result = trim.figures(synthetic(code=16), VDD)
-    assert result["window_code"] == 16 - trim.MARGIN - 6
+    assert result["window_code"] == 16 - trim.THRESHOLD_ABOVE_TRIP - 6
     top = trim.figures(synthetic(no_input=29.6, code=31), VDD)
     assert top["window_code"] == trim.CODES - trim.WINDOW
     assert top["no_input_trip_code"] == pytest.approx(29.6, abs=1e-9)
