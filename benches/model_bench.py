@@ -20,14 +20,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import receiver
 from noise import core_devices
 from spice_files import BenchError, read_values
-from trim import CARRIER_PERIOD, SIGNAL_AVERAGED, SIGNAL_SETTLE, probes, pwl, sequencer_parameter
+from trim import CARRIER_PERIOD, SIGNAL_AVERAGED, SIGNAL_SETTLE, THRESHOLD_ABOVE_TRIP, probes, pwl, sequencer_parameter
 
 FREQUENCY = 1 / CARRIER_PERIOD
 # the second carrier run is the step at the highest power checked against the transistors
 POWERS = (-55.0, receiver.HIGHEST_CHECKED_DBM)
 STRETCH_DBM = -62.0
 CODE = 16
-MARGIN = 1
 # the carrier starts at a zero crossing, since any other phase leaves a decaying offset current in the tank
 # that the short window would read as Rb's rectified current
 ON = 60 * CARRIER_PERIOD
@@ -139,7 +138,7 @@ def receiver_deck(header, netlist, root, vdd, probe, devices):
         "let calibration_offset = ($lowcal - $low16) / (slope * lsb)",
         "",
         "* the highest trimmed threshold, without the decision's spread",
-        f"let hold = $trip - (1 + {MARGIN} + calibration_offset) * lsb",
+        f"let hold = $trip - (1 + {THRESHOLD_ABOVE_TRIP} + calibration_offset) * lsb",
         'set hold = "$&hold"',
         "alter iinj dc = $hold",
         'set lsb = "$&lsb"',
@@ -180,7 +179,7 @@ def receiver_deck(header, netlist, root, vdd, probe, devices):
         "echo noise_low_current = $&noise_low_current",
         "",
         "* comparator delay, from a baseband step to the signal at the sensitivity",
-        f"let step = (1 + {MARGIN} + $offset) * $lsb + {receiver.q_inverse(2e-3):.4g} * $noise",
+        f"let step = (1 + {THRESHOLD_ABOVE_TRIP} + $offset) * $lsb + {receiver.q_inverse(2e-3):.4g} * $noise",
         'set stepsize = "$&step"',
         "alter vgain dc = 0",
         "alter vstep dc = $stepsize",
@@ -320,8 +319,8 @@ def shift_reached(corner, time):
 def thresholds(corner):
     """Highest and lowest trimmed thresholds above the no-input level, and the calibration's decision spread."""
     spread = receiver.decision_spread(corner["noise"], corner["noise_low"], corner["samples"])
-    highest = receiver.highest_threshold(corner["lsb"], MARGIN, corner["calibration_offset"], spread)
-    lowest = receiver.lowest_threshold(corner["lsb"], MARGIN, corner["calibration_offset"], spread)
+    highest = receiver.highest_threshold(corner["lsb"], THRESHOLD_ABOVE_TRIP, corner["calibration_offset"], spread)
+    lowest = receiver.lowest_threshold(corner["lsb"], THRESHOLD_ABOVE_TRIP, corner["calibration_offset"], spread)
     return highest, lowest, spread
 
 
@@ -385,7 +384,7 @@ def judged(corner):
 def average_sensitivity(corner):
     """Sensitivity with marks and spaces judged at the average trimmed threshold."""
     signal, memory, _, _ = decision(corner)
-    average = receiver.average_threshold(corner["lsb"], MARGIN, corner["calibration_offset"])
+    average = receiver.average_threshold(corner["lsb"], THRESHOLD_ABOVE_TRIP, corner["calibration_offset"])
     return {"sensitivity_average_dbm": receiver.sensitivity(signal, average, corner["noise"], memory)}
 
 
@@ -433,7 +432,7 @@ def model_figures(corner):
         "threshold_sigma_lsb": receiver.threshold_sigma(lsb, spread) / lsb,
         "threshold_highest_lsb": highest / lsb,
         "threshold_lowest_lsb": lowest / lsb,
-        "below_floor_ppm": receiver.below_floor_fraction(lsb, corner["calibration_offset"], spread, MARGIN) * 1e6,
+        "below_floor_ppm": receiver.below_floor_fraction(lsb, corner["calibration_offset"], spread, THRESHOLD_ABOVE_TRIP) * 1e6,
     }
 
 

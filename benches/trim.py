@@ -24,8 +24,9 @@ STEP = 4e-6
 # the cal-low sweep gives only levels, which settle within 2.5 us now that the dac is cascoded
 LOW_STEP = 2.5e-6
 MARGIN = 1
-# the threshold code r + 1 + MARGIN stands MARGIN codes above the trip code r + 1
-THRESHOLD_ABOVE_TRIP = MARGIN
+# the calibration offset holds the first LSB of the margin, so the threshold code r + MARGIN stands MARGIN - 1
+# codes above the trip code r + 1
+THRESHOLD_ABOVE_TRIP = MARGIN - 1
 PRF_DBM = -55.0
 SCAL_PRF_DBM = -50.0
 CLOCK_START = 3e-6

@@ -7,7 +7,7 @@ nfet_01v8 detector in weak inversion, whose square-law current is compared with 
 replica. Each detector drives a shunt-feedback TIA. A 5-transistor OTA comparator with a current-starved output
 inverter gives DOUT. A 5-bit current-steering DAC in the replica path, above a pedestal, sets the threshold. It
 is trimmed on each die by a successive-approximation sequencer, which places the threshold MARGIN LSBs above
-the comparator's trip point. The DAC's units stand above a diode of the same units by a ratio of matched
+the no-input level, the first of them as a current during the calibration and the rest as codes. The DAC's units stand above a diode of the same units by a ratio of matched
 resistors times gate voltages, so the LSB holds at the poly corners and falls about 1.43 times from -20 C to
 85 C. The pedestal is made of the same units on a lower tap of that divider, so it rises with temperature as
 the replica's excess over the detector does, and the nominal die trips near code 15 at every corner.
@@ -91,22 +91,25 @@ Operation
 After VDD reaches its level the bias needs about 50 us to settle, and a calibration request must come at least
 100 us after VDD is up. A rising edge of WAKE_CAL or TEST, seen through two flops, starts a calibration. CAL
 closes the calibration switch, which holds the detector gate at its bias, and sinks a calibration offset of
-0.15 LSB from the detector path. The sequencer then runs a 5-step SAR from the MSB. Each step is decided by
+1.15 LSB from the detector path: one DAC unit and a guard of 0.15 LSB, eight units in series. The sequencer then runs a 5-step SAR from the MSB. Each step is decided by
 a majority of 3 comparator samples taken one clock cycle apart, 6 cycles a step. The result r and the code
 above it are then decided once more, after one-code steps from below, each by a majority of 63 samples. The
-threshold code r + 1 + MARGIN is applied, CAL opens, and READY rises 191 cycles after CAL rose (about 195 us
+threshold code r + MARGIN is applied, CAL opens, and READY rises 191 cycles after CAL rose (about 195 us
 from the request pin at 1 MHz), unless the range flag is set. The range flag is raised when code 0 already trips,
 when r is 31 or when the threshold code exceeds 31, and the previous code then stays in force.
 
-In test mode the sequencer sends a start bit, the range flag and the trip code r + 1 (MSB first) on SO after
-CAL opens. SO stays low in a WAKE_CAL calibration. RST_N returns the sequencer to idle at any step, and a
+Because the offset holds one LSB, the trip code r + 1 already stands at least one LSB of current above the
+no-input level and is the threshold at MARGIN 1, so no DAC step, short or long, stands between the floor and the
+threshold. In test mode the sequencer sends a start bit, the range flag and the trip code r + 1 (MSB first) on
+SO after CAL opens. On an ideal DAC the no-input level lies 1.15 to 2.15 LSB of current below the trip code. SO stays low in a WAKE_CAL calibration. RST_N returns the sequencer to idle at any step, and a
 request that arrives during a calibration or a frame starts one more calibration once it is complete. The
 timing in clock edges, the frame and the behaviour of each pin in each state are given in the note on the
 calibration sequencer's operation.
 
 The calibration must be repeated at least every 100 ms, because flicker noise and drift move the trip point.
 MARGIN 1 is the setting for which the rows below are given. A larger margin lowers the false-wake rate and
-costs sensitivity.
+costs sensitivity. MARGIN 0 gives the code below the trip code, which stands 0.15 to 1.15 LSB above the no-input
+level on an ideal DAC and less where the step into the trip code is long, so it is not a receive setting.
 
 Current
 -------
@@ -255,9 +258,10 @@ included. A mark is decided at the receive bench's sampling point, 3.5 us into t
 measured delay, so a bit that the comparator decides late counts as an error. A space carries what a settled
 run of marks leaves at that instant.
 
-Marks are judged at the highest trimmed threshold over dies: one LSB of quantisation, MARGIN and the calibration
-offset, plus three sigmas of the calibration's decision spread. Spaces, with that memory, are judged at the
-lowest: MARGIN and the calibration offset less three sigmas. A majority of 63 samples narrows the white part of
+Marks are judged at the highest trimmed threshold over dies: one LSB of quantisation, the calibration offset
+(which holds the first LSB of MARGIN) and MARGIN's further codes, plus three sigmas of the calibration's decision
+spread. Spaces, with that memory, are judged at the lowest: the offset and MARGIN's further codes less three
+sigmas. A majority of 63 samples narrows the white part of
 the noise by the square root of pi / 126, while the part below 20 kHz holds still through a calibration and is
 not narrowed. With equal marks and spaces the raw error rate is
 

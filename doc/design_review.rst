@@ -4,7 +4,7 @@ Design review
 The plan was read by reviewers who had no part in it. They worked cases through it by hand and by arithmetic from
 the kit's models; nothing was simulated at that stage. A second reading of the plan and the specification added
 DR13 to DR17. The first whole-receiver sign-off (schematic netlists, five corners, 2 x 30 trim samples) was then
-read in the same way, and its failing cases are DR18 to DR33. The corner crossings, run once outside CI, added DR34 to DR36, and a reading of the corners, the drawn core and the trim precision added DR37 to DR47. A reading of the model, the DAC reference and the worst die, with runs of the tune, receive and model decks, added DR48 to DR55, and a review of the proposed gate-bias change and the input-range budget added DR56 to DR60. The strong-signal limiter was then reviewed before it was built, by DC, AC and .noise decks of its blocks, which gave DR61 to DR67. Each finding below names the failing case, its severity, the fix, and the bench or run that covers it.
+read in the same way, and its failing cases are DR18 to DR33. The corner crossings, run once outside CI, added DR34 to DR36, and a reading of the corners, the drawn core and the trim precision added DR37 to DR47. A reading of the model, the DAC reference and the worst die, with runs of the tune, receive and model decks, added DR48 to DR55, and a review of the proposed gate-bias change and the input-range budget added DR56 to DR60. The strong-signal limiter was then reviewed before it was built, by DC, AC and .noise decks of its blocks, which gave DR61 to DR67. A reading of the trim rows in current added DR68. Each finding below names the failing case, its severity, the fix, and the bench or run that covers it.
 A finding whose bench is not built yet names the bench that will cover it, and stands in the pending list.
 
 .. list-table::
@@ -536,3 +536,8 @@ A finding whose bench is not built yet names the bench that will cover it, and s
      - low
      - The row runs at one corner, and every other corner runs outside CI in ``make strong``.
      - ``.ci/run``'s CPU time.
+   * - DR68
+     - The threshold, one DAC step above the trip code, stood 0.60 LSB above the floor at a short major carry.
+     - high
+     - The offset carries one unit besides its guard, and MARGIN 1 takes the trip code.
+     - ``trim``: trim_above_floor_any_level.

@@ -178,30 +178,31 @@ def decision_spread(noise, low_frequency, samples):
     return math.hypot(low_frequency, majority_sigma(white, samples))
 
 
-def highest_threshold(lsb, margin, calibration_offset, spread, sigmas=3.0):
+def highest_threshold(lsb, above_trip, calibration_offset, spread, sigmas=3.0):
     """Highest trimmed threshold above the no-input level.
 
-    Quantisation puts the trip up to one LSB below the next code, MARGIN and the calibration offset add to it,
-    and the decision's spread widens it by the given number of sigmas.
+    Quantisation puts the trip up to one LSB below the next code, the codes from the trip code to the threshold
+    code (above_trip) and the calibration offset add to it, and the decision's spread widens it by the given
+    number of sigmas.
     """
-    return (1 + margin + calibration_offset) * lsb + sigmas * spread
+    return (1 + above_trip + calibration_offset) * lsb + sigmas * spread
 
 
-def lowest_threshold(lsb, margin, calibration_offset, spread, sigmas=3.0):
+def lowest_threshold(lsb, above_trip, calibration_offset, spread, sigmas=3.0):
     """Lowest trimmed threshold above the no-input level.
 
-    Quantisation puts the trip up to one LSB below the next code, so the lowest threshold stands MARGIN and the
-    calibration offset above the no-input level, less the given number of sigmas of the decision's spread (see
-    below_floor_fraction).
+    Quantisation puts the trip up to one LSB below the next code, so the lowest threshold stands above_trip codes
+    and the calibration offset above the no-input level, less the given number of sigmas of the decision's spread
+    (see below_floor_fraction).
     """
-    inputs = (lsb, margin, calibration_offset, spread, sigmas)
+    inputs = (lsb, above_trip, calibration_offset, spread, sigmas)
     if not all(math.isfinite(value) for value in inputs) or lsb <= 0 or spread < 0 or sigmas < 0:
-        raise ModelError(f"no lowest threshold from LSB, margin, offset, spread and sigmas {inputs}")
-    return (margin + calibration_offset) * lsb - sigmas * spread
+        raise ModelError(f"no lowest threshold from LSB, codes above the trip, offset, spread and sigmas {inputs}")
+    return (above_trip + calibration_offset) * lsb - sigmas * spread
 
 
-def average_threshold(lsb, margin, calibration_offset):
-    return (0.5 + margin + calibration_offset) * lsb
+def average_threshold(lsb, above_trip, calibration_offset):
+    return (0.5 + above_trip + calibration_offset) * lsb
 
 
 def threshold_sigma(lsb, spread):
@@ -209,16 +210,17 @@ def threshold_sigma(lsb, spread):
     return math.sqrt(lsb ** 2 / 12 + spread ** 2)
 
 
-def below_floor_fraction(lsb, calibration_offset, spread, margin=1, floor_lsb=1.0, steps=400):
+def below_floor_fraction(lsb, calibration_offset, spread, above_trip, floor_lsb=1.0, steps=400):
     """Share of calibrations that leave the threshold less than floor_lsb above the no-input level.
 
     The code r below the calibration's trip lies a distance u under it, uniform within a code, and the threshold
-    then stands margin + offset + 1 - u above the floor. A decision error beyond u takes r one code lower.
+    then stands above_trip + offset + 1 - u above the floor, above_trip being the codes from the trip code r + 1 to
+    the threshold code. A decision error beyond u takes r one code lower.
     """
     total = 0.0
     for index in range(steps):
         distance = (index + 0.5) / steps
-        above = margin + calibration_offset + 1 - distance
+        above = above_trip + calibration_offset + 1 - distance
         if above < floor_lsb:
             total += 1.0
         elif above - 1 < floor_lsb and spread > 0:

@@ -86,7 +86,7 @@ def sweep(corner, dies, bench, count, generator):
     errors = generator.normal(0.0, spread, count)
     results = np.full(count, np.nan)
     for index in range(count):
-        code = math.ceil(levels[index] + offset + errors[index]) + bench.MARGIN
+        code = math.ceil(levels[index] + offset + errors[index]) + bench.THRESHOLD_ABOVE_TRIP
         if levels[index] + offset + errors[index] <= 0 or code > CODES - 1:
             continue
         threshold = (code - levels[index]) * lsb

@@ -150,10 +150,13 @@ module sar_sequencer #(
     wire       finish = state == CHECK_NEXT && count == FINAL_END;
 
     // threshold
+    // The calibration offset holds one LSB of current besides its guard, so
+    // the trip code r + 1 already stands one LSB above the no-input level and
+    // MARGIN adds MARGIN - 1 codes to it.
     wire [4:0] raw = !below ? lower_code : upper_below ? upper_code : sar_code;
     wire       zero_trips = !below && sar_code == 5'd0;
     wire [5:0] trip = zero_trips ? 6'd0 : {1'b0, raw} + 6'd1;
-    wire [5:0] threshold = {1'b0, raw} + 6'd1 + {3'b000, MARGIN};
+    wire [5:0] threshold = {1'b0, raw} + {3'b000, MARGIN};
     wire       range_flag = zero_trips || raw == 5'd31 || threshold[5];
 
     // sequence

@@ -277,20 +277,24 @@ def test_lowest_threshold_of_a_garbled_input_fails(garbled):
 
 
 def test_lowest_threshold_is_the_edge_of_the_below_floor_count():
-    # without spread the lowest threshold stands margin + offset above the floor, so a margin of 1 leaves none
-    # below one lsb and a margin of 0 leaves the share of a code below the offset's complement
+    # without spread the lowest threshold stands the codes above the trip and the offset above the floor, so one
+    # code leaves none below one lsb and none leaves the share of a code below the offset's complement
     assert receiver.lowest_threshold(4e-9, 1, 0.25, 0.0) / 4e-9 == pytest.approx(1.25)
-    assert receiver.below_floor_fraction(4e-9, 0.25, 0.0) == 0.0
+    assert receiver.below_floor_fraction(4e-9, 0.25, 0.0, above_trip=1) == 0.0
     assert receiver.lowest_threshold(4e-9, 0, 0.25, 0.0) / 4e-9 < 1.0
-    assert receiver.below_floor_fraction(4e-9, 0.25, 0.0, margin=0) > 0.0
+    assert receiver.below_floor_fraction(4e-9, 0.25, 0.0, above_trip=0) > 0.0
 
 
 def test_below_floor_fraction():
-    assert receiver.below_floor_fraction(4e-9, 0.25, 0.0) == 0.0
+    assert receiver.below_floor_fraction(4e-9, 0.25, 0.0, above_trip=1) == 0.0
     # a spread far above an lsb errs half the time wherever the trip lies above the offset
-    assert receiver.below_floor_fraction(4e-9, 0.25, 1e-6) == pytest.approx(0.75 * 0.5, rel=0.01)
-    # without the margin every threshold stands below one lsb somewhere in the code
-    assert receiver.below_floor_fraction(4e-9, 0.25, 0.0, margin=0) == pytest.approx(0.75, abs=0.01)
+    assert receiver.below_floor_fraction(4e-9, 0.25, 1e-6, above_trip=1) == pytest.approx(0.75 * 0.5, rel=0.01)
+    # without a code above the trip every threshold stands below one lsb somewhere in the code
+    assert receiver.below_floor_fraction(4e-9, 0.25, 0.0, above_trip=0) == pytest.approx(0.75, abs=0.01)
+    # unless the offset holds the lsb itself
+    assert receiver.below_floor_fraction(4e-9, 1.25, 0.0, above_trip=0) == 0.0
+    assert receiver.below_floor_fraction(4e-9, 1.25, 1e-6, above_trip=0) == pytest.approx(
+        receiver.below_floor_fraction(4e-9, 0.25, 1e-6, above_trip=1))
 
 
 def test_step_error_sign_and_size():
@@ -314,7 +318,7 @@ def shift_values(constant, gate_constant=0.1e-6, output=0.0, change=-1e-3):
 
 def corner_values():
     values = {
-        "lsb_current": 4e-9, "calibration_offset_lsb": 0.25, "z_low": 440e3, "tia_bandwidth_hz": 440e3,
+        "lsb_current": 4e-9, "calibration_offset_lsb": 1.25, "z_low": 440e3, "tia_bandwidth_hz": 440e3,
         "noise_current": 0.5e-9, "noise_low_current": 0.3e-9, "noise_detector_current": 0.4e-9,
         "dout_time": 0.9e-6, "cross_time": 0.5e-6, "step_end": 8e-3, "step_quiet": 0.0,
         "baseband_quiet": -5e-3, "baseband_mark": -5e-3 + 0.4 * 440e3 * 12e-9, "baseband_step": 12e-9,

@@ -80,7 +80,7 @@ def test_every_deck_of_the_model_bench_is_read(tmp_path):
 
 def model_parameters():
     return {
-        "lsb": 4e-9, "calibration_offset": 0.25, "transimpedance": 440e3, "tia_time": 0.36e-6,
+        "lsb": 4e-9, "calibration_offset": 1.25, "transimpedance": 440e3, "tia_time": 0.36e-6,
         "tia_step_time": 0.36e-6, "shift": [1 - math.exp(-time / 0.55e-6) for time in plots.model_bench.SHIFT_TIMES],
         "rb_ohm": 25e3, "noise": 0.5e-9, "noise_low": 0.3e-9, "noise_detector": 0.4e-9, "settled_fit": (8e-9 / 10 ** -5.5, 1.0), "conversion_fit": (5e-9 / 10 ** -5.5, 1.0),
         "signals": {-55.0: (8e-9, 5e-9, 10.0), -50.0: (25.3e-9, 15.8e-9, 10.0)},

@@ -11,7 +11,7 @@ import trim  # noqa: E402
 VDD = 1.8
 
 
-def synthetic(no_input=13.3, lsb=2e-3, offset=0.4e-3, code=16, signal_lsb=2.6, cal_shift=0.25, lsb_amps=5e-9,
+def synthetic(no_input=13.3, lsb=2e-3, offset=0.4e-3, code=16, signal_lsb=2.6, cal_shift=1.15, lsb_amps=5e-9,
               weights=(1, 2, 4, 8, 16)):
     """ngspice values of a die whose comparator trips at YR - YS = offset.
 
@@ -89,13 +89,13 @@ def test_figures_of_a_known_die():
     result = trim.figures(synthetic(), VDD)
     assert result["threshold_code"] == 16
     assert result["lsb_mv"] == pytest.approx(2.0, rel=1e-6)
-    # trip with cal high at 13.55, so codes up to 13 are below it and r + 1 = 14
-    assert result["sweep_trip_code"] == 14
-    assert result["sar_error_lsb"] == pytest.approx(1.0)
+    # trip with cal high at 14.45, so codes up to 14 are below it and the trip code is 15
+    assert result["sweep_trip_code"] == 15
+    assert result["sar_error_lsb"] == pytest.approx(16 - trim.THRESHOLD_ABOVE_TRIP - 15)
     assert result["no_input_trip_code"] == pytest.approx(13.3, abs=1e-9)
     assert result["floor_margin_lsb"] == pytest.approx(2.7, abs=1e-9)
     assert result["signal_margin_lsb"] == pytest.approx(2.6 - 2.7, abs=1e-9)
-    assert result["calibration_offset_lsb"] == pytest.approx(0.25)
+    assert result["calibration_offset_lsb"] == pytest.approx(1.15)
     assert result["threshold_step_lsb"] == pytest.approx(1.0)
     assert result["transimpedance_residual_lsb"] == pytest.approx(0.0, abs=1e-9)
     assert result["scal_carrier_lsb"] == pytest.approx(0.1)
@@ -129,12 +129,20 @@ def test_least_margins_of_an_ideal_dac():
 
 
 def test_least_margin_takes_the_shortest_carry_in_either_order():
-    # the msb light against the 8 heavy, then the other way round
+    # one code above the trip: the msb light against the 8 heavy, then the other way round
     for weights, worst, carry in (((1, 2, 4, 8, 15.3), 0.3, 16), ((1, 2, 4, 7.5, 16), 0.5, 24)):
-        lsb = sum(weights) / 31
+        least = trim.least_margins(weights, 0.15, 1)
+        assert min(least.values()) == pytest.approx(worst + 0.15)
+        assert least[carry] == pytest.approx(worst + 0.15)
+
+
+def test_least_margin_of_the_die_is_its_offset_whatever_its_steps():
+    # the calibration offset holds the first lsb, so the threshold is the trip code and no step stands in the margin
+    assert trim.THRESHOLD_ABOVE_TRIP == 0
+    for weights in ((1, 2, 4, 8, 15.3), (1, 2, 4, 7.5, 16)):
         result = trim.figures(synthetic(weights=weights), VDD)
-        assert result["least_floor_margin_lsb"] == pytest.approx(worst / lsb + result["calibration_offset_lsb"])
-        assert result[f"carry_{carry}_least_margin_lsb"] == pytest.approx(result["least_floor_margin_lsb"])
+        assert result["least_floor_margin_lsb"] == pytest.approx(result["calibration_offset_lsb"])
+        assert result["calibration_offset_lsb"] == pytest.approx(1.15 * 31 / sum(weights))
 
 
 def test_transimpedance_of_a_known_line():
@@ -181,8 +189,9 @@ def test_signal_sign_matters():
 def test_sar_error_sign():
     early = trim.figures(synthetic(code=14), VDD)
     late = trim.figures(synthetic(code=17), VDD)
-    assert early["sar_error_lsb"] == pytest.approx(-1.0)
-    assert late["sar_error_lsb"] == pytest.approx(2.0)
+    assert early["sar_error_lsb"] == pytest.approx(14 - trim.THRESHOLD_ABOVE_TRIP - 15)
+    assert late["sar_error_lsb"] == pytest.approx(17 - trim.THRESHOLD_ABOVE_TRIP - 15)
+    assert early["sar_error_lsb"] < 0 < late["sar_error_lsb"]
 
 
 def test_read_values_takes_measures():

@@ -212,7 +212,7 @@ C {lab_pin.sym} 2380 2400 0 0 {name=lcs14 sig_type=std_logic lab=GATE}
 C {lab_pin.sym} 2420 2400 0 0 {name=lcs15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1580 2400 0 0 {name=l210 sig_type=std_logic lab=GATE}
 C {lab_pin.sym} 1620 2400 0 0 {name=l211 sig_type=std_logic lab=VSS}
-T {eight units in series give the calibration offset, 0.15 lsb, the largest one-sided error of a final check} 1000 2320 0 0 0.2 0.2 {}
+T {eight units in series give the offset's guard, 0.15 lsb, the largest one-sided error of a final check} 1000 2320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 100 0 0 {name=M53 W=0.5 L=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 70 0 0 {name=l212 sig_type=std_logic lab=XR}
 C {lab_pin.sym} 1020 130 0 0 {name=l213 sig_type=std_logic lab=top4}
@@ -461,3 +461,9 @@ C {lab_pin.sym} 8420 2900 0 0 {name=lmpedcw sig_type=std_logic lab=VSS}
 T {cascode holds the pedestal's drain} 8360 2820 0 0 0.2 0.2 {}
 T {unit w/l 2.2/4 sits in weak inversion at 4 to 7 na, so its current follows the lift over n u_t} 1000 1120 0 0 0.2 0.2 {}
 T {about 1 mohm and 2 pf keep the switches' kicks off vbn} 5660 610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 2400 0 0 {name=MCALU W=2.2 L=4 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 2370 0 0 {name=lcalut sig_type=std_logic lab=unitcal}
+C {lab_pin.sym} 2820 2430 0 0 {name=lcalub sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2780 2400 0 0 {name=lcalug sig_type=std_logic lab=GATE}
+C {lab_pin.sym} 2820 2400 0 0 {name=lcaluw sig_type=std_logic lab=VSS}
+T {one unit beside the stack sets the trip a whole lsb of current above the floor, so no dac step stands in the threshold's margin} 2760 2280 0 0 0.2 0.2 {}

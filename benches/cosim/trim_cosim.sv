@@ -12,7 +12,8 @@ module trim_cosim (
     output logic [7:0]  dout
 );
 
-    // window of WINDOW codes from BELOW under the trip code r + 1
+    // window of WINDOW codes from BELOW under the trip code r + 1, which
+    // stands MARGIN - 1 codes under the threshold code
     localparam int WINDOW = 10;
     localparam int BELOW = 6;
 
@@ -31,12 +32,12 @@ module trim_cosim (
     wire [4:0] force_code = din[4:0];
     wire [2:0] margin = din[11:9];
 
-    // threshold code r + 1 + MARGIN as forcing starts
+    // threshold code r + MARGIN as forcing starts
     always_ff @(posedge force_on) held <= sequenced[6:2];
 
     // the window stays inside the dac range
     always_comb begin
-        lowest = int'(held) - int'(margin) - BELOW;
+        lowest = int'(held) - int'(margin) + 1 - BELOW;
         if (lowest < 0) lowest = 0;
         if (lowest > 32 - WINDOW) lowest = 32 - WINDOW;
     end

@@ -151,10 +151,11 @@ is held from the end of the SAR to the decision at r, and a low decision there
 means that code 0 already trips. When the SAR gives 31, code 31 is held to the
 end of the check and the decision at r + 1 is not used.
 
-The threshold code is r + 1 + MARGIN, formed in 6 bits. The range flag is set
-when the decision is already low at code 0, when r is 31, or when the threshold
-code exceeds 31. Note that r = 31 always gives a sum above 31, so the second
-condition never acts alone.
+The threshold code is r + MARGIN, formed in 6 bits. The calibration offset
+holds one LSB of current besides its guard, so the trip code r + 1 already
+stands one LSB above the no-input level and is the threshold at MARGIN 1. The
+range flag is set when the decision is already low at code 0, when r is 31, or
+when the threshold code exceeds 31.
 
 The sequencer keeps the last threshold code that was in range in its own
 register. While CAL is high, DAC shows the trial codes. When CAL falls, DAC
@@ -231,20 +232,20 @@ Verification
 | Check                           | Result  | Run                            |
 +=================================+=========+================================+
 | self-checking bench, Icarus and | 0 of    | `make logic`                   |
-| Verilator (failures)            | 16409   |                                |
+| Verilator (failures)            | 16579   |                                |
 +---------------------------------+---------+--------------------------------+
 | unknown outputs after reset,    | 0       | `make logic`                   |
 | Icarus                          |         |                                |
 +---------------------------------+---------+--------------------------------+
-| generic cells after synthesis   | 378     | `make rtl`                     |
+| generic cells after synthesis   | 410     | `make rtl`                     |
 +---------------------------------+---------+--------------------------------+
-| d_cosim smoke, threshold code   | 18      | `make cosim-smoke`             |
+| d_cosim smoke, threshold code   | 17      | `make cosim-smoke`             |
 | at a trip level of 16.3 LSB     |         |                                |
 +---------------------------------+---------+--------------------------------+
 
-The figures were taken on the sequencer with majority decisions, whose parent
-is commit 89c9db2. The self-checking bench models the TIA as a first-order lag
-of 0.5 us and the comparator as a no-input level in LSB plus 0.25 LSB while CAL
+The figures were taken by those targets on the sequencer whose threshold code
+is r + MARGIN. The self-checking bench models the TIA as a first-order lag
+of 0.5 us and the comparator as a no-input level in LSB plus 1.25 LSB while CAL
 is high. It covers a no-input level of 16.3 LSB with MARGIN 1 (threshold code
 18), levels at both ends of the range with MARGIN 0 and 7, every code with
 every margin, trip levels 0.05 LSB either side of each code, each request pin

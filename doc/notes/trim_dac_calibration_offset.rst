@@ -56,3 +56,7 @@ also samples the detectors' flicker below about 20 kHz, which no majority
 removes. The model counts the calibrations that leave the threshold less than
 1 LSB above the floor (below_floor_ppm): 0.23% to 0.69% over the corners with
 the eight-unit offset, against 0.007% to 0.09% with four units.
+
+The eight units are now the guard beside one whole unit, and the threshold
+code is r + MARGIN (see the note on the short DAC step at a major carry under
+the threshold).

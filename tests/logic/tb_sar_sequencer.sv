@@ -42,7 +42,9 @@ module tb_sar_sequencer;
 
     // comparator and tia model
     // The TIA output follows the DAC code with a 0.5 us time constant, so a
-    // comparator sampled early in a step reads the previous code.
+    // comparator sampled early in a step reads the previous code. level is the
+    // no-input level, and CAL adds one LSB and a guard to it.
+    localparam real CAL_OFFSET = 1.25;
     real level = 16.3;
     real settled = 0.0;
     real overdrive = 0.0;
@@ -61,7 +63,7 @@ module tb_sar_sequencer;
 
     always #20 begin
         settled = settled + ((sweeping ? sweep_code : DAC) - settled) * 0.0392;
-        overdrive = level + ((sweeping || CAL) ? 0.25 : 0.0) - settled;
+        overdrive = level + ((sweeping || CAL) ? CAL_OFFSET : 0.0) - settled;
         swing = swing + overdrive * 0.05;
         if (swing > 1.0)
             swing = 1.0;
@@ -134,7 +136,7 @@ module tb_sar_sequencer;
     // smallest code at which the memoryless comparator is low with CAL high
     function automatic int first_low_of(input real lvl);
         for (int c = 0; c < 32; c++)
-            if (!(c < lvl + 0.25))
+            if (!(c < lvl + CAL_OFFSET))
                 return c;
         return 32;
     endfunction
@@ -217,7 +219,7 @@ module tb_sar_sequencer;
 
         zero = first_low == 0;
         r = zero ? 0 : first_low - 1;
-        threshold = r + 1 + m;
+        threshold = r + m;
         flag = zero || r == 31 || threshold > 31;
 
         check(seen_code == (flag ? good_code : threshold),
@@ -276,7 +278,7 @@ module tb_sar_sequencer;
     task automatic recovery(input real trip, input int m, input string name, input bit late = 1'b0);
         int first_low;
 
-        level = trip - 0.25;
+        level = trip - CAL_OFFSET;
         MARGIN = 3'(m);
         memory = 1'b1;
         cycles(20);
@@ -295,7 +297,7 @@ module tb_sar_sequencer;
 
     // the same die judged against its settled comparator instead of the sweep
     task automatic settled_recovery(input real trip, input int m, input string name);
-        level = trip - 0.25;
+        level = trip - CAL_OFFSET;
         MARGIN = 3'(m);
         memory = 1'b1;
         cycles(20);
@@ -366,11 +368,11 @@ module tb_sar_sequencer;
         r = 0;
         for (int step = 0; step < 5; step++) begin
             trial = r | (16 >> step);
-            if ((trial < lvl + 0.25) ^ sar_inverted[step])
+            if ((trial < lvl + CAL_OFFSET) ^ sar_inverted[step])
                 r = trial;
         end
-        at_r = (r < lvl + 0.25) ^ r_inverted;
-        at_upper = (r + 1 < lvl + 0.25) ^ upper_inverted;
+        at_r = (r < lvl + CAL_OFFSET) ^ r_inverted;
+        at_upper = (r + 1 < lvl + CAL_OFFSET) ^ upper_inverted;
         if (!at_r)
             return r;
         if (at_upper && r != 31)
@@ -404,8 +406,8 @@ module tb_sar_sequencer;
         end
 
     // levels at both ends of the range, in LSB
-    real range_levels[14] = '{-0.6, -0.3, -0.2, 0.3, 0.8, 1.3, 22.6, 23.3, 23.8, 29.6, 30.3, 30.8, 31.3, 40.0};
-    real vote_levels[6] = '{-0.6, 0.3, 16.3, 21.3, 30.8, 31.3};
+    real range_levels[14] = '{-1.6, -1.3, -1.2, -0.7, -0.2, 0.3, 21.6, 22.3, 22.8, 28.6, 29.3, 29.8, 30.3, 39.0};
+    real vote_levels[6] = '{-1.6, -0.7, 16.3, 21.3, 29.8, 30.3};
     real late_offsets[3] = '{0.05, 0.08, 0.12};
     logic [7:0] expected_frame;
     int edges;
@@ -419,7 +421,7 @@ module tb_sar_sequencer;
         RST_N = 1'b1;
         cycles(5);
 
-        // threshold one above the trip code
+        // a no-input level of 16.3 gives code 18 with MARGIN 1
         calibrate(16.3, 1, 1'b0, "dr3 wake");
         calibrate(16.3, 1, 1'b1, "dr3 test");
         quiet(20, "dr3");
@@ -433,14 +435,14 @@ module tb_sar_sequencer;
         end
 
         // every level and margin
-        for (int c = -1; c < 34; c++)
+        for (int c = -2; c < 34; c++)
             for (int m = 0; m < 8; m++)
                 calibrate(c + 0.3, m, 1'b0, $sformatf("sweep level %.2f margin %0d", c + 0.3, m));
 
         // trip points 0.05 LSB either side of each code
-        for (int c = 0; c < 33; c++) begin
-            calibrate(c - 0.2, c % 8, 1'b0, $sformatf("fine level %.2f", c - 0.2));
-            calibrate(c - 0.3, c % 8, 1'b0, $sformatf("fine level %.2f", c - 0.3));
+        for (int c = -1; c < 33; c++) begin
+            calibrate(c - 0.2, (c + 8) % 8, 1'b0, $sformatf("fine level %.2f", c - 0.2));
+            calibrate(c - 0.3, (c + 8) % 8, 1'b0, $sformatf("fine level %.2f", c - 0.3));
         end
         quiet(10, "sweep");
 
@@ -527,7 +529,7 @@ module tb_sar_sequencer;
                 int delay;
                 real lvl;
 
-                lvl = when == 2 ? 0.3 : 16.3;
+                lvl = when == 2 ? -0.7 : 16.3;
                 delay = when == 0 ? 5 : when == 1 ? WAIT_CYCLES + 2 * SAR_STEP - 3
                       : when == 2 ? CHECK_START + 10 : CAL_CYCLES + 1;
                 tag = $sformatf("dr8 %s in %s", pin ? "TEST" : "WAKE_CAL",
@@ -627,7 +629,7 @@ module tb_sar_sequencer;
         // flagged calibration keeps the previous code
         calibrate(18.3, 4, 1'b0, "flag setup");
         calibrate(31.3, 4, 1'b1, "flag high");
-        calibrate(-0.6, 4, 1'b1, "flag low");
+        calibrate(-1.6, 4, 1'b1, "flag low");
         calibrate(18.3, 4, 1'b0, "flag recovery");
 
         $display("bench checks %0d failures %0d misses %0d", checks, failures, misses);
@@ -636,7 +638,7 @@ module tb_sar_sequencer;
 
     // a sequence that never completes counts as one failure
     initial begin
-        #(PERIOD * 200000);
+        #(PERIOD * 250000);
         failures++;
         $display("FAIL bench timeout at %0t", $time);
         $display("bench checks %0d failures %0d misses %0d", checks, failures, misses);

@@ -7,7 +7,8 @@ weak inversion. Its square-law current is compared with a matched replica's. Two
 5-transistor OTA comparator with a current-starved output inverter. A strong-signal limiter clamps the detector's
 TIA input in an overload and closes Scal in strong marks. Detector mismatch is many times the signal,
 so each die calibrates its own threshold. A successive-approximation sequencer trims a 5-bit current-steering DAC
-until the comparator trips, then adds a static margin in LSBs.
+until the comparator trips with one LSB of current and a guard drawn from the detector path, and that trip code,
+plus a static margin of MARGIN - 1 codes, is the threshold.
 
 ```
  antenna 25R - Cblock 22p - L (Q 35) - RFIN = G --+-- pad+ESD 75f (board)
@@ -58,9 +59,9 @@ gives the model's figures at every corner.
 | Noise referred to the detector current, 10 Hz to 500 kHz (.noise, an estimate) | at most 1.2 nA | 1.12 nA | 1.17 nA | ff_cold | met |
 | Transimpedance peaking just above the trip | at most 3 dB | 0 dB | 0.08 dB | ss_cold | met |
 
-The model judges marks at the nominal die's highest trimmed threshold (one LSB, MARGIN 1, the calibration offset
-of 0.15 LSB and three sigmas of the calibration's decision spread) and spaces, with the memory that earlier marks
-leave, at its lowest (MARGIN and the offset less three sigmas), with the comparator's delay at that overdrive
+The model judges marks at the nominal die's highest trimmed threshold (one LSB of quantisation, the calibration
+offset of 1.15 LSB at MARGIN 1 and three sigmas of the calibration's decision spread) and spaces, with the memory
+that earlier marks leave, at its lowest (the offset less three sigmas), with the comparator's delay at that overdrive
 (1.6 to 1.8 us, measured on the transistors) taken from the 3.5 us sampling point. The memory comes from the
 chain's measured response to a current step from VB into G, so VB's diode and the TIA are in it (see the note on
 the memory in the spaces judged at the lowest threshold): 15% to 18% of Rb's shift is still there at the next
