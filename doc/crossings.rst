@@ -214,7 +214,7 @@ Comparator
 ~~~~~~~~~~
 
 The comparator contains no poly resistor or MIM capacitor, so ss_cold_rc_low gives the figures of ss_cold.
-The decision at 0.75 mV comes well ahead of the receiver's sampling point 3.45 us into a bit at every
+The decision at 0.75 mV comes well ahead of the receiver's sampling point 3.5 us into a bit at every
 crossing. After 40 mV of the other sign a decision at 0.25 mV takes longer than the 3.5 us of a SAR step, as
 at the sign-off's corners (see the note on SAR decisions that depended on the previous code). The sequencer's
 final decisions of r and r + 1 after one-code steps stand in for it.

@@ -57,7 +57,7 @@ Ports
      - static threshold margin in LSB, 1 by default
    * - DOUT
      - out
-     - demodulated data, valid while READY is high
+     - demodulated data, valid while READY is high, into at most 20 fF (the sequencer's input included)
    * - READY
      - out
      - calibration finished with the code in range, receiver listening
@@ -89,27 +89,31 @@ Operation
 ---------
 
 After VDD reaches its level the bias needs about 50 us to settle, and a calibration request must come at least
-100 us after VDD is up. A rising edge of WAKE_CAL or TEST, seen through two flops, starts a calibration. CAL
-closes the calibration switch, which holds the detector gate at its bias, and sinks a calibration offset of
-1.15 LSB from the detector path: one DAC unit and a guard of 0.15 LSB, eight units in series. The sequencer then runs a 5-step SAR from the MSB. Each step is decided by
-a majority of 3 comparator samples taken one clock cycle apart, 6 cycles a step. The result r and the code
-above it are then decided once more, after one-code steps from below, each by a majority of 63 samples. The
-threshold code r + MARGIN is applied, CAL opens, and READY rises 191 cycles after CAL rose (about 195 us
-from the request pin at 1 MHz), unless the range flag is set. The range flag is raised when code 0 already trips,
-when r is 31 or when the threshold code exceeds 31, and the previous code then stays in force.
+100 us after VDD is up. A rising edge of WAKE_CAL or TEST, seen through two flops, starts a calibration. CAL closes
+the calibration switch, which holds the detector gate at its bias, and sinks a calibration offset of 1.15 LSB from
+the detector path: one DAC unit and a guard of 0.15 LSB, eight units in series. The sequencer then runs a 5-step
+SAR from the MSB. Each step is decided by a majority of 3 comparator samples taken one clock cycle apart, 6 cycles
+a step. The result r and the code above it are then decided once more, after one-code steps from below, each by a
+majority of 63 samples. The threshold code r + MARGIN is applied, CAL opens, and READY rises 191 cycles after CAL
+rose (about 195 us from the request pin at 1 MHz), unless the range flag is set. The range flag is raised when
+code 0 already trips, when r is 31 or when the threshold code exceeds 31, and the previous code then stays in
+force.
 
 Because the offset holds one LSB, the trip code r + 1 already stands at least one LSB of current above the
 no-input level and is the threshold at MARGIN 1, so no DAC step, short or long, stands between the floor and the
-threshold. In test mode the sequencer sends a start bit, the range flag and the trip code r + 1 (MSB first) on
-SO after CAL opens. On an ideal DAC the no-input level lies 1.15 to 2.15 LSB of current below the trip code. SO stays low in a WAKE_CAL calibration. RST_N returns the sequencer to idle at any step, and a
-request that arrives during a calibration or a frame starts one more calibration once it is complete. The
-timing in clock edges, the frame and the behaviour of each pin in each state are given in the note on the
-calibration sequencer's operation.
+threshold. In test mode the sequencer sends a start bit, the range flag and the trip code r + 1 (MSB first) on SO
+after CAL opens. On an ideal DAC the no-input level lies 1.15 to 2.15 LSB of current below the trip code. SO stays
+low in a WAKE_CAL calibration. RST_N returns the sequencer to idle at any step, and a request that arrives during
+a calibration or a frame starts one more calibration once it is complete. The timing in clock edges, the frame and
+the behaviour of each pin in each state are given in the note on the calibration sequencer's operation.
 
 The calibration must be repeated at least every 100 ms, because flicker noise and drift move the trip point.
 MARGIN 1 is the setting for which the rows below are given. A larger margin lowers the false-wake rate and
 costs sensitivity. MARGIN 0 gives the code below the trip code, which stands 0.15 to 1.15 LSB above the no-input
 level on an ideal DAC and less where the step into the trip code is long, so it is not a receive setting.
+
+DOUT follows the RF envelope by about the comparator's delay (1.6 to 1.7 us, see Model), so each bit is read
+3.5 us after it starts at RFIN, as in the receive rows, and no earlier. A read at mid-bit errs.
 
 Current
 -------
