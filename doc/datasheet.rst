@@ -134,17 +134,22 @@ collapses XS nor leaves G's shift in the spaces after it. Scal's gate has 0.5 pF
 within a few cycles of a -20 dBm mark; with 0.25 pF it relaxed at about 1 MHz through the marks (see the notes on
 the limiter and on its relaxation). CAL still closes Scal fully, and Scal's gate falls below 0.2 V 6.2 us after
 CAL opens at ss, 85 C, before READY rises. The project row strong_input, the receive pattern 011000 at -20 dBm
-at ss, 85 C after self-calibration, read 5 of 6 bits in the clean-clone CI run at commit 9de559e: the first space
-after the marks read high (DOUT 1.29 V at its decision). G is back within about 12 uV of VB 0.5 us after a
--20 dBm mark, but YS - YR needs about 2 us to come back below the threshold and the comparator's first stage, at
-0 V in a mark, about 1.7 us more. The row stays pending.
+at ss, 85 C after self-calibration, read 6 of 6 bits in the clean-clone CI run at commit d4fa25a, with DOUT at
+15 mV at the decision of the first space after the marks and G - VB at -0.0, 2568.5, 1544.0, -2.5, -8.9 and 0.5 uV
+at decisions 0 to 5. The receive deck does not print its code. The trim bench's nominal die at ss, 85 C calibrates
+to code 17, 2.10 LSB of current above its floor, where on the circuit of commit 9de559e it took code 16, 1.08 LSB
+above it (the trim bench at commit 86d964d). At commit 9de559e the first space after the marks read high (DOUT
+1.29 V at its decision): G was back within about 12 uV of VB 0.5 us after the marks, but YS - YR needed about 2 us
+to come back below the threshold and the comparator's first stage, at 0 V in a mark, about 1.7 us more. The
+limiter did not change between the two runs, so a die whose threshold stands near its floor is not shown to read
+that space, which the pending list holds.
 
-``make strong`` runs the same pattern at -40, -30 and -20 dBm at every corner. At commit 9de559e its own run
-(``STRONG_JOBS=4``, at the lowest priority beside the CI run) reached the receive bench's 90-minute limit on its
-first four runs, so each corner and power was run by ``signoff sim signoff/bisquarewake.toml receive`` of the same
-bench at the same commit, and ss_hot at -20 dBm is the CI run. The table gives the bits right, the bits in error
-(0 to 5 of the pattern 011000) and G - VB at each decision in uV. Every run but the CI row's reads the pattern
-without an error.
+``make strong`` runs the same pattern at -40, -30 and -20 dBm at every corner. It was last run at commit 9de559e,
+before the calibration offset took its whole unit. Its own run there (``STRONG_JOBS=4``, at the lowest priority
+beside the CI run) reached the receive bench's 90-minute limit on its first four runs, so each corner and power was
+run by ``signoff sim signoff/bisquarewake.toml receive`` of the same bench at the same commit, and ss, 85 C at
+-20 dBm is the CI run at that commit. The table gives the bits right, the bits in error (0 to 5 of the pattern
+011000) and G - VB at each decision in uV. Every run but the CI row's read the pattern without an error.
 
 .. list-table::
    :header-rows: 1
@@ -292,7 +297,7 @@ Results
 -------
 
 det_core is simulated extracted (capacitance only) and the other blocks from their schematics, with the top
-level's estimated wire loads. Every figure comes from the sign-off in the clean-clone CI run at commit 9de559e unless
+level's estimated wire loads. Every figure comes from the sign-off in the clean-clone CI run at commit d4fa25a unless
 its row says otherwise, and the worst corner is named. The trim rows hold 30 mismatch samples at each slow corner.
 
 .. list-table::
@@ -311,7 +316,7 @@ its row says otherwise, and the worst corner is named. The trim rows hold 30 mis
      - not reached up to -50 dBm
      - tt, ss, 85 C, ff, 85 C
      - model
-     - met only at ss, -20 C (-55.21 dBm) and ff, -20 C (-55.37 dBm), pending
+     - met only at ss, -20 C (-55.20 dBm) and ff, -20 C (-55.37 dBm), pending
    * - Sensitivity, stretch
      - at most -62 dBm
      - not reached up to -50 dBm
@@ -354,25 +359,25 @@ its row says otherwise, and the worst corner is named. The trim rows hold 30 mis
      - tt
      - transistors
      - missed (stretch)
-   * - Trimmed threshold above the no-input level, 30 dies
+   * - Trimmed threshold above the no-input level in current, 30 dies
      - at least 1 LSB
      -
-     - 1.13 LSB
-     - ss, -20 C, die 19
+     - 1.15 LSB
+     - ss, -20 C, die 30
      - transistors
      - met
    * - Signal at -55 dBm above the threshold, 30 dies
      - at least 0 LSB
      -
-     - 0.46 LSB
-     - ss, 85 C, die 18
+     - 0.54 LSB
+     - ss, 85 C, die 11
      - transistors
      - met
-   * - Sequencer code against a slow sweep
+   * - Sequencer code against a slow sweep, nominal die
      - within 1 LSB
      - 0 LSB
-     - -1 LSB
-     - ss, 85 C
+     - 0 LSB
+     - all five
      - transistors
      - met
    * - TIA phase margin
@@ -412,14 +417,14 @@ its row says otherwise, and the worst corner is named. The trim rows hold 30 mis
      - met
    * - Setup slack, 5% derate
      - at least 0 ns
-     - 44.1 ns
+     - 44.2 ns
      -
      - slow library
      - flow
      - met
    * - Hold slack, 5% derate
      - at least 0 ns
-     - 0.093 ns
+     - 0.091 ns
      -
      - fast library
      - flow
@@ -437,26 +442,33 @@ its row says otherwise, and the worst corner is named. The trim rows hold 30 mis
    * - Receive pattern 011000 at -20 dBm after self-calibration
      - 6 bits
      -
-     - 5 bits
+     - 6 bits
      - ss, 85 C
-     - pending
+     - met
    * - Detector minus replica current at V_X, drawn core alone
      - -110 to -15 nA
-     - -65.1 nA
+     - -53.1 nA
      - -25.4 nA
      - ss, -20 C
      - met
    * - Detector current under -50 dBm with Scal closed, 30 dies
      - within 0.25 LSB
      -
-     - 0.062 LSB
-     - ss, -20 C, die 15
+     - 0.060 LSB
+     - ss, -20 C, die 10
      - met
    * - Gate shift from Scal's charge once READY is high, 30 dies
      - within 0.1 LSB
      -
-     - -0.018 LSB
-     - ss, 85 C, die 3
+     - -0.016 LSB
+     - ss, 85 C, die 18
+     - met
+   * - Least threshold above the no-input level that each die's DAC steps and offset leave at any trip code,
+       30 dies
+     - at least 1 LSB
+     -
+     - 1.12 LSB
+     - ss, -20 C, die 19
      - met
    * - No-input code of the nominal die
      - 14 to 16
@@ -500,73 +512,75 @@ above it again before -50 dBm.
      - Shift left at the decision
    * - tt
      - not reached
-     - -54.79 dBm
-     - -56.17 dBm
+     - -54.77 dBm
+     - -56.14 dBm
      - 17.2 nA
      - 5.36 nA
      - 1.09 nA
      - 1.73 us
      - -0.91 dB
-     - 2.5e-3
-     - 0.34
+     - 2.1e-3
+     - 0.33
      - 16%
    * - ss, -20 C
-     - -55.21 dBm
-     - -55.24 dBm
-     - -56.62 dBm
+     - -55.20 dBm
+     - -55.22 dBm
+     - -56.60 dBm
      - 22.4 nA
      - 6.58 nA
      - 1.10 nA
      - 1.59 us
      - -0.26 dB
-     - 3.8e-4
-     - 0.41
+     - 2.9e-4
+     - 0.40
      - 18%
    * - ss, 85 C
      - not reached
-     - -53.77 dBm
-     - -55.16 dBm
+     - -53.75 dBm
+     - -55.13 dBm
      - 12.4 nA
      - 4.61 nA
      - 1.05 nA
      - 1.71 us
      - -0.54 dB
-     - 6.4e-3
-     - 0.33
+     - 5.6e-3
+     - 0.32
      - 18%
    * - ff, -20 C
      - -55.37 dBm
-     - -55.44 dBm
-     - -56.81 dBm
+     - -55.42 dBm
+     - -56.78 dBm
      - 22.6 nA
      - 6.28 nA
      - 1.15 nA
      - 1.71 us
      - -0.81 dB
-     - 9.1e-4
-     - 0.39
+     - 7.1e-4
+     - 0.37
      - 15%
    * - ff, 85 C
      - not reached
-     - -54.07 dBm
-     - -55.45 dBm
+     - -54.05 dBm
+     - -55.42 dBm
      - 12.7 nA
      - 4.45 nA
      - 1.09 nA
      - 1.70 us
      - -1.01 dB
-     - 7.9e-3
-     - 0.25
+     - 6.7e-3
+     - 0.24
      - 15%
 
-Over the 30 dies at ss, 1.62 V the settled -55 dBm signal is 18.7 to 24.7 nA at -20 C and 11.0 to 14.1 nA at 85 C.
-The no-input level has a sigma of 4.18 codes (27.4 nA) at -20 C and 4.84 codes (22.3 nA) at 85 C, so the 15 codes
-either side of the centre span 3.59 and 3.10 sigmas. The LSB is 6.31 to 6.93 nA and 4.45 to 4.79 nA, and differs
-between dies by 2.0% and 1.5% sigma. Rb spreads from 29.1 kOhm to 47.3 kOhm and from 23.9 kOhm to 34.3 kOhm. The
-threshold stands 1.13 to 2.03 LSB and 1.16 to 2.20 LSB above the no-input level, and the signal 1.11 to 2.33 LSB
-and 0.46 to 1.78 LSB above the threshold. The sequencer's code matches the slow sweep on 28 of 30 dies at -20 C and
-on 22 of 30 at 85 C. On the others it ends one code below the sweep, because its final checks decide later after
-each code step than the sweep reads.
+Over the 30 dies at ss, 1.62 V the settled -55 dBm signal is 18.8 to 24.4 nA at -20 C and 11.1 to 14.4 nA at 85 C.
+The no-input level has a sigma of 4.05 codes (26.8 nA) at -20 C and 4.74 codes (21.9 nA) at 85 C, so the 15 codes
+either side of the centre span 3.70 and 3.16 sigmas. The LSB, the DAC's full scale over 31, is 6.38 to 6.83 nA and
+4.50 to 4.75 nA, and differs between dies by 1.7% and 1.4% sigma. Rb spreads from 29.1 kOhm to 47.3 kOhm and from
+23.9 kOhm to 34.3 kOhm. The threshold stands 1.15 to 2.24 LSB and 1.16 to 2.16 LSB of current above the no-input
+level, and the signal 0.85 to 2.14 LSB and 0.54 to 1.50 LSB above the threshold. The calibration offset, read from
+the shift between the sweeps with CAL high and low, is 1.12 to 1.24 LSB, and no DAC step stands between it and the
+threshold. The sequencer's code matches the slow sweep on 27 of 30 dies at -20 C and on 21 of 30 at 85 C. On the
+others it ends one code below the sweep, because its final checks decide later after each code step than the sweep
+reads.
 
 Yield
 -----
@@ -632,14 +646,15 @@ The rows that are not met stand in ``signoff/pending`` with their reasons. Judge
 trimmed threshold, the sensitivity meets -55 dBm on the nominal die at ss, -20 C and ff, -20 C only, and at tt,
 ss, 85 C and ff, 85 C the error rate reaches 1e-3 at no power up to -50 dBm, because 15% to 18% of Rb's shift is
 left at the next decision against the tail's budget of 0.65 us at 85 C. Judged at the highest threshold alone it
-misses by up to 1.23 dB at ss, 85 C, after eleven recorded attempts (design notes on the sensitivity at the slow
+misses by up to 1.25 dB at ss, 85 C, after eleven recorded attempts (design notes on the sensitivity at the slow
 and hot corners, on the DAC reference set by a ratio of resistors, on the calibration offset and the threshold's
 guard, and on Rb's spread over dies). At 85 C the -55 dBm signal at the decision instant is 2.5 to 2.7 LSB
 against a highest threshold of about 2.5 LSB, so the row is out of reach with the 5-bit DAC. The receive pattern
-at -20 dBm reads 5 of 6 bits at ss, 85 C (see Strong input). Rb is still 36 of the 37 to 38 uS at RFIN, and the
+at -20 dBm reads 6 of 6 bits at ss, 85 C, with the nominal die's threshold 2.10 LSB above its floor, and a die
+calibrated nearer its floor is not shown to read it (see Strong input). Rb is still 36 of the 37 to 38 uS at RFIN, and the
 macro input is 0.4 fF over its 65 fF. Rb's spread over dies is 0.54 to 0.60 of the earlier one rather than half,
 because the input's capacitance budget binds. At 85 C the DAC range spans fewer offset sigmas than the 3.5 asked
-of it, because a larger LSB there would leave the weakest die's signal below its threshold. The model puts 0.24%
-to 0.70% of calibrations less than 1 LSB above the floor. The trim and receive benches' carrier runs were not
+of it, because a larger LSB there would leave the weakest die's signal below its threshold. The model puts 0.18%
+to 0.54% of calibrations less than 1 LSB above the floor. The trim and receive benches' carrier runs were not
 checked for their time step, a whole calibration under a -50 dBm pattern has not been run, and the clean-clone CI
-run took 435.6 CPU-minutes on this host against 200.
+run took 209.5 CPU-minutes against 200.

@@ -40,7 +40,8 @@ A finding whose bench is not built yet names the bench that will cover it, and s
      - The textbook SAR result is one code below the trip code. With a margin of 1 every die would sit 0 to 1 LSB
        above the floor, failing the floor row in every sample while the accuracy row still passed.
      - high
-     - The raw result r is the largest code with YR below YS, and the threshold code is r + 1 + MARGIN in 6 bits.
+     - The raw result r is the largest code with YR below YS, and the threshold code is r + 1 + MARGIN in 6 bits
+       (now r + MARGIN, with one LSB in the calibration offset, DR68).
      - ``logic``: a no-input level of 16.3 LSB gives code 18 with MARGIN 1. ``trim`` compares r + 1 with the slow
        sweep.
    * - DR4

@@ -34,4 +34,5 @@ stands between the floor and the threshold. For an ideal DAC every threshold
 code is the same as before. The same runs then read the margins at 1.155 to
 2.241 LSB at -20 C and 1.162 to 2.161 LSB at 85 C, the least height at any trip
 code at 1.117 to 1.243 LSB, and the signal at -55 dBm at least 0.538 LSB above
-the threshold (85 C, sample 11).
+the threshold (85 C, sample 11). The clean-clone CI run at commit d4fa25a gave
+the same figures.
