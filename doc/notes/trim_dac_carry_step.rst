@@ -8,7 +8,10 @@ be as small as the calibration offset of 0.15 LSB. At a major carry the step is
 the upper bit less the sum of the lower bits. From 15 to 16 it was 0.875 LSB at
 ss, -20 C and 0.887 LSB at ss, 85 C on the nominal die, and 0.45 to 1.50 LSB over
 30 dies at -20 C. A die whose trip lay just above such a carry kept less than
-1 LSB. Why the nominal MSB is 12% light was not broken down.
+1 LSB. Why the nominal MSB is 0.12 LSB light against the lower bits together
+was not broken down. Its sixteen unit drains sit at 0.26 V behind their one
+cascode of W 1 um, against 0.37 V for D0's (ss, 85 C, nominal die, read in a
+scratch copy of the trim deck).
 
 The trim bench did not show it, because it counted the margin in codes, as the
 threshold code less the no-input level as a fractional code, which cannot fall
