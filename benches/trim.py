@@ -465,7 +465,8 @@ def figures(values, vdd, fingers=1):
     if not 0 <= code - lowest < WINDOW:
         raise BenchError(f"the threshold code {code} lies outside the sweep window from code {lowest}")
     floor_margin = (low[code - lowest] - threshold) / slope / lsb_current
-    into_threshold = (dac_currents(weights, code) - dac_currents(weights, code - 1)) / lsb_current if code else math.nan
+    # the step into each code c is steps[c - 1]
+    steps = np.diff(dac_currents(weights, np.arange(CODES))) / lsb_current
     offset = float(np.mean(low - high)) / slope / lsb_current
     least = least_margins(np.asarray(weights) / lsb_current, offset, THRESHOLD_ABOVE_TRIP)
 
@@ -475,9 +476,9 @@ def figures(values, vdd, fingers=1):
     signal = settled / lsb_current
     return {
         "floor_margin_lsb": floor_margin,
-        "threshold_step_lsb": into_threshold,
-        "carry_16_step_lsb": (weights[4] - sum(weights[:4])) / lsb_current,
-        "carry_24_step_lsb": (weights[3] - sum(weights[:3])) / lsb_current,
+        "threshold_step_lsb": steps[code - 1] if code else math.nan,
+        "carry_16_step_lsb": steps[15],
+        "carry_24_step_lsb": steps[23],
         "carry_16_least_margin_lsb": least[16],
         "carry_24_least_margin_lsb": least[24],
         "least_floor_margin_lsb": min(least.values()),
