@@ -197,7 +197,8 @@ the run at commit 97d138c on an earlier host:
 
 That run of `.ci/run` took 39.2 minutes and 209.5 CPU-minutes (12485 s user, 88 s system, by `/usr/bin/time`),
 with nothing else running on the host, against the 200 allowed, which `signoff/pending` lists. A second clean-clone
-run at commit ca82b9b, whose figures were the same, took 38.8 minutes and 192.9 CPU-minutes. The receive runs
+run at commit ca82b9b and a third at commit 1fc8a9b, whose figures were the same, took 38.8 and 43.7 minutes and
+192.9 and 228.5 CPU-minutes. The receive runs
 cost about a fifth more than at commit 97d138c, for the limiter and VB's four units, and the strong-input row adds
 a seventh; the model bench adds a carrier-free 14 us current step at each corner. The last receive run, at
 -20 dBm, ran alone for its final 20 minutes.
